@@ -1,0 +1,58 @@
+* biquad testbench fixture: supply, bias lines, vcm, trim pins, sensor-shaped drive
+
+vdd vdd 0 {vdd}
+
+* bias lines, rppd into a diode of the convention
+xrbg vdd nb_gm 0 rppd w=1u l=295u b=0
+xdbg nb_gm nb_gm 0 0 sg13_lv_nmos w=2u l=1u
+xrbc vdd nb_cm 0 rppd w=1u l=295u b=0
+xdbc nb_cm nb_cm 0 0 sg13_lv_nmos w=2u l=1u
+xrbb vdd nb_buf 0 rppd w=1u l=295u b=0
+xdbb nb_buf nb_buf 0 0 sg13_lv_nmos w=2u l=1u
+xwbg nb_gm 0 cparasitic c=50f
+xwbc nb_cm 0 cparasitic c=50f
+xwbb nb_buf 0 cparasitic c=50f
+
+* vcm, diode vgs plus an rppd drop
+xrv1 vdd vcm 0 rppd w=1u l=208u b=0
+xrv2 vcm vcmd 0 rppd w=1u l=87u b=0
+xdv vcmd vcmd 0 0 sg13_lv_nmos w=2u l=1u
+xcv vcm 0 cap_cmim w=20u l=20u
+
+* trim pins through a real driver impedance
+vt0 t0s 0 {vdd * (code - 2 * floor(code / 2))}
+vt1 t1s 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vt2 t2s 0 {vdd * floor(code / 4)}
+rt0 t0s trim0 1k
+rt1 t1s trim1 1k
+rt2 t2s trim2 1k
+
+* mirror outputs: 100 kohm and 0.2 pF per node, referred to the common mode
+emref mref 0 vcm 0 1
+rmxp xp mref 100k
+rmxn xn mref 100k
+rmyp yp mref 100k
+rmyn yn mref 100k
+cmxp xp 0 0.2p
+cmxn xn 0 0.2p
+cmyp yp 0 0.2p
+cmyn yn 0 0.2p
+
+* static offsets, differential p minus n
+ioxp 0 xp {ix_off / 2}
+ioxn 0 xn {-ix_off / 2}
+ioyp 0 yp {iy_off / 2}
+ioyn 0 yn {-iy_off / 2}
+
+* event current k i(t) into p, out of n
+.func isipm(t, q, ts) {u(t - ts) * (q / 45n) * exp(-(t - ts) / 45n) * min((t - ts) / 1.5n, 1)}
+bexp 0 xp i = {kmir} * v(sig)
+bexn xn 0 i = {kmir} * v(sig)
+beyp 0 yp i = {kmir} * v(sig)
+beyn yn 0 i = {kmir} * v(sig)
+
+* device under test
+xbq xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd 0 obl_biquad
+xbuf yp yn outp outn nb_buf vdd 0 obl_buffer
+clp outp 0 2p
+cln outn 0 2p

@@ -1,0 +1,61 @@
+obelune noise: input-referred current noise, 100 pF source and SiPM with noiseless resistors
+.include channel.inc
+.include sipm.sp
+
+vsupply vdd 0 {vdd}
+rtrim0 vdd trim0 1k
+rtrim1 vdd trim1 1k
+rtrim2 trim2 0 1k
+
+* plain 100 pF source
+csource in1 0 100p
+isig1 0 in1 dc 0 ac 1
+xdut1 in1 outp1 outn1 trim0 trim1 trim2 vdd 0 obl_channel
+cloadp1 outp1 0 2p
+cloadn1 outn1 0 2p
+
+* sensor model, resistors silent
+vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+xrest in2 cathode sipm_rest nrest={sipm_n} noisy=0
+isig2 0 in2 dc 0 ac 1
+xdut2 in2 outp2 outn2 trim0 trim1 trim2 vdd 0 obl_channel
+cloadp2 outp2 0 2p
+cloadn2 outn2 0 2p
+
+.control
+op
+let vin_mv = v(in1) * 1000
+let idd_ua = -i(vsupply) * 1e6 / 2
+echo "vin_mv = $&vin_mv"
+echo "idd_ua = $&idd_ua"
+let bias_ok = (vin_mv > 150) & (vin_mv < 450) & (idd_ua > 1000) & (idd_ua < 4000)
+
+noise v(outp1, outn1) isig1 dec 10 1meg 100meg
+let f = frequency
+let k = 0
+let kbest = 0
+while k < length(f)
+  if abs(f[k] - 10meg) < abs(f[kbest] - 10meg)
+    let kbest = k
+  end
+  let k = k + 1
+end
+let in_c100p = inoise_spectrum[kbest] * 1e12
+setplot const
+noise v(outp2, outn2) isig2 dec 10 1meg 100meg
+let in_sipm = inoise_spectrum[kbest] * 1e12
+let worst = in_c100p
+if in_sipm > worst
+  let worst = in_sipm
+end
+echo "in_10meg_c100p_pa = $&in_c100p"
+echo "in_10meg_sipm_pa = $&in_sipm"
+if bias_ok
+  echo "in_10meg_pa = $&worst"
+else
+  echo "bias off: the channel did not reach its operating point"
+  echo "in_10meg_pa = 1e9"
+end
+echo "bias_ok = $&bias_ok"
+.endc
+.end

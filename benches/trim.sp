@@ -1,0 +1,51 @@
+obelune trim: full-scale event at each of the eight trim codes
+.include channel.inc
+.include sipm.sp
+
+.param nfs = {sipm_nf(4p)}
+.param tevent = 200n
+.param bit0 = 1
+.param bit1 = 1
+.param bit2 = 0
+
+vsupply vdd 0 {vdd}
+vdrive0 drive0 0 {vdd * bit0}
+vdrive1 drive1 0 {vdd * bit1}
+vdrive2 drive2 0 {vdd * bit2}
+rtrim0 drive0 trim0 1k
+rtrim1 drive1 trim1 1k
+rtrim2 drive2 trim2 1k
+
+vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+xfs anode cathode trig sipm_fired nf={nfs}
+xrest anode cathode sipm_rest nrest={sipm_n - nfs}
+vtrig trig 0 pwl(0 0 {tevent} 0 {tevent + 0.1n} 1 {tevent + 1.5n} 1 {tevent + 1.6n} 0)
+vpin anode in 0
+
+xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(in)
+let code = 0
+while code < 8
+  let b0 = code % 2
+  let b1 = floor(code / 2) % 2
+  let b2 = floor(code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  tran 0.2n 600n 0 1n
+  let vout = v(outp) - v(outn)
+  let vin_mv = v(in)[0] * 1000
+  echo "vin_code$&code""_mv = $&vin_mv"
+  wrdata trim_code$&code.txt vout
+  setplot const
+  let code = code + 1
+end
+.endc
+.end

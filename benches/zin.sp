@@ -1,0 +1,45 @@
+obelune zin: input impedance with the SiPM attached
+.include channel.inc
+.include sipm.sp
+
+vsupply vdd 0 {vdd}
+rtrim0 vdd trim0 1k
+rtrim1 vdd trim1 1k
+rtrim2 trim2 0 1k
+
+vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+xrest anode cathode sipm_rest nrest={sipm_n}
+itest 0 anode dc 0 ac 1
+vpin anode in 0
+
+xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+op
+let vin_mv = v(in) * 1000
+let idd_ua = -i(vsupply) * 1e6
+let vsd_load_mv = (v(vdd) - v(xdut.xfront.gate)) * 1000
+let vds_cg_mv = (v(xdut.drain) - v(in)) * 1000
+echo "vin_mv = $&vin_mv"
+echo "idd_ua = $&idd_ua"
+echo "vsd_amp_load_mv = $&vsd_load_mv"
+echo "vds_cg_mv = $&vds_cg_mv"
+let bias_ok = (vin_mv > 150) & (vin_mv < 450) & (idd_ua > 1000) & (idd_ua < 4000)
+
+ac dec 20 1k 30meg
+let zin = abs(v(in) / i(vpin))
+let zmax = vecmax(zin)
+let zdc = zin[0]
+if bias_ok
+  echo "zin_max_ohm = $&zmax"
+  echo "zin_dc_ohm = $&zdc"
+else
+  echo "bias off: the channel did not reach its operating point"
+  echo "zin_max_ohm = 1e9"
+  echo "zin_dc_ohm = 1e9"
+end
+echo "bias_ok = $&bias_ok"
+.endc
+.end

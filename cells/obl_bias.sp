@@ -1,0 +1,66 @@
+.subckt obl_bias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd vss
+
+* beta multiplier core, 5 uA a branch
+xn1 ncore ncore vss vss sg13_lv_nmos w=2u l=2u  $ long devices keep the loop's supply and vds sensitivity low
+xn2 pcore ncore nres vss sg13_lv_nmos w=8u l=2u ng=4  $ four times the width of xn1 sets gm of xn1 near 1/r
+xr1 nres vss vss rppd w=1u l=75u b=0  $ 20 kohm sets the core current
+xp1 ncore pcore vdd vdd sg13_lv_pmos w=4u l=2u  $ unit pmos of the core mirror
+xp2 pcore pcore vdd vdd sg13_lv_pmos w=4u l=2u  $ unit pmos of the core mirror
+
+* start-up
+xs1 kick vss vdd vdd sg13_lv_pmos w=0.3u l=20u  $ weak pull-up, well under 1 uA at every corner
+xs2 kick ncore vss vss sg13_lv_nmos w=2u l=2u  $ sinks the pull-up once the core runs, so kick drops to vss
+xs3 pcore kick ncore vss sg13_lv_nmos w=1u l=0.5u  $ injects core current while kick is high, off once kick falls
+
+* nmos lines, 10 uA from a pmos source into each diode
+xp10 nb_in_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xn10 nb_in_d nb_in_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xp11 nb_amp_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xn11 nb_amp_d nb_amp_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xp12 nb_mir_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xn12 nb_mir_d nb_mir_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xp13 nb_gm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xn13 nb_gm nb_gm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xp14 nb_cm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xn14 nb_cm nb_cm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xp15 nb_buf pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xn15 nb_buf nb_buf vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+
+* pmos lines, 10 uA from each diode into an nmos sink
+xn20 pb_amp_d ncore vss vss sg13_lv_nmos w=4u l=2u ng=2  $ twice the core unit gives 10 uA
+xp20 pb_amp_d pb_amp_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the interface convention
+xn21 pb_mir_d ncore vss vss sg13_lv_nmos w=4u l=2u ng=2  $ twice the core unit gives 10 uA
+xp21 pb_mir_d pb_mir_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the interface convention
+
+* line filters
+* The lines that set the regulation amplifier and the mirror feed high-gain
+* copies, so their diode noise is filtered to about 1.6 MHz before it leaves.
+xr11 nb_amp_d nb_amp vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
+xc11 nb_amp vss cap_cmim w=36u l=36u  $ 2 pf
+xr12 nb_mir_d nb_mir vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
+xc12 nb_mir vss cap_cmim w=36u l=36u  $ 2 pf
+xr20 pb_amp_d pb_amp vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
+xc20 pb_amp vdd cap_cmim w=36u l=36u  $ 2 pf, referred to vdd like the pmos gates
+xr21 pb_mir_d pb_mir vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
+xc21 pb_mir vdd cap_cmim w=36u l=36u  $ 2 pf, referred to vdd like the pmos gates
+xr10 nb_in_d nb_in vss rppd w=0.5u l=96u b=0  $ 50 kohm, the input sink adds its own filter below 1 mhz
+xc10 nb_in vss cap_cmim w=26u l=26u  $ 1 pf
+
+* common-mode reference
+xp30 vcm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
+xr30 vcm vcmd vss rppd w=0.5u l=45u b=0  $ 23 kohm, about 0.22 V above the diode, and it tracks the core's 1/r
+xn30 vcmd vcmd vss vss sg13_lv_nmos w=2u l=1u  $ follows the nmos threshold of the shaper
+xc30 vcm vss cap_cmim w=26u l=26u  $ 1 pf, holds vcm against cmfb kickback
+
+* wire loads of the lines across the channel
+xw1 nb_in vss cparasitic c=50f
+xw2 nb_amp vss cparasitic c=50f
+xw3 pb_amp vss cparasitic c=50f
+xw4 nb_mir vss cparasitic c=50f
+xw5 pb_mir vss cparasitic c=50f
+xw6 nb_gm vss cparasitic c=50f
+xw7 nb_cm vss cparasitic c=50f
+xw8 nb_buf vss cparasitic c=50f
+xw9 vcm vss cparasitic c=50f
+
+.ends obl_bias

@@ -1,0 +1,33 @@
+* obl_biquad: two-integrator gm-c loop with split injection, trimmed capacitors
+
+.subckt obl_biquad xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd vss
+
+* gm_f, y to x, negative feedback, three units
+xgf1 yn yp xp xn cmcx nb_gm vdd vss obl_gm
+xgf2 yn yp xp xn cmcx nb_gm vdd vss obl_gm
+xgf3 yn yp xp xn cmcx nb_gm vdd vss obl_gm
+
+* gm_2, x to y, one unit
+xg2 xp xn yp yn cmcy nb_gm vdd vss obl_gm
+
+* gm_q, y to y, damping, two units
+xgq1 yn yp yp yn cmcy nb_gm vdd vss obl_gm
+xgq2 yn yp yp yn cmcy nb_gm vdd vss obl_gm
+
+* common-mode loops, one per node pair
+xcmx xp xn vcm cmcx nb_cm vdd vss obl_cmfb
+xcmy yp yn vcm cmcy nb_cm vdd vss obl_cmfb
+
+* integrating capacitors
+xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.9p
+xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.44p
+
+* wire loads
+xwxp xp vss cparasitic c=20f
+xwxn xn vss cparasitic c=20f
+xwyp yp vss cparasitic c=20f
+xwyn yn vss cparasitic c=20f
+xwcx cmcx vss cparasitic c=20f
+xwcy cmcy vss cparasitic c=20f
+
+.ends obl_biquad

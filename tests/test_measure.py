@@ -1,0 +1,193 @@
+import numpy as np
+import pytest
+
+from obelune import measure
+
+
+def shaped(t, start, tau, amplitude):
+    """Semi-Gaussian of order 2 that peaks at start + tau with the amplitude."""
+    x = np.clip((t - start) / tau, 0, None)
+    return amplitude * x**2 * np.exp(2 * (1 - x))
+
+
+def uneven_time(stop):
+    steps = np.resize([0.3e-9, 1.1e-9, 0.7e-9], int(stop / 0.7e-9) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def test_baseline_is_time_weighted():
+    t = np.array([0.0, 1.0, 9.0, 10.0, 11.0])
+    v = np.array([0.0, 0.0, 1.0, 1.0, 5.0])
+    # area from 2 to 10: ramp 1..9 gives 0.125..1, then flat
+    expected = (0.5 * (0.125 + 1.0) * 7 + 1.0) / 8
+    assert measure.baseline(t, v, 10.0, 8.0) == pytest.approx(expected)
+
+
+def test_baseline_outside_data_fails():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.baseline(t, t, 30e-9, 50e-9)
+
+
+def test_peak_above_baseline_and_peaking_time():
+    t = uneven_time(400e-9)
+    v = -0.18 + shaped(t, 100e-9, 20e-9, 0.36)
+    base = measure.baseline(t, v, 100e-9, 50e-9)
+    assert base == pytest.approx(-0.18, abs=1e-5)
+    amplitude, t_peak = measure.peak(t, v, 100e-9, 400e-9, base)
+    assert amplitude == pytest.approx(0.36, rel=1e-3)
+    assert t_peak == pytest.approx(120e-9, abs=0.2e-9)
+    assert measure.peaking_time(t, v, 100e-9, 400e-9, base) == pytest.approx(20e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_peak_picks_the_larger_of_two_pulses(first, second):
+    t = uneven_time(600e-9)
+    v = shaped(t, 100e-9, 20e-9, first) + shaped(t, 300e-9, 20e-9, second)
+    amplitude, t_peak = measure.peak(t, v, 50e-9, 600e-9)
+    assert amplitude == pytest.approx(max(first, second), rel=1e-3)
+    expected = 120e-9 if first > second else 320e-9
+    assert t_peak == pytest.approx(expected, abs=0.2e-9)
+
+
+def test_peak_ignores_what_lies_outside_the_window():
+    t = uneven_time(600e-9)
+    v = shaped(t, 100e-9, 20e-9, 0.5) + shaped(t, 300e-9, 20e-9, 0.2)
+    amplitude, t_peak = measure.peak(t, v, 250e-9, 600e-9)
+    assert amplitude == pytest.approx(0.2, rel=1e-3)
+    assert t_peak == pytest.approx(320e-9, abs=0.2e-9)
+
+
+def test_trough_of_a_negative_pulse():
+    t = uneven_time(400e-9)
+    v = 0.1 - shaped(t, 100e-9, 20e-9, 0.25)
+    depth, t_low = measure.trough(t, v, 100e-9, 400e-9, 0.1)
+    assert depth == pytest.approx(0.25, rel=1e-3)
+    assert t_low == pytest.approx(120e-9, abs=0.2e-9)
+
+
+def test_inl_known_answer():
+    charges = [1, 2, 3, 4, 5]
+    peaks = [100, 200, 305, 400, 500]
+    # the bump sits on the mean charge, so the slope stays 100 and the
+    # offset rises by 1: residual 4 at 3 pC over 501 fitted at full scale
+    assert measure.inl_pct(charges, peaks, 5) == pytest.approx(400 / 501, rel=1e-9)
+
+
+def test_inl_of_a_straight_line_is_zero():
+    charges = np.array([0.25, 0.5, 1, 2, 3, 4])
+    assert measure.inl_pct(charges, 90 * charges + 3, 4) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "charges, peaks",
+    [([1, 2], [1, 2]), ([1, 2, 3], [1, 2]), ([1, 1, 1], [1, 2, 3]), ([1, 2, 3], [-1, -2, -3])],
+)
+def test_inl_bad_input_fails(charges, peaks):
+    with pytest.raises(measure.MeasureError):
+        measure.inl_pct(charges, peaks, 3)
+
+
+def two_pole_integrator(freq, ugf):
+    s = 1j * freq / ugf
+    return 1 / (s * (1 + s))
+
+
+def test_phase_margin_known_answer():
+    freq = np.logspace(3, 10, 701)
+    ugf = 10e6
+    margin, crossing = measure.phase_margin(freq, 1e4 * two_pole_integrator(freq, ugf) / 1e4)
+    # |1/(jx(1+jx))| = 1 at x^2 = (sqrt(5) - 1) / 2
+    x = np.sqrt((np.sqrt(5) - 1) / 2)
+    assert crossing == pytest.approx(x * ugf, rel=2e-3)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(x)), abs=0.1)
+
+
+def test_phase_margin_past_minus_180_is_negative():
+    freq = np.logspace(3, 10, 701)
+    s = 1j * freq / 1e6
+    gain = 100 / (1 + s) ** 3
+    margin, crossing = measure.phase_margin(freq, gain)
+    x = np.sqrt(100 ** (2 / 3) - 1)
+    assert crossing == pytest.approx(x * 1e6, rel=2e-3)
+    assert margin == pytest.approx(180 - 3 * np.degrees(np.arctan(x)), abs=0.2)
+    assert margin < 0
+
+
+@pytest.mark.parametrize("second_phase", [-150.0, -60.0])
+def test_phase_margin_takes_the_first_crossing(second_phase):
+    freq = np.logspace(4, 9, 501)
+    decade = np.log10(freq)
+    # magnitude falls through 1 at 1 MHz, rises above it near 5 MHz and
+    # falls again at 20 MHz, with a different phase at each crossing
+    magnitude = np.where(freq < 3e6, 10 ** (6 - decade), 10 ** (2 * (decade - np.log10(5e6))))
+    magnitude = np.where(freq > 10e6, 10 ** (1.6 * (np.log10(20e6) - decade)), magnitude)
+    phase = np.where(freq < 3e6, -120.0, second_phase)
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    margin, crossing = measure.phase_margin(freq, gain)
+    assert crossing == pytest.approx(1e6, rel=1e-3)
+    assert margin == pytest.approx(60.0, abs=1e-6)
+
+
+def test_phase_margin_without_crossing_fails():
+    freq = np.logspace(3, 9, 61)
+    with pytest.raises(measure.MeasureError, match="never"):
+        measure.phase_margin(freq, np.full(freq.size, 10 + 0j))
+    with pytest.raises(measure.MeasureError, match="below 1"):
+        measure.phase_margin(freq, 0.5 / (1 + 1j * freq / 1e6))
+
+
+TIMES = {0: 12.0, 1: 14.5, 2: 17.0, 3: 19.9, 4: 22.0, 5: 25.0, 6: 27.0, 7: 30.0}
+
+
+def test_choose_trim_known_answer():
+    code, tp, down, up = measure.choose_trim(TIMES, 20)
+    assert (code, tp) == (3, 19.9)
+    assert down == pytest.approx((19.9 - 12) / 19.9 * 100)
+    assert up == pytest.approx((30 - 19.9) / 19.9 * 100)
+
+
+@pytest.mark.parametrize("low, high", [(19.0, 21.0), (21.0, 19.0)])
+def test_choose_trim_tie_goes_to_lower_code(low, high):
+    times = dict(TIMES)
+    times[3], times[4] = low, high
+    code, tp, _, _ = measure.choose_trim(times, 20)
+    assert (code, tp) == (3, low)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_choose_trim_follows_the_nearest_in_either_order(rising):
+    ladder = [10.0, 13.0, 16.0, 19.5, 23.0, 26.0, 29.0, 32.0]
+    if not rising:
+        ladder.reverse()
+    code, tp, down, _ = measure.choose_trim(dict(enumerate(ladder)), 20)
+    assert (code, tp) == ((3, 19.5) if rising else (4, 19.5))
+    assert (down > 0) == rising
+
+
+def test_choose_trim_missing_code_fails():
+    times = dict(TIMES)
+    del times[7]
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim(times, 20)
+
+
+@pytest.mark.parametrize("values", [[0.99, 1.03], [1.03, 0.99]])
+def test_worst_and_farthest_in_both_orders(values):
+    assert measure.worst(values, 0.95, 1.05) == 1.03
+    assert measure.farthest(values, 1.0) == 1.03
+
+
+@pytest.mark.parametrize("values", [[320.0, 460.0, 380.0], [460.0, 380.0, 320.0]])
+def test_worst_outside_the_limits_wins(values):
+    assert measure.worst(values, 300, 450) == 460.0
+    assert measure.worst(values, limit_low=300) == 320.0
+    assert measure.worst(values, limit_high=450) == 460.0
+
+
+def test_worst_needs_values_and_a_limit():
+    with pytest.raises(measure.MeasureError):
+        measure.worst([], 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.worst([1.0])
