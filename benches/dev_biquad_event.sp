@@ -1,4 +1,5 @@
 biquad and buffer, one full-scale sensor-shaped event
+.include ../cells/obl_bias.sp
 .include ../cells/obl_gm.sp
 .include ../cells/obl_cmfb.sp
 .include ../cells/obl_trimcap.sp
@@ -6,9 +7,15 @@ biquad and buffer, one full-scale sensor-shaped event
 .include ../levels/obl_biquad.sp
 .include dev_biquad_fixture.sp
 
-.param code=3 kmir=0.75 ix_off=-69u iy_off=-46u
+.param code=3 kmir=0.75 ix_off=-69u iy_off=-52u
 .param qev=4p tev=1u
 bsig sig 0 v = isipm(time, qev, tev)
+
+* device under test
+xbq xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd 0 obl_biquad
+xbuf yp yn outp outn nb_buf vdd 0 obl_buffer
+clp outp 0 2p
+cln outn 0 2p
 
 .control
 tran 0.1n 1.25u 0 0.2n
@@ -46,6 +53,11 @@ let ycm_mv = ycm * 1e3
 let xcm_mv = xcm * 1e3
 let vcm_mv = vcmref * 1e3
 let idd_ua = -idd * 1e6
+* a pulse of the wrong sign fails the figure
+if vy_swing_mv < 50
+  let vpk_mv = -1
+  let tp_ns = -1
+end
 echo "tp_ns = $&tp_ns"
 echo "vy_swing_mv = $&vy_swing_mv"
 echo "vpk_mv = $&vpk_mv"

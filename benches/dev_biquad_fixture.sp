@@ -2,22 +2,8 @@
 
 vdd vdd 0 {vdd}
 
-* bias lines, rppd into a diode of the convention
-xrbg vdd nb_gm 0 rppd w=1u l=295u b=0
-xdbg nb_gm nb_gm 0 0 sg13_lv_nmos w=2u l=1u
-xrbc vdd nb_cm 0 rppd w=1u l=295u b=0
-xdbc nb_cm nb_cm 0 0 sg13_lv_nmos w=2u l=1u
-xrbb vdd nb_buf 0 rppd w=1u l=295u b=0
-xdbb nb_buf nb_buf 0 0 sg13_lv_nmos w=2u l=1u
-xwbg nb_gm 0 cparasitic c=50f
-xwbc nb_cm 0 cparasitic c=50f
-xwbb nb_buf 0 cparasitic c=50f
-
-* vcm, diode vgs plus an rppd drop
-xrv1 vdd vcm 0 rppd w=1u l=208u b=0
-xrv2 vcm vcmd 0 rppd w=1u l=87u b=0
-xdv vcmd vcmd 0 0 sg13_lv_nmos w=2u l=1u
-xcv vcm 0 cap_cmim w=20u l=20u
+* bias lines and vcm
+xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
 
 * trim pins through a real driver impedance
 vt0 t0s 0 {vdd * (code - 2 * floor(code / 2))}
@@ -50,9 +36,3 @@ bexp 0 xp i = {kmir} * v(sig)
 bexn xn 0 i = {kmir} * v(sig)
 beyp 0 yp i = {kmir} * v(sig)
 beyn yn 0 i = {kmir} * v(sig)
-
-* device under test
-xbq xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd 0 obl_biquad
-xbuf yp yn outp outn nb_buf vdd 0 obl_buffer
-clp outp 0 2p
-cln outn 0 2p

@@ -5,8 +5,8 @@ obelune event: power-up, one full-scale SiPM event, then two 50 ns apart
 .param qfs = 4p
 .param nfs = {sipm_nf(qfs)}
 .param tramp = 1u
-.param tevent = 4u
-.param tpair = 4.6u
+.param tevent = 6u
+.param tpair = 6.6u
 
 * supply ramp through the package
 vsupply supply 0 pwl(0 0 {tramp} {vdd})
@@ -33,16 +33,27 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(in) v(outp) v(outn) v(xdut.yp) v(xdut.yn) i(vpin) i(vsupply)
-tran 0.2n 5u 0 1n
+save v(in) v(outp) v(outn) v(xdut.yp) v(xdut.yn) v(xdut.xp) v(xdut.xn) i(vpin) i(vsupply)
+tran 0.2n 7u 0 2n
 let vout = v(outp) - v(outn)
 let vy = v(xdut.yp) - v(xdut.yn)
 let iin = i(vpin)
 set wr_singlescale
 set wr_vecnames
 wrdata event.txt vout vy iin
+let vx = v(xdut.xp) - v(xdut.xn)
+let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
+meas tran vy_idle avg vy from=5.5u to=5.9u
+meas tran vx_idle avg vx from=5.5u to=5.9u
+meas tran ycm_idle avg ycm from=5.5u to=5.9u
+let y_baseline_mv = vy_idle * 1000
+let x_baseline_mv = vx_idle * 1000
+let y_cm_mv = ycm_idle * 1000
+echo "y_baseline_mv = $&y_baseline_mv"
+echo "x_baseline_mv = $&x_baseline_mv"
+echo "y_cm_mv = $&y_cm_mv"
 let vin_mv = v(in)[length(v(in)) - 1] * 1000
-meas tran isupply avg i(vsupply) from=3u to=3.9u
+meas tran isupply avg i(vsupply) from=5u to=5.9u
 let idd_ua = -isupply * 1e6
 echo "vin_idle_mv = $&vin_mv"
 echo "idd_idle_ua = $&idd_ua"

@@ -28,34 +28,42 @@ let vin_mv = v(in1) * 1000
 let idd_ua = -i(vsupply) * 1e6 / 2
 echo "vin_mv = $&vin_mv"
 echo "idd_ua = $&idd_ua"
-let bias_ok = (vin_mv > 150) & (vin_mv < 450) & (idd_ua > 1000) & (idd_ua < 4000)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+set bias_flag = $&bias_ok
 
 noise v(outp1, outn1) isig1 dec 10 1meg 100meg
-let f = frequency
+noise v(outp2, outn2) isig2 dec 10 1meg 100meg
+setplot noise1
 let k = 0
 let kbest = 0
-while k < length(f)
-  if abs(f[k] - 10meg) < abs(f[kbest] - 10meg)
+while k lt length(frequency)
+  if abs(frequency[k] - 10meg) lt abs(frequency[kbest] - 10meg)
     let kbest = k
   end
   let k = k + 1
 end
-let in_c100p = inoise_spectrum[kbest] * 1e12
-setplot const
-noise v(outp2, outn2) isig2 dec 10 1meg 100meg
-let in_sipm = inoise_spectrum[kbest] * 1e12
+let in_c100p = noise1.inoise_spectrum[kbest] * 1e12
+let in_sipm = noise3.inoise_spectrum[kbest] * 1e12
 let worst = in_c100p
-if in_sipm > worst
+if in_sipm gt worst
   let worst = in_sipm
 end
 echo "in_10meg_c100p_pa = $&in_c100p"
 echo "in_10meg_sipm_pa = $&in_sipm"
-if bias_ok
+if $bias_flag
   echo "in_10meg_pa = $&worst"
 else
   echo "bias off: the channel did not reach its operating point"
   echo "in_10meg_pa = 1e9"
 end
-echo "bias_ok = $&bias_ok"
+echo "bias_ok = $bias_flag"
+
+* one point at 10 mhz with a vector for every noise source, split by obelune.post noise
+* the reference figure goes into the same file for its sum check
+noise v(outp1, outn1) isig1 lin 1 10meg 10meg 1
+setplot noise5
+let in_10meg_c100p = noise1.in_c100p
+set filetype=ascii
+write noise_contrib.raw
 .endc
 .end

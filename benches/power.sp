@@ -18,9 +18,9 @@ cloadn outn 0 2p
 
 .control
 save i(vsupply) v(vdd) v(in)
-tran 1n 4u 0 5n
-meas tran isupply avg i(vsupply) from=3u to=4u
-meas tran vsup avg v(vdd) from=3u to=4u
+tran 1n 6u 0 5n
+meas tran isupply avg i(vsupply) from=5u to=6u
+meas tran vsup avg v(vdd) from=5u to=6u
 let p_mw = -isupply * vsup * 1000
 let idd_ua = -isupply * 1e6
 echo "idd_ua = $&idd_ua"

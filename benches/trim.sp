@@ -30,11 +30,10 @@ cloadn outn 0 2p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(in)
-let code = 0
-while code < 8
-  let b0 = code % 2
-  let b1 = floor(code / 2) % 2
-  let b2 = floor(code / 4)
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4)
   alterparam bit0 = $&b0
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
@@ -42,10 +41,9 @@ while code < 8
   tran 0.2n 600n 0 1n
   let vout = v(outp) - v(outn)
   let vin_mv = v(in)[0] * 1000
-  echo "vin_code$&code""_mv = $&vin_mv"
-  wrdata trim_code$&code.txt vout
+  echo "vin_code{$code}_mv = $&vin_mv"
+  wrdata trim_code{$code}.txt vout
   setplot const
-  let code = code + 1
 end
 .endc
 .end

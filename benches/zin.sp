@@ -26,13 +26,14 @@ echo "vin_mv = $&vin_mv"
 echo "idd_ua = $&idd_ua"
 echo "vsd_amp_load_mv = $&vsd_load_mv"
 echo "vds_cg_mv = $&vds_cg_mv"
-let bias_ok = (vin_mv > 150) & (vin_mv < 450) & (idd_ua > 1000) & (idd_ua < 4000)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+set bias_flag = $&bias_ok
 
 ac dec 20 1k 30meg
 let zin = abs(v(in) / i(vpin))
 let zmax = vecmax(zin)
 let zdc = zin[0]
-if bias_ok
+if $bias_flag
   echo "zin_max_ohm = $&zmax"
   echo "zin_dc_ohm = $&zdc"
 else
@@ -40,6 +41,6 @@ else
   echo "zin_max_ohm = 1e9"
   echo "zin_dc_ohm = 1e9"
 end
-echo "bias_ok = $&bias_ok"
+echo "bias_ok = $bias_flag"
 .endc
 .end

@@ -1,69 +1,105 @@
-* obl_mirror: level-shifted pmos input, differential copies, nmos fold, dc cancellation
+* obl_mirror: level-shifted pmos input, differential copies, cascoded nmos, nmos fold, dc cancellation
 
 .subckt obl_mirror drain xp xn yp yn nb_mir pb_mir vdd vss
 
-* input diode, gate shifted down by the follower so the cg device keeps its vds
-xpin1 drain gm pdeg1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpin2 drain gm pdeg2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpin3 drain gm pdeg3 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpin4 drain gm pdeg4 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xrin1 vdd pdeg1 vss rppd w=2u l=2u b=0
-xrin2 vdd pdeg2 vss rppd w=2u l=2u b=0
-xrin3 vdd pdeg3 vss rppd w=2u l=2u b=0
-xrin4 vdd pdeg4 vss rppd w=2u l=2u b=0
+* input diode, four units
+xpin1 drain gm pdeg1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ 62.5 ua a unit at gm/id near 7, l = 1 um doubles the copies' output resistance
+xpin2 drain gm pdeg2 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xpin3 drain gm pdeg3 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xpin4 drain gm pdeg4 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xrin1 vdd pdeg1 vss rppd w=2u l=2u b=0  $ about 280 ohm, 17 mv of degeneration evens out the units
+xrin2 vdd pdeg2 vss rppd w=2u l=2u b=0  $ unit
+xrin3 vdd pdeg3 vss rppd w=2u l=2u b=0  $ unit
+xrin4 vdd pdeg4 vss rppd w=2u l=2u b=0  $ unit
 
 * level shift
-xsf vdd drain gm vss sg13_lv_nmos w=40u l=2u ng=4
-xcb drain gm cap_cmim w=20u l=20u
-xsfsink gm nbf vss vss sg13_lv_nmos w=8u l=1u ng=4
+* The follower holds the pmos gate one nmos vgs below drain, so the common-gate
+* device keeps about 0.4 v of vds at 1.08 v. xcb bypasses the follower at high
+* frequency. It also sets the drain impedance that the regulation loop sees:
+* 4.5 pf left 50 deg with the sensor at ff_cold and 0.6 pf left 52 deg with
+* 100 pf, so 1.1 pf balances the two and accepts 29% current peaking near
+* 100 mhz, far above the shaper's band.
+xsf vdd drain gm vss sg13_lv_nmos w=40u l=2u ng=4  $ weak inversion, vgs near 0.29 v is the shift
+xcb drain gm cap_cmim w=27u l=27u  $ 1.1 pf bypass, sets the drain impedance that both regulation-loop sources see
+xsfsink gm nbf vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 40 ua by the bias convention, follower pole above the mirror's
 
-* copies of k(ib - i), three units of four
-xpa1 xn gm ddeg_a1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpa2 xn gm ddeg_a2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpa3 xn gm ddeg_a3 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xra1 vdd ddeg_a1 vss rppd w=2u l=2u b=0
-xra2 vdd ddeg_a2 vss rppd w=2u l=2u b=0
-xra3 vdd ddeg_a3 vss rppd w=2u l=2u b=0
+* copies of k(ib - i), three units of four for k = 0.75
+xpa1 xn gm ddeg_a1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ direct copy into xn
+xpa2 xn gm ddeg_a2 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xpa3 xn gm ddeg_a3 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xra1 vdd ddeg_a1 vss rppd w=2u l=2u b=0  $ matched to the input units
+xra2 vdd ddeg_a2 vss rppd w=2u l=2u b=0  $ unit
+xra3 vdd ddeg_a3 vss rppd w=2u l=2u b=0  $ unit
 
-xpb1 fx gm ddeg_b1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpb2 fx gm ddeg_b2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpb3 fx gm ddeg_b3 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xrb1 vdd ddeg_b1 vss rppd w=2u l=2u b=0
-xrb2 vdd ddeg_b2 vss rppd w=2u l=2u b=0
-xrb3 vdd ddeg_b3 vss rppd w=2u l=2u b=0
+xpb1 fx gm ddeg_b1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ feeds the x fold
+xpb2 fx gm ddeg_b2 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xpb3 fx gm ddeg_b3 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xrb1 vdd ddeg_b1 vss rppd w=2u l=2u b=0  $ matched to the input units
+xrb2 vdd ddeg_b2 vss rppd w=2u l=2u b=0  $ unit
+xrb3 vdd ddeg_b3 vss rppd w=2u l=2u b=0  $ unit
 
-xpc1 yn gm ddeg_c1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpc2 yn gm ddeg_c2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpc3 yn gm ddeg_c3 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xrc1 vdd ddeg_c1 vss rppd w=2u l=2u b=0
-xrc2 vdd ddeg_c2 vss rppd w=2u l=2u b=0
-xrc3 vdd ddeg_c3 vss rppd w=2u l=2u b=0
+xpc1 yn gm ddeg_c1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ direct copy into yn
+xpc2 yn gm ddeg_c2 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xpc3 yn gm ddeg_c3 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xrc1 vdd ddeg_c1 vss rppd w=2u l=2u b=0  $ matched to the input units
+xrc2 vdd ddeg_c2 vss rppd w=2u l=2u b=0  $ unit
+xrc3 vdd ddeg_c3 vss rppd w=2u l=2u b=0  $ unit
 
-xpd1 fy gm ddeg_d1 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpd2 fy gm ddeg_d2 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xpd3 fy gm ddeg_d3 vdd sg13_lv_pmos w=10u l=0.5u ng=2
-xrd1 vdd ddeg_d1 vss rppd w=2u l=2u b=0
-xrd2 vdd ddeg_d2 vss rppd w=2u l=2u b=0
-xrd3 vdd ddeg_d3 vss rppd w=2u l=2u b=0
+xpd1 fy gm ddeg_d1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ feeds the y fold
+xpd2 fy gm ddeg_d2 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xpd3 fy gm ddeg_d3 vdd sg13_lv_pmos w=20u l=1u ng=4  $ unit
+xrd1 vdd ddeg_d1 vss rppd w=2u l=2u b=0  $ matched to the input units
+xrd2 vdd ddeg_d2 vss rppd w=2u l=2u b=0  $ unit
+xrd3 vdd ddeg_d3 vss rppd w=2u l=2u b=0  $ unit
 
-* nmos fold, sinks k(ib - i) from the p sides
-xfxd fx fx vss vss sg13_lv_nmos w=36u l=1u ng=4
-xfxo xp fx vss vss sg13_lv_nmos w=36u l=1u ng=4
-xfyd fy fy vss vss sg13_lv_nmos w=36u l=1u ng=4
-xfyo yp fy vss vss sg13_lv_nmos w=36u l=1u ng=4
+* cascoded nmos fold, sinks k(ib - i) from the p sides
+* The diode's gate is taken above its cascode, so both halves of each fold
+* run at the same vds.
+xfxd fxs fx vss vss sg13_lv_nmos w=36u l=1u ng=4  $ 1:1 fold, gm/id near 10
+xfxdc fx vcn fxs vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, density of the vcn diode
+xfxo fxo fx vss vss sg13_lv_nmos w=36u l=1u ng=4  $ matched to xfxd
+xfxoc xp vcn fxo vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, output resistance near 300 kohm at tt
+xfyd fys fy vss vss sg13_lv_nmos w=36u l=1u ng=4  $ 1:1 fold, gm/id near 10
+xfydc fy vcn fys vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, density of the vcn diode
+xfyo fyo fy vss vss sg13_lv_nmos w=36u l=1u ng=4  $ matched to xfyd
+xfyoc yp vcn fyo vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, output resistance near 300 kohm at tt
 
-* dc cancellation: k ib from the same bias convention as the input sink
-xcxn xn nbf vss vss sg13_lv_nmos w=38u l=1u ng=19
-xcyn yn nbf vss vss sg13_lv_nmos w=38u l=1u ng=19
-xcxp xp pbf vdd vdd sg13_lv_pmos w=76u l=1u ng=19
-xcyp yp pbf vdd vdd sg13_lv_pmos w=76u l=1u ng=19
+* dc cancellation with the shaper's offsets
+* Each side of x is left about 35 ua short of the copy it cancels, which
+* places y's baseline near -230 mv, and each side of y about 25 ua short,
+* which holds x near zero. The nmos sinks run at 0.2 v of vds under their
+* cascodes, so they carry about 10 % less than their finger count.
+xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 140 ua at 0.2 v of vds
+xcxnt cxn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the x offset
+xcxnc xn vcn cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the vcn diode
+xcyn cyn nbf vss vss sg13_lv_nmos w=34u l=1u ng=17  $ 17 fingers, 150 ua at 0.2 v of vds
+xcynt cyn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the y offset
+xcync yn vcn cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the vcn diode
+xcxp xp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua in 8u/2u units, l = 2 um for about 140 kohm
+xcyp yp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua
+xcypt yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
 
-* bias line filters, below 1 mhz
-xrfn1 nb_mir nbm vss rppd w=0.5u l=96u b=0
-xrfn2 nbm nbf vss rppd w=0.5u l=96u b=0
-xcfn nbf vss cap_cmim w=40u l=40u
-xrfp1 pb_mir pbm vss rppd w=0.5u l=96u b=0
-xrfp2 pbm pbf vss rppd w=0.5u l=96u b=0
-xcfp vdd pbf cap_cmim w=40u l=40u
+* local pmos reference of the cancellation sources
+xcpn pcd nbf vss vss sg13_lv_nmos w=4u l=1u ng=2  $ 20 ua by the bias convention
+xcpd pcd pcd vdd vdd sg13_lv_pmos w=16u l=2u ng=2  $ two 10 ua units of 8u/2u, the sources' unit
+xrcp1 pcd pcm vss rppd w=0.5u l=96u b=0  $ 50 kohm
+xrcp2 pcm pcf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
+xccp vdd pcf cap_cmim w=40u l=40u  $ 2.4 pf, filters the diode's noise near 700 khz
+
+* cascode bias
+* The gate sits one diode vgs plus 10 ua times 20 kohm above vss. The bias
+* current follows the core's 1/r, so the drop holds over the corners.
+xvcnp vcn pbf vdd vdd sg13_lv_pmos w=4u l=1u  $ 10 ua by the bias convention
+xrvcn vcn vcnd vss rppd w=0.5u l=37.5u b=0  $ 20 kohm, about 0.2 v of vds for the fold and sinks
+xvcnd vcnd vcnd vss vss sg13_lv_nmos w=2u l=1u  $ 5 ua/um like the nmos cascodes
+xcvcn vcn vss cap_cmim w=20u l=20u  $ 0.6 pf, holds vcn against kickback
+
+* bias line filters, near 700 khz
+xrfn1 nb_mir nbm vss rppd w=0.5u l=96u b=0  $ 50 kohm
+xrfn2 nbm nbf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
+xcfn nbf vss cap_cmim w=40u l=40u  $ 2.4 pf
+xrfp1 pb_mir pbm vss rppd w=0.5u l=96u b=0  $ 50 kohm
+xrfp2 pbm pbf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
+xcfp vdd pbf cap_cmim w=40u l=40u  $ 2.4 pf, referred to vdd like the pmos gates
 
 .ends obl_mirror

@@ -19,8 +19,8 @@ xcmx xp xn vcm cmcx nb_cm vdd vss obl_cmfb
 xcmy yp yn vcm cmcy nb_cm vdd vss obl_cmfb
 
 * integrating capacitors
-xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.9p
-xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.44p
+xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=1.28p cfixed=0.35p
+xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.54p cfixed=0.15p
 
 * wire loads
 xwxp xp vss cparasitic c=20f

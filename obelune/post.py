@@ -139,14 +139,188 @@ def trim(args):
     return figures
 
 
-def loop(args):
-    path = locate(args.file)
+def margin_of(name, vector):
+    path = locate(name)
     columns = wave.read(path)
-    gain = wave.column(columns, args.vector, path)
+    gain = wave.column(columns, vector, path)
     if not np.iscomplexobj(gain):
-        raise PostError(f"{path}: loop gain {args.vector!r} is not complex")
-    margin, ugf = measure.phase_margin(wave.scale(columns), gain)
+        raise PostError(f"{path}: loop gain {vector!r} is not complex")
+    return measure.phase_margin(wave.scale(columns), gain)
+
+
+def loop(args):
+    margin, ugf = margin_of(args.file, args.vector)
     return {args.name: margin, f"{args.name}_ugf_mhz": ugf / 1e6}
+
+
+def figure_files(text):
+    name, _, files = text.partition("=")
+    names = [part for part in files.split(",") if part.strip()]
+    if not name.strip() or not names:
+        raise argparse.ArgumentTypeError(f"expected NAME=FILE[,FILE...]: {text!r}")
+    return name.strip(), names
+
+
+def loops(args):
+    figures = {}
+    for name, files in args.margin:
+        results = [margin_of(file, args.vector) for file in files]
+        worst = min(range(len(results)), key=lambda index: results[index][0])
+        figures[name] = results[worst][0]
+        figures[f"{name}_ugf_mhz"] = results[worst][1] / 1e6
+    return figures
+
+
+# blocks of the channel, by instance path below the channel, first match wins
+NOISE_BLOCKS = (
+    ("bias", "xbias."),
+    ("cg", "xfront.xrcg.xcg."),
+    ("sink", "xfront.xrcg."),
+    ("regamp", "xfront.xregamp."),
+    ("mirror", "xmirror."),
+    ("shaper", "xshaper."),
+    ("buffer", "xbuffer."),
+)
+
+
+def read_raw(path):
+    """Names and values of an ngspice ascii raw file with real vectors.
+
+    Names are lower case and may repeat (the kit's models give some noise
+    sources of one device the same name), so they are returned as a list in
+    file order with an array of shape (points, variables).
+    """
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    header = {}
+    start = None
+    for index, line in enumerate(lines):
+        if line.strip() == "Variables:":
+            start = index + 1
+            break
+        key, _, value = line.partition(":")
+        header[key.strip().lower()] = value.strip()
+    if start is None:
+        raise PostError(f"{path}: not an ngspice raw file (no variable list)")
+    if "complex" in header.get("flags", "").lower():
+        raise PostError(f"{path}: complex data, expected a noise spectrum")
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise PostError(f"{path}: no readable variable and point counts") from None
+    if count < 1 or points < 1:
+        raise PostError(f"{path}: no data")
+
+    names = []
+    for offset, line in enumerate(lines[start:start + count]):
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(offset):
+            raise PostError(f"{path}:{start + offset + 1}: garbled variable line {line.strip()!r}")
+        names.append(fields[1].lower())
+    values_at = start + count
+    if len(names) != count or values_at >= len(lines) or lines[values_at].strip() != "Values:":
+        raise PostError(f"{path}: {len(names)} of {count} variables before the values")
+
+    fields = " ".join(lines[values_at + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise PostError(f"{path}: {len(fields)} value fields, expected {points * (count + 1)}")
+    table = np.empty((points, count))
+    for point in range(points):
+        row = fields[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise PostError(f"{path}: point {point} is numbered {row[0]!r}")
+        try:
+            table[point] = [float(field) for field in row[1:]]
+        except ValueError:
+            raise PostError(f"{path}: non-numeric value at point {point}") from None
+    if not np.all(np.isfinite(table)):
+        raise PostError(f"{path}: non-finite value")
+    return names, table
+
+
+def noise_sources(names):
+    """Index of each device's total noise vector, by device path.
+
+    ngspice names a device total onoise_<letter>.<path>.<element> and each of
+    its sources the same with a suffix after an underscore. A name is a
+    source when cutting it at one of its underscores gives another name.
+    The element inside a kit instance is dropped, so the device is the path
+    of the kit instance (xdut1.xmirror.xpin1).
+    """
+    present = set(names)
+    devices = {}
+    for index, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        cuts = [position for position, character in enumerate(name) if character == "_"]
+        if any(name[:position] in present for position in cuts if position > len("onoise")):
+            continue
+        parts = name[len("onoise_"):].split(".")
+        device = ".".join(parts[1:-1]) if len(parts) > 2 else ".".join(parts)
+        if device in devices:
+            raise PostError(f"device {device} has two total noise vectors")
+        devices[device] = index
+    return devices
+
+
+def noise(args):
+    path = locate(args.file)
+    names, table = read_raw(path)
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum", args.reference):
+        if needed not in names:
+            raise PostError(f"{path}: no vector {needed!r}")
+    frequency = table[:, names.index("frequency")]
+    point = int(np.argmin(np.abs(frequency - args.frequency)))
+    if abs(frequency[point] - args.frequency) > 0.01 * args.frequency:
+        raise PostError(f"{path}: no point near {args.frequency:g} Hz (nearest {frequency[point]:g} Hz)")
+    row = table[point]
+    inoise = row[names.index("inoise_spectrum")]
+    onoise = row[names.index("onoise_spectrum")]
+    reference = row[names.index(args.reference)]
+    if not (inoise > 0 and onoise > 0 and reference > 0):
+        raise PostError(f"{path}: input noise, output noise and {args.reference} must be positive")
+
+    devices = noise_sources(names)
+    output_total = np.sqrt(sum(row[index] ** 2 for index in devices.values()))
+    if abs(output_total - onoise) > 0.01 * onoise:
+        raise PostError(
+            f"{path}: device totals add up to {output_total:.4g} V/rtHz, "
+            f"onoise_spectrum is {onoise:.4g}: sources are missing"
+        )
+
+    # input-referred share of each device in pA/rtHz
+    prefix = args.instance + "."
+    shares = {}
+    blocks = {block: 0.0 for block, _ in NOISE_BLOCKS}
+    for device, index in devices.items():
+        if not device.startswith(prefix):
+            continue
+        inside = device[len(prefix):] + "."
+        block = next((block for block, start in NOISE_BLOCKS if inside.startswith(start)), None)
+        if block is None:
+            raise PostError(f"{path}: device {device} belongs to no block")
+        share = row[index] * inoise / onoise * 1e12
+        shares[device] = (block, share)
+        blocks[block] += share ** 2
+    if len(shares) < 3:
+        raise PostError(f"{path}: {len(shares)} devices under {args.instance}, expected at least three")
+
+    figures = {f"noise_{block}_pa": np.sqrt(power) for block, power in blocks.items()}
+    total = np.sqrt(sum(blocks.values()))
+    if abs(total - reference) > args.tolerance * reference:
+        raise PostError(
+            f"{path}: the blocks add up to {total:.4g} pA/rtHz, "
+            f"{args.reference} is {reference:.4g}"
+        )
+    figures["noise_rss_pa"] = total
+    largest = sorted(shares.items(), key=lambda item: item[1][1], reverse=True)[:3]
+    notes = []
+    for rank, (device, (block, share)) in enumerate(largest, start=1):
+        figures[f"noise_top{rank}_pa"] = share
+        notes.append(f"largest contributor {rank}: {device} ({block}, {share:.4g} pA/rtHz)")
+    return figures, notes
 
 
 def parser():
@@ -179,6 +353,21 @@ def parser():
     stability.add_argument("--name", required=True)
     stability.add_argument("--vector", default="T")
     stability.set_defaults(run=loop)
+
+    several = kinds.add_parser("loops", help="worst phase margin of each group of loop gains")
+    several.add_argument("--margin", type=figure_files, action="append", required=True,
+                         help="NAME=FILE[,FILE...]")
+    several.add_argument("--vector", default="T")
+    several.set_defaults(run=loops)
+
+    spectrum = kinds.add_parser("noise", help="input-referred noise of each block and the largest devices")
+    spectrum.add_argument("--file", required=True, help="ascii raw file of one noise analysis")
+    spectrum.add_argument("--instance", default="xdut1", help="channel instance to split")
+    spectrum.add_argument("--frequency", type=number, default=number("10meg"))
+    spectrum.add_argument("--reference", default="in_10meg_c100p",
+                          help="vector in the file with the input noise in pA/rtHz")
+    spectrum.add_argument("--tolerance", type=float, default=0.03, help="relative, for the reference")
+    spectrum.set_defaults(run=noise)
     return main
 
 
@@ -189,12 +378,16 @@ def main(argv=None):
     except (PostError, wave.WaveError, measure.MeasureError) as error:
         print(f"obelune.post {args.kind}: {error}", file=sys.stderr)
         return 1
+    # a kind may add plain lines to print below its figures
+    figures, notes = figures if isinstance(figures, tuple) else (figures, [])
     for name, value in figures.items():
         if not np.isfinite(value):
             print(f"obelune.post {args.kind}: {name} is not finite", file=sys.stderr)
             return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    for line in notes:
+        print(line)
     return 0
 
 

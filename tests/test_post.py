@@ -194,3 +194,30 @@ def test_command_line_exit_status(tmp_path):
     )
     assert bad.returncode != 0 and bad.stdout == ""
     assert "non-numeric" in bad.stderr
+
+
+def two_pole_file(path, second_pole):
+    f = np.logspace(1, 9, 400)
+    gain = 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / second_pole))
+    lines = [" frequency       T               T               "]
+    lines += [f" {x: .8e} {g.real: .8e} {g.imag: .8e}" for x, g in zip(f, gain)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_loops_takes_the_worst_of_a_group(tmp_path, monkeypatch, capsys, order):
+    # a second pole at 1 MHz leaves about 52 deg, one at 10 MHz about 84 deg
+    two_pole_file(tmp_path / "low.txt", 1e6)
+    two_pole_file(tmp_path / "high.txt", 1e7)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    group = ",".join(f"{name}.txt" for name in order)
+    printed = figures(capsys, ["loops", "--margin", f"pm_cmfb_deg={group}", "--margin", "pm_one_deg=high.txt"])
+    assert printed["pm_cmfb_deg"] == pytest.approx(51.8, abs=1.0)
+    assert printed["pm_one_deg"] == pytest.approx(84.3, abs=1.0)
+
+
+def test_loops_missing_file_fails(tmp_path, monkeypatch, capsys):
+    two_pole_file(tmp_path / "high.txt", 1e7)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loops", "--margin", "pm_deg=high.txt,absent.txt"]) == 1
+    assert capsys.readouterr().out == ""
