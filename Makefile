@@ -5,16 +5,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim test unit signoff crossings clean
+.PHONY: all event sim block test unit signoff crossings plots clean
 
 all: test
 
 # main job: one full-scale event through the channel at the typical corner
 event:
-	signoff sim signoff/obelune.toml event --corner tt
+	signoff sim signoff/obelune.toml event --corner tt --samples 0
 
 sim:
 	signoff sim signoff/obelune.toml $(BENCH) --corner $(CORNER)
+
+# block benches used while designing
+block:
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -29,9 +33,15 @@ test: unit signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 crossings:
-	signoff sim signoff/obelune.toml zin --corner ss_cold
-	signoff sim signoff/obelune.toml zin --corner ff_cold --at temp=85,vdd=1.08
-	signoff sim signoff/obelune.toml zin --corner ff_cold --at temp=85,vdd=1.32
+	signoff sim signoff/obelune.toml headroom --corner ff_cold --at temp=85 --at vdd=1.08,1.32
+	signoff sim signoff/obelune.toml zin --corner ff_cold --at temp=85 --at vdd=1.08,1.32
+	signoff sim signoff/obelune.toml stability --corner ff_cold --at temp=85 --at vdd=1.08,1.32
+	signoff sim signoff/obelune.toml stability --corner ss_cold --at vdd=1.32
+	signoff sim benches/blocks.toml bias_op --corner ss_cold --at vdd=1.32
+
+# datasheet plots from the run folders of the last signoff run (needs matplotlib)
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -18,8 +18,8 @@ xgq1 yn yp yp yn cmcyb nb_gm vdd 0 obl_gm
 xgq2 yn yp yp yn cmcyb nb_gm vdd 0 obl_gm
 xcmx xp xn vcm cmcxa nb_cm vdd 0 obl_cmfb
 xcmy yp yn vcm cmcya nb_cm vdd 0 obl_cmfb
-xcapx xp xn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=1.05p
-xcapy yp yn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=0.44p
+xcapx xp xn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=1.28p cfixed=0.35p
+xcapy yp yn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=0.54p cfixed=0.15p
 xwxp xp 0 cparasitic c=20f
 xwxn xn 0 cparasitic c=20f
 xwyp yp 0 cparasitic c=20f

@@ -43,15 +43,19 @@ set wr_vecnames
 wrdata event.txt vout vy iin
 let vx = v(xdut.xp) - v(xdut.xn)
 let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
+let outcm = (v(outp) + v(outn)) / 2
 meas tran vy_idle avg vy from=5.5u to=5.9u
 meas tran vx_idle avg vx from=5.5u to=5.9u
 meas tran ycm_idle avg ycm from=5.5u to=5.9u
+meas tran outcm_idle avg outcm from=5.5u to=5.9u
 let y_baseline_mv = vy_idle * 1000
 let x_baseline_mv = vx_idle * 1000
 let y_cm_mv = ycm_idle * 1000
 echo "y_baseline_mv = $&y_baseline_mv"
 echo "x_baseline_mv = $&x_baseline_mv"
 echo "y_cm_mv = $&y_cm_mv"
+let out_cm_mv = outcm_idle * 1000
+echo "out_cm_mv = $&out_cm_mv"
 let vin_mv = v(in)[length(v(in)) - 1] * 1000
 meas tran isupply avg i(vsupply) from=5u to=5.9u
 let idd_ua = -isupply * 1e6

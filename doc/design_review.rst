@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before design work by reviewers who had no part in it, and again by a
 second reading of the plan and the specification. Each finding below was worked as a concrete case by
 hand analysis. The table gives the case, its severity, the fix taken into the design (or the reason for
-none) and the bench or run that covers it. The status column says what the present schematic run shows.
+none) and the bench or run that covers it.
 
 First review
 ------------
@@ -109,24 +109,31 @@ Second review
    * - S1
      - With Cq = 0.1 fF the time constant tau_q = Rq·Cq = 0.18 ns is shorter than tau_i and tau_d, so
        the fast spike of the current pulse hardly appears. A sensor with Cq = 2 fF and Cd = 23.1 fF
-       (same charge and tau_r) peaks near 340 uA, above I_B = 250 uA, and the common-gate device cuts
-       off during the spike.
+       (same charge and tau_r) was expected to peak near 340 uA, above I_B = 250 uA, and to cut the
+       common-gate device off.
      - moderate
-     - Not built yet. The locked rows keep the stated sensor. A second event bench with the spiking
-       sensor is to check that the charge still reaches the output when the common-gate device cuts off
-       for a few nanoseconds, because the excess charge waits on the input capacitance.
-     - Listed in ``signoff/pending`` as ``spike_sensor``.
+     - The locked rows keep the stated sensor. The event_spike bench fires both sensors into two
+       channels in one transient. The spike reaches 164 to 253 uA at the pin, not 340 uA, because it
+       divides between the sensor's own 16.6 pF and the input. The common-gate device keeps at least
+       3.2 uA (ss_cold), `in` rises by 12 to 14 mV and the full charge reaches the output. The 150 uA
+       row holds for the stated sensor only.
+     - Project row ``spike_charge`` (peak output with the spiking sensor over that with the stated
+       sensor, 0.95 to 1.15) at every corner.
    * - S2
      - No locked corner is fast and hot, where the input potential is lowest and the input sink may
        leave saturation while the cancellation sources do not.
      - serious
-     - The sink is sized at gm/Id near 10 for a saturation voltage near 0.15 V. The zin bench prints the
-       sink's drain voltage, and ``make crossings`` runs it at ff, 85 C and both supply limits.
-     - Listed in ``signoff/pending`` as ``fast_hot_crossing`` until a row holds it.
+     - The sink is sized for a saturation voltage near 0.15 V and the amplifier's input device holds
+       `in` near 0.30 V. At ff, 85 C the sink keeps 21 mV (1.08 V) and 25 mV (1.32 V) above its Vdsat.
+       The y baseline moves to -297 and -328 mV there, because the bias currents rise with
+       temperature.
+     - Project rows ``sink_headroom`` at every corner and ``sink_headroom_hot`` at ff, 85 C and both
+       supply ends (headroom bench).
    * - S3
      - The outputs idle at a negative differential voltage, which the port table did not say, so a
        user's threshold set from zero would be wrong.
      - moderate
-     - The port table states the idle differential voltage and the output common mode, and the peak is
-       measured from the baseline.
-     - The event bench prints ``baseline_mv``.
+     - The port table states the idle differential output (-200 mV within 120 mV) and the output common
+       mode, and the peak is measured from the baseline before the event.
+     - Project rows ``output_baseline`` at every corner and ``output_baseline_mismatch`` over 20
+       mismatch samples (event bench, ``baseline_mv``).

@@ -22,12 +22,12 @@ PMOS cascodes were left out. The n side of y rests 115 mV above vcm, and at ss_h
 | fold, both halves | 36u/1u, 4 fingers, cascode of the same size | 1:1, about 190 uA |
 | NMOS cancellation sinks | 16 and 17 fingers of 2u/1u, cascodes of 5 uA/um | offsets of x and y |
 | PMOS cancellation sources | 14 units of 8u/2u on each of xp and yp | l = 2 um for output resistance |
-| xcb | 4.5 pF | keeps the peaking of the input loop near 7% with the larger gate node |
+| xcb | 1.1 pF | balances the regulation loop's margin with the sensor and with 100 pF; the mirror's transfer peaks 29% near 100 MHz |
 | vcn reference | 10 uA, 20 kOhm, 2u/1u diode | about 0.2 V of Vds under the cascodes |
 
 ## Results
 
-Schematic. Mirror figures come from `build/dev/mir2_mir.sp` (obl_bias, obl_rcg_stage and the sensor, with the four outputs held at vcm), channel figures from `benches/event.sp` and `benches/noise.sp` through the dev configuration `build/dev/mir2_chan.toml` with `--samples 0`, except where noted.
+Schematic. Mirror figures come from `signoff sim benches/blocks.toml mirror_ac` (obl_bias, obl_rcg_stage and the sensor, with the four outputs held at vcm), channel figures from `benches/event.sp` and `benches/noise.sp` without mismatch samples, except where noted. They were taken with a 4.5 pF bypass xcb, before it was reduced to 1.1 pF (see doc/notes/channel.md).
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -54,7 +54,7 @@ The first version measured 13 to 15 kOhm at every node at tt. With 20 mismatch s
 |---|---|---|
 | copies 13% below the input units with PMOS cascodes at 0.2 V of Vsd | the 0.5 um units have a Vdsat near 0.25 V, and a cascode does not fit under vdd - vcm at ss_hot | PMOS cascodes removed, units lengthened to 1 um |
 | xp and yp at 65 kOhm with the NMOS fold cascoded | the PMOS cancellation sources of 1 um limit the node | sources of 2 um from a local diode |
-| 45% peaking of the input loop after lengthening the units | the gate node grew fourfold while xcb stayed at 0.6 pF | xcb raised to 4.5 pF |
+| 45% peaking of the input loop after lengthening the units | the gate node grew fourfold while xcb stayed at 0.6 pF | xcb raised to 4.5 pF, later set to 1.1 pF for the regulation loop (doc/notes/channel.md) |
 
 ## Open points
 

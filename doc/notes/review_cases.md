@@ -66,7 +66,7 @@ A time step five times finer changed every figure by less than 0.3% at tt and ss
 
 The bias check asks for `in` between 0.1 and 0.5 V and a supply current between 1 and 4 mA. When it fails, both margins are printed as -1000. The sink's current is left out of the check, because its fall is what the testbench looks for.
 
-The fast and hot crossing is run as `signoff sim CONFIG headroom --corner ff_cold --at temp=85 --at vdd=1.08,1.32`. Two `--at` options combine, so that one call covers both supply ends.
+The fast and hot crossing is run as `signoff sim signoff/obelune.toml headroom --corner ff_cold --at temp=85 --at vdd=1.08,1.32`. Two `--at` options combine, so that one call covers both supply ends.
 
 ### Results
 
