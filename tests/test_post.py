@@ -7,20 +7,10 @@ import numpy as np
 import pytest
 
 from obelune import post
+from signals import shaped, uneven_time
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-
-
-def shaped(t, start, tau, amplitude):
-    x = np.clip((t - start) / tau, 0, None)
-    return amplitude * x**2 * np.exp(2 * (1 - x))
-
-
-def uneven_time(stop):
-    steps = np.resize([0.3e-9, 1.1e-9, 0.7e-9], int(stop / 0.7e-9) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
 
 
 def write(path, columns):
