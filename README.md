@@ -1,6 +1,6 @@
 # Obelune
 
-Obelune is a low-noise charge-readout channel for one SiPM of a PET detector chip, on IHP SG13G2 with 1.2 V sg13_lv devices only. The anode current enters a regulated common-gate (RCG) stage that holds the input near 0.30 V. A current mirror copies the stage's drain current into a fully differential gm-C biquad, whose zero cancels the sensor's 45 ns recovery pole, so every event leaves the channel as a unipolar semi-Gaussian pulse that peaks 20 ns after it starts. Two NMOS source followers drive the pulse off the block. A 3-bit code trims the peaking time, and a beta multiplier with its own start-up biases everything.
+Obelune is a low-noise charge-readout channel for one SiPM of a PET detector chip, on IHP SG13G2 with 1.2 V sg13_lv devices only. The anode current enters a regulated common-gate (RCG) stage that holds the input near 0.31 V. A current mirror copies the stage's drain current into a fully differential gm-C biquad, whose zero cancels the sensor's 45 ns recovery pole, so every event leaves the channel as a unipolar semi-Gaussian pulse that peaks 20 ns after it starts. Two NMOS source followers drive the pulse off the block. A 3-bit code trims the peaking time, and a beta multiplier with its own start-up biases everything.
 
 ```
  SiPM   in    +-----------+ drain +------------+ x, y +--------------+ y  +------------+
@@ -17,7 +17,7 @@ The supply runs from 1.08 to 1.32 V and the temperature from -20 to 85 C. Every 
 
 | pin | direction | description |
 |---|---|---|
-| in | input | SiPM anode, current into the pin, held near 0.30 V (299 mV at tt) |
+| in | input | SiPM anode, current into the pin, held near 0.31 V (310 mV at tt, zin bench) |
 | outp, outn | output | differential pulse from an idle level of -200 mV, 374 mV above it at 4 pC (tt, code 3), load 2 pF each, common mode 0.21 to 0.27 V (event bench, `out_cm_mv`) |
 | trim0, trim1, trim2 | input | peaking-time code, 1.2 V CMOS levels, code 3 untrimmed |
 | vdd, vss | supply | 1.08 V to 1.32 V, ground |
@@ -65,7 +65,7 @@ At ss_hot the largest noise contributions at 10 MHz, input-referred, are the reg
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the run folders of the same sign-off run.
 
-The architecture gives up headroom at 1.2 V. The input stage stacks two NMOS gate voltages under the regulation amplifier's load, so its input device must be long and in weak inversion, and the input node sits near 0.31 V, leaving the input sink about 20 mV above saturation at ff and 85 C. The transconductors have about ±0.12 V a side around their 0.65 V common mode, so the shaper's y pair rests at -230 mV to use both halves of their range, and the outputs idle below zero. The mirror cannot cascode its PMOS copies under vdd - vcm at ss_hot, which leaves 27 to 77 kOhm on the n sides of the integrating nodes.
+The architecture gives up headroom at 1.2 V. The input stage stacks two NMOS gate voltages under the regulation amplifier's load, so its input device must work in weak inversion at a low threshold, and the input node sits near 0.31 V, leaving the input sink about 20 mV above saturation at ff and 85 C. The transconductors have about ±0.12 V a side around their 0.65 V common mode, so the shaper's y pair rests at -230 mV to use both halves of their range, and the outputs idle below zero. The mirror cannot cascode its PMOS copies under vdd - vcm at ss_hot, which leaves 27 to 77 kOhm on the n sides of the integrating nodes.
 
 ## Set-up and use
 

@@ -2,7 +2,7 @@
 
 ## Signal path
 
-The SiPM's anode current i flows into `in`. The input sink of obl_rcg pulls I_B = 250 uA from `in`, and the common-gate device passes I_B - i up to `drain`. The regulation amplifier obl_regamp senses `in` and drives the common-gate device's gate, so the input impedance is that of the common-gate device divided by the loop gain. The amplifier's input device is long and in weak inversion, and its Vgs holds `in` near 0.30 V. Its PMOS load also takes the input signal through a capacitor, so that the load adds its transconductance instead of its noise. A series RC at the amplifier's output lowers its gain above 13 MHz, which compensates the loop for the SiPM, whose pixels look like 490 Ohm above a few MHz and leave only about 12 pF on the input node.
+The SiPM's anode current i flows into `in`. The input sink of obl_rcg pulls I_B = 250 uA from `in`, and the common-gate device passes I_B - i up to `drain`. The regulation amplifier obl_regamp senses `in` and drives the common-gate device's gate, so the input impedance is that of the common-gate device divided by the loop gain. The amplifier's input device is wide and in weak inversion, and its Vgs holds `in` near 0.31 V. Its PMOS load also takes the input signal through a capacitor, so that the load adds its transconductance instead of its noise. A series RC at the amplifier's output lowers its gain above 28 MHz, which compensates the loop for the SiPM, whose pixels look like 490 Ohm above a few MHz and leave only about 12 pF on the input node.
 
 obl_mirror takes I_B - i in a PMOS diode of four units and delivers k(I_B - i), with k = 0.75, from copies of three units. A source follower holds the diode's gate one NMOS Vgs below `drain`, so the common-gate device keeps about 0.4 V of Vds at 1.08 V. Each node pair of the shaper receives one copy directly on its n side and one through a cascoded NMOS fold on its p side, so an event puts +k·i into xp and yp and -k·i into xn and yn. Cascoded NMOS sinks and long PMOS sources of the bias convention cancel k·I_B at each node and leave the static offsets that place the baseline.
 
@@ -40,7 +40,7 @@ Code 3 is the untrimmed setting. The capacitance of each node is its parasitics,
 
 ## Power
 
-At tt and 1.2 V the channel draws 2.37 mA (event bench, idle, schematic). The mirror's six branches of about 190 uA and the regulation amplifier's 370 uA dominate.
+At tt and 1.2 V the channel draws 2.48 mA, 2.97 mW (power bench, idle, schematic). The mirror's six branches of about 190 uA and the regulation amplifier's 470 uA dominate.
 
 ## Verification
 
