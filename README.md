@@ -65,7 +65,7 @@ At ss_hot the largest noise contributions at 10 MHz, input-referred, are the reg
 
 The plots are drawn by `doc/plots.py` (`make plots`) from the run folders of the same sign-off run.
 
-The architecture gives up headroom at 1.2 V. The input stage stacks two NMOS gate voltages under the regulation amplifier's load, so its input device must work in weak inversion at a low threshold, and the input node sits near 0.31 V, leaving the input sink about 20 mV above saturation at ff and 85 C. The transconductors have about ±0.12 V a side around their 0.65 V common mode, so the shaper's y pair rests at -230 mV to use both halves of their range, and the outputs idle below zero. The mirror cannot cascode its PMOS copies under vdd - vcm at ss_hot, which leaves 27 to 77 kOhm on the n sides of the integrating nodes.
+The architecture gives up headroom at 1.2 V. The input stage stacks two NMOS gate voltages under the regulation amplifier's load, so its input device must work in weak inversion at a low threshold, and the input node sits near 0.31 V, leaving the input sink about 20 mV above saturation at ff and 85 C. The transconductors have about ±0.12 V a side around their 0.65 V common mode, so the shaper's y pair rests at -230 mV to use both halves of their range, and the outputs idle below zero. The mirror cannot cascode its PMOS copies under vdd - vcm at ss_hot, which leaves 27 to 77 kOhm on the n sides of the integrating nodes (mirror_ac block bench, schematic, doc/notes/mirror.md).
 
 ## Set-up and use
 
