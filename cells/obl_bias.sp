@@ -14,23 +14,23 @@ xs3 pcore kick ncore vss sg13_lv_nmos w=1u l=0.5u  $ injects core current while 
 
 * nmos lines, 10 uA from a pmos source into each diode
 xp10 nb_in_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn10 nb_in_d nb_in_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xn10 nb_in_d nb_in_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp11 nb_amp_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn11 nb_amp_d nb_amp_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xn11 nb_amp_d nb_amp_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp12 nb_mir_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn12 nb_mir_d nb_mir_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xn12 nb_mir_d nb_mir_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp13 nb_gm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn13 nb_gm nb_gm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xn13 nb_gm nb_gm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp14 nb_cm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn14 nb_cm nb_cm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xn14 nb_cm nb_cm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp15 nb_buf pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn15 nb_buf nb_buf vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the interface convention
+xn15 nb_buf nb_buf vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 
 * pmos lines, 10 uA from each diode into an nmos sink
 xn20 pb_amp_d ncore vss vss sg13_lv_nmos w=4u l=2u ng=2  $ twice the core unit gives 10 uA
-xp20 pb_amp_d pb_amp_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the interface convention
+xp20 pb_amp_d pb_amp_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the bias convention
 xn21 pb_mir_d ncore vss vss sg13_lv_nmos w=4u l=2u ng=2  $ twice the core unit gives 10 uA
-xp21 pb_mir_d pb_mir_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the interface convention
+xp21 pb_mir_d pb_mir_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the bias convention
 
 * line filters
 * The lines that set the regulation amplifier and the mirror feed high-gain
