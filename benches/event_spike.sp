@@ -10,27 +10,9 @@ obelune event_spike: full-scale event from a sensor with a fast quench spike, be
 * spiking sensor
 * Cq = 2 fF and Cd = 23.1 fF keep Cd + Cq, the charge and tau_r of the stated
 * sensor, but tau_q = 3.6 ns now outlasts the charge collection, so the quench
-* capacitor passes a spike near 340 uA. The copies below take cd and cq as
-* parameters because both sensors must run in the same transient.
+* capacitors pass a fast spike ahead of the recovery current.
 .param spike_cd = 23.1f
 .param spike_cq = 2f
-
-.subckt spike_fired anode cathode trig nf=53.1 cd=23.1f cq=2f
-cdiode cathode vd {nf * cd}
-savl cathode avl trig 0 spike_switch
-rd avl vbd {sipm_rd / nf}
-vbd vbd vd {sipm_vbd}
-rq vd anode {sipm_rq / nf}
-cq vd anode {nf * cq}
-.model spike_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.ends spike_fired
-
-.subckt spike_rest anode cathode nrest=3546.9 cd=23.1f cq=2f
-cdiode cathode vd {nrest * cd}
-rq vd anode {sipm_rq / nrest}
-cq vd anode {nrest * cq}
-cs cathode anode {sipm_cs}
-.ends spike_rest
 
 * common trigger and cathode
 vtrig trig 0 pwl(0 0 {tevent} 0 {tevent + 0.1n} 1 {tevent + 1.5n} 1 {tevent + 1.6n} 0)
@@ -42,8 +24,8 @@ rsupply_s supply_s vdd_s 0.5
 rtrim0_s vdd_s trim0_s 1k
 rtrim1_s vdd_s trim1_s 1k
 rtrim2_s trim2_s 0 1k
-xfs_s fired_s cathode trig spike_fired nf={nfs} cd={spike_cd} cq={spike_cq}
-xrest_s anode_s cathode spike_rest nrest={sipm_n - nfs} cd={spike_cd} cq={spike_cq}
+xfs_s fired_s cathode trig sipm_fired nf={nfs} cd={spike_cd} cq={spike_cq}
+xrest_s anode_s cathode sipm_rest nrest={sipm_n - nfs} cd={spike_cd} cq={spike_cq}
 vsensor_s fired_s anode_s 0
 vpin_s anode_s in_s 0
 xspike in_s outp_s outn_s trim0_s trim1_s trim2_s vdd_s 0 obl_channel

@@ -148,11 +148,6 @@ def margin_of(name, vector):
     return measure.phase_margin(wave.scale(columns), gain)
 
 
-def loop(args):
-    margin, ugf = margin_of(args.file, args.vector)
-    return {args.name: margin, f"{args.name}_ugf_mhz": ugf / 1e6}
-
-
 def figure_files(text):
     name, _, files = text.partition("=")
     names = [part for part in files.split(",") if part.strip()]
@@ -347,12 +342,6 @@ def parser():
     search.add_argument("--target", type=number, required=True, help="ns")
     search.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
     search.set_defaults(run=trim)
-
-    stability = kinds.add_parser("loop", help="phase margin of a complex loop gain")
-    stability.add_argument("--file", required=True)
-    stability.add_argument("--name", required=True)
-    stability.add_argument("--vector", default="T")
-    stability.set_defaults(run=loop)
 
     several = kinds.add_parser("loops", help="worst phase margin of each group of loop gains")
     several.add_argument("--margin", type=figure_files, action="append", required=True,

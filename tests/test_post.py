@@ -153,7 +153,7 @@ def test_trim_missing_code_fails(tmp_path, monkeypatch, capsys):
 
 def test_loop_on_an_ngspice_file(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
-    argv = ["loop", "--file", "loop_two_pole.txt", "--name", "pm_test_deg", "--vector", "loopgain"]
+    argv = ["loops", "--margin", "pm_test_deg=loop_two_pole.txt", "--vector", "loopgain"]
     printed = figures(capsys, argv)
     # 1000 / ((1 + jf/1k)(1 + jf/10meg)): iterate |T| = 1 for the crossing
     f = 1e6
@@ -166,15 +166,15 @@ def test_loop_on_an_ngspice_file(monkeypatch, capsys):
 
 def test_loop_on_a_real_vector_fails(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(CASES))
-    assert post.main(["loop", "--file", "tran_rc.txt", "--name", "pm", "--vector", "vout"]) == 1
+    assert post.main(["loops", "--margin", "pm=tran_rc.txt", "--vector", "vout"]) == 1
     assert capsys.readouterr().out == ""
 
 
 def test_command_line_exit_status(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(CASES), PYTHONPATH=str(ROOT))
     good = subprocess.run(
-        [sys.executable, "-m", "obelune.post", "loop", "--file", "loop_two_pole.txt",
-         "--name", "pm", "--vector", "loopgain"],
+        [sys.executable, "-m", "obelune.post", "loops", "--margin", "pm=loop_two_pole.txt",
+         "--vector", "loopgain"],
         capture_output=True, text=True, env=environment, cwd=tmp_path,
     )
     assert good.returncode == 0 and good.stdout.startswith("pm = ")

@@ -8,13 +8,13 @@ Two cases from the design review have their own testbenches. Neither changes a c
 
 `benches/event_spike.sp` runs two whole channels in one transient. Each has its own supply ramp (1 us, 0.5 Ohm), trim code 3 and 2 pF loads, and both fire one full-scale 4 pC event at 6 us from the same trigger. One channel gets the stated sensor. The other gets a sensor with Cq = 2 fF and Cd = 23.1 fF, which keeps Cd + Cq and therefore the charge, the number of fired pixels and tau_r = 45 ns, but raises tau_q to 3.6 ns. The quench capacitors then pass a fast spike that the stated sensor (tau_q = 0.18 ns) almost lacks.
 
-The testbench defines its own copies of the sensor subcircuits (`spike_fired`, `spike_rest`) with `cd` and `cq` as instance parameters, because both sensors must exist in the same run. `benches/sipm.sp` is used unchanged for the stated sensor. A zero-volt source between the fired pixels and the anode measures the sensor's own current, which confirms the new parameters.
+The sensor subcircuits of `benches/sipm.sp` take `cd` and `cq` as instance parameters, defaulting to the stated sensor, so both sensors run in the same transient. A zero-volt source between the fired pixels and the anode measures the sensor's own current, which confirms the new parameters.
 
 ```
            vsensor_s        vpin_s
- spike_fired ---(0 V)---+---(0 V)--- in_s  xspike (obl_channel) --- outp_s/outn_s, 2 pF each
+ sipm_fired, Cq 2 fF ---(0 V)---+---(0 V)--- in_s  xspike (obl_channel) --- outp_s/outn_s, 2 pF each
  (nf = 53.1)            |
-                    spike_rest (Cs, unfired pixels)
+                    sipm_rest, Cq 2 fF (Cs, unfired pixels)
  sipm_fired  ---(0 V)---+---(0 V)--- in_r  xref (obl_channel)   --- outp_r/outn_r, 2 pF each
                         |
                     sipm_rest
@@ -37,16 +37,16 @@ When a channel has not reached its idle point, the testbench prints `charge_rati
 
 | corner | iin_pk_spike_ua | iin_pk_ref_ua | isensor_pk_spike_ua | vpk_spike_mv | vpk_ref_mv | charge_ratio | vin_max_mv | vin_rise_mv | cg_id_min_ua | qin_spike_pc | qin_ref_pc |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 209.1 | 92.6 | 1249 | 396.6 | 372.1 | 1.066 | 311.5 | 13.0 | 21.3 | 4.085 | 4.085 |
-| ss_cold | 150.9 | 86.1 | 1236 | 445.5 | 404.4 | 1.102 | 342.9 | 14.0 | 4.4 | 3.983 | 3.979 |
-| ss_hot | 186.5 | 88.6 | 1246 | 376.6 | 358.1 | 1.052 | 320.1 | 13.7 | 34.1 | 4.006 | 4.001 |
-| ff_cold | 234.4 | 95.9 | 1255 | 392.1 | 361.7 | 1.084 | 297.3 | 12.3 | 12.7 | 4.125 | 4.127 |
+| tt | 225.5 | 92.2 | 1244 | 396.4 | 371.6 | 1.067 | 322.3 | 12.3 | 16.1 | 4.077 | 4.078 |
+| ss_cold | 164.0 | 86.1 | 1227 | 447.2 | 403.8 | 1.108 | 363.6 | 13.4 | 3.2 | 3.945 | 3.939 |
+| ss_hot | 200.3 | 88.5 | 1242 | 377.4 | 358.3 | 1.053 | 328.2 | 13.1 | 27.5 | 3.997 | 3.992 |
+| ff_cold | 253.0 | 94.8 | 1249 | 390.7 | 360.7 | 1.083 | 308.8 | 11.6 | 9.3 | 4.122 | 4.125 |
 
-The common-gate device stays on at every corner. Its current falls lowest at ss_cold (4.4 uA), where the bias gives the input sink only about 150 uA. `in` rises by 12 to 14 mV, and the charge into the input equals that of the stated sensor within 0.15%.
+The common-gate device stays on at every corner. Its current falls lowest at ss_cold (3.2 uA), where the bias gives the input sink only about 150 uA. `in` rises by 12 to 14 mV, and the charge into the input equals that of the stated sensor within 0.2%.
 
 The output peak is 5 to 10% higher with the spiking sensor. The charge is the same, but more of it arrives well inside the 20 ns peaking time, so the shaper loses less of it to the 45 ns tail. The input current peaks well below the 340 uA that an ideal low-impedance load would see, because the 1.25 mA from the quench capacitors divides between the anode's own capacitance, Cs + N(Cd||Cq) of about 16.6 pF, and the input impedance. It still exceeds the 150 uA peak input current row at every corner, so that row holds only with the stated sensor's small Cq.
 
-A time step five times finer changed every figure by less than 0.3% at tt and ss_cold. The figures follow the cells and will move as they change.
+The table is from `signoff sim signoff/obelune.toml event_spike` at each corner with the present cells (schematic). A time step five times finer changed every figure by less than 0.3% at tt and ss_cold, in a run with the earlier regulation amplifier.
 
 ## Fast and hot input node
 
@@ -72,11 +72,13 @@ The fast and hot crossing is run as `signoff sim signoff/obelune.toml headroom -
 
 | corner | sink_margin_mv | cg_margin_mv | sink_id_ua | vin_mv | y_baseline_mv | x_baseline_mv | idd_ua |
 |---|---|---|---|---|---|---|---|
-| tt | 114.2 | 485.8 | 238.7 | 298.7 | -258.2 | 5.3 | 2405 |
-| ss_cold | 189.2 | 382.0 | 158.4 | 332.4 | -231.4 | 31.8 | 1542 |
-| ss_hot | 93.1 | 289.5 | 240.0 | 310.4 | -292.1 | -29.4 | 2358 |
-| ff_cold | 122.8 | 679.6 | 245.8 | 284.2 | -227.2 | 10.6 | 2535 |
-| ff, 85 C, 1.08 V | 23.0 | 331.3 | 332.4 | 261.3 | -297.4 | -61.1 | 3350 |
-| ff, 85 C, 1.32 V | 29.3 | 572.1 | 361.9 | 273.8 | -328.4 | -28.7 | 3739 |
+| tt | 125.2 | 473.8 | 239.8 | 309.6 | -264.8 | 7.9 | 2504 |
+| ss_cold | 211.6 | 357.7 | 160.3 | 354.8 | -243.4 | 36.9 | 1608 |
+| ss_hot | 102.4 | 279.4 | 241.0 | 319.6 | -297.2 | -28.9 | 2451 |
+| ff_cold | 134.3 | 667.1 | 247.2 | 295.7 | -234.1 | 14.0 | 2645 |
+| ff, 85 C, 1.08 V | 20.8 | 333.8 | 332.0 | 259.1 | -295.7 | -61.0 | 3478 |
+| ff, 85 C, 1.32 V | 25.3 | 576.6 | 361.2 | 269.8 | -325.0 | -29.6 | 3884 |
 
-The input sink stays in saturation at the fast and hot crossing, with 23 mV to spare at 1.08 V. Its current there rises to 330 to 360 uA, because the bias currents grow with temperature, and `in` falls to 261 mV. The baseline of y moves to -297 and -328 mV, as it does at ss_hot (-292 mV). Because the sink is still saturated, this shift follows the bias and cancellation currents over temperature and is not a loss of headroom.
+The table is from `signoff sim signoff/obelune.toml headroom` at each corner and at the crossing, with the present cells (schematic).
+
+The input sink stays in saturation at the fast and hot crossing, with 21 mV to spare at 1.08 V. Its current there rises to 330 to 360 uA, because the bias currents grow with temperature, and `in` falls to 259 mV. The baseline of y moves to -296 and -325 mV, as it does at ss_hot (-297 mV). Because the sink is still saturated, this shift follows the bias and cancellation currents over temperature and is not a loss of headroom.
