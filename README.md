@@ -18,7 +18,7 @@ The supply runs from 1.08 to 1.32 V and the temperature from -20 to 85 C. Every 
 | pin | direction | description |
 |---|---|---|
 | in | input | SiPM anode, current into the pin, held near 0.31 V (310 mV at tt, zin bench) |
-| outp, outn | output | differential pulse from an idle level of -200 mV, 374 mV above it at 4 pC (tt, code 3), load 2 pF each, common mode 0.21 to 0.27 V (event bench, `out_cm_mv`) |
+| outp, outn | output | differential pulse from an idle level of -200 mV, 374 mV above it at 4 pC (tt, code 3, event bench, schematic), load 2 pF each, common mode 0.21 to 0.27 V (event bench, `out_cm_mv`) |
 | trim0, trim1, trim2 | input | peaking-time code, 1.2 V CMOS levels, code 3 untrimmed |
 | vdd, vss | supply | 1.08 V to 1.32 V, ground |
 

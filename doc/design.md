@@ -28,11 +28,11 @@ obl_bias is a beta multiplier with a 20 kOhm rppd, so the currents that it sets 
 |---|---|---|
 | nb_in, nb_amp, nb_mir, nb_gm, nb_cm, nb_buf | sg13_lv_nmos 2u/1u | NMOS sources of l = 1 um and 2 um fingers, 10 uA a finger |
 | pb_amp, pb_mir | sg13_lv_pmos 4u/1u | PMOS sources of l = 1 um and 4 um fingers, 10 uA a finger |
-| vcm | NMOS diode plus 10 uA in 23 kOhm | common-mode reference of the shaper, 0.65 V at tt |
+| vcm | NMOS diode plus 10 uA in 23 kOhm | common-mode reference of the shaper, 0.65 V at tt (block bench bias_op) |
 
 The fingers of a consumer must have the width of the line's diode, because narrow-width effects change the current per um by about 40% between a 2 um and a 10 um finger. The lines that feed high-gain copies (nb_in, nb_amp, nb_mir, pb_amp, pb_mir) are filtered to below 2 MHz, and the input sink and the mirror filter their own lines again.
 
-A constant-gm reference holds gm, not current. The line currents therefore fall to about two thirds at ss_cold and rise by up to 45% at ff and 85 C, and the input sink carries 158 uA at ss_cold.
+A constant-gm reference holds gm, not current. The line currents therefore fall to about two thirds at ss_cold and rise by up to 45% at ff and 85 C (block bench bias_op), and the input sink carries 160 uA at ss_cold and 361 uA at ff, 85 C and 1.32 V (headroom bench). All figures in this document are from the schematic.
 
 ## Trim
 
