@@ -18,7 +18,7 @@ sim:
 
 # block benches used while designing
 block:
-	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER)
+	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +37,7 @@ crossings:
 	signoff sim signoff/obelune.toml zin --corner ff_cold --at temp=85 --at vdd=1.08,1.32
 	signoff sim signoff/obelune.toml stability --corner ff_cold --at temp=85 --at vdd=1.08,1.32
 	signoff sim signoff/obelune.toml stability --corner ss_cold --at vdd=1.32
-	signoff sim benches/blocks.toml bias_op --corner ss_cold --at vdd=1.32
+	signoff sim benches/blocks/blocks.toml bias_op --corner ss_cold --at vdd=1.32
 
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:

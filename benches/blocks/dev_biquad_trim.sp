@@ -1,10 +1,10 @@
 biquad and buffer, peaking time of a full-scale event at every trim code
-.include ../cells/obl_bias.sp
-.include ../cells/obl_gm.sp
-.include ../cells/obl_cmfb.sp
-.include ../cells/obl_trimcap.sp
-.include ../cells/obl_buffer.sp
-.include ../levels/obl_biquad.sp
+.include ../../cells/obl_bias.sp
+.include ../../cells/obl_gm.sp
+.include ../../cells/obl_cmfb.sp
+.include ../../cells/obl_trimcap.sp
+.include ../../cells/obl_buffer.sp
+.include ../../levels/obl_biquad.sp
 .include dev_biquad_fixture.sp
 
 .param code=0 kmir=0.75 ix_off=-69u iy_off=-52u

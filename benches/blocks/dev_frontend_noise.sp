@@ -1,10 +1,10 @@
 obelune front end: input-referred current noise at 10 mhz
-.include ../cells/obl_bias.sp
-.include ../cells/obl_rcg.sp
-.include ../cells/obl_regamp.sp
-.include ../cells/obl_mirror.sp
-.include ../levels/obl_rcg_stage.sp
-.include sipm.sp
+.include ../../cells/obl_bias.sp
+.include ../../cells/obl_rcg.sp
+.include ../../cells/obl_regamp.sp
+.include ../../cells/obl_mirror.sp
+.include ../../levels/obl_rcg_stage.sp
+.include ../sipm.sp
 
 * The noise output is the voltage across a noiseless 1 ohm sense resistor
 * in the drain branch, so it reads the stage's output current alone. It is

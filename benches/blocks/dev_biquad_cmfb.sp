@@ -1,9 +1,9 @@
 biquad common-mode loops, gain opened at cmc between leaves, trim codes 0 and 7
-.include ../cells/obl_bias.sp
-.include ../cells/obl_gm.sp
-.include ../cells/obl_cmfb.sp
-.include ../cells/obl_trimcap.sp
-.include ../cells/obl_buffer.sp
+.include ../../cells/obl_bias.sp
+.include ../../cells/obl_gm.sp
+.include ../../cells/obl_cmfb.sp
+.include ../../cells/obl_trimcap.sp
+.include ../../cells/obl_buffer.sp
 .include dev_biquad_fixture.sp
 
 .param code=0 kmir=0.75 ix_off=-69u iy_off=-52u

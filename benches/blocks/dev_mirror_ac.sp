@@ -1,6 +1,6 @@
 mirror output resistance, transfer and headroom
-.include channel.inc
-.include sipm.sp
+.include ../channel.inc
+.include ../sipm.sp
 .param vsw = 0
 vsupply vdd 0 {vdd}
 xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias

@@ -1,9 +1,9 @@
 obelune front end: regulation loop gain by double injection, sensor and 100 pf sources
-.include ../cells/obl_bias.sp
-.include ../cells/obl_rcg.sp
-.include ../cells/obl_regamp.sp
-.include ../cells/obl_mirror.sp
-.include sipm.sp
+.include ../../cells/obl_bias.sp
+.include ../../cells/obl_rcg.sp
+.include ../../cells/obl_regamp.sp
+.include ../../cells/obl_mirror.sp
+.include ../sipm.sp
 
 * The loop is opened between the leaves, at the amplifier's output (node
 * a, driving side) and the common-gate device's gate (node b, loaded side).

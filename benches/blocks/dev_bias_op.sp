@@ -1,6 +1,6 @@
 obl_bias operating point, line currents and supply current
 
-.include ../cells/obl_bias.sp
+.include ../../cells/obl_bias.sp
 
 vsupply vdd 0 {vdd}
 vblock vdd vddb 0

@@ -1,10 +1,10 @@
 biquad and buffer, seven events from 0.25 to 4 pC for linearity
-.include ../cells/obl_bias.sp
-.include ../cells/obl_gm.sp
-.include ../cells/obl_cmfb.sp
-.include ../cells/obl_trimcap.sp
-.include ../cells/obl_buffer.sp
-.include ../levels/obl_biquad.sp
+.include ../../cells/obl_bias.sp
+.include ../../cells/obl_gm.sp
+.include ../../cells/obl_cmfb.sp
+.include ../../cells/obl_trimcap.sp
+.include ../../cells/obl_buffer.sp
+.include ../../levels/obl_biquad.sp
 .include dev_biquad_fixture.sp
 
 .param code=3 kmir=0.75 ix_off=-69u iy_off=-52u

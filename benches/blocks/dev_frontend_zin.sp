@@ -1,10 +1,10 @@
 obelune front end: input impedance with the sensor attached, and headroom
-.include ../cells/obl_bias.sp
-.include ../cells/obl_rcg.sp
-.include ../cells/obl_regamp.sp
-.include ../cells/obl_mirror.sp
-.include ../levels/obl_rcg_stage.sp
-.include sipm.sp
+.include ../../cells/obl_bias.sp
+.include ../../cells/obl_rcg.sp
+.include ../../cells/obl_regamp.sp
+.include ../../cells/obl_mirror.sp
+.include ../../levels/obl_rcg_stage.sp
+.include ../sipm.sp
 
 vsupply vdd 0 {vdd}
 vfront vdd vdd_front 0

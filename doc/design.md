@@ -61,4 +61,4 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the four 
 
 Each .ac and .noise bench prints the bias it ran at and gives a failing figure when the channel missed its operating point. The stability bench writes no loop gain in that case, so its measurement fails.
 
-The event bench runs 20 fixed-seed mismatch samples at tt. The headroom bench also runs at ff with 85 C at both supply ends, a crossing that no locked corner covers. `benches/blocks.toml` holds the block benches used while designing, which the sign-off does not run.
+The event bench runs 20 fixed-seed mismatch samples at tt. The headroom bench also runs at ff with 85 C at both supply ends, a crossing that no locked corner covers. `benches/blocks/blocks.toml` holds the block benches used while designing, which the sign-off does not run.

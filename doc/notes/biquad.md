@@ -44,7 +44,7 @@ These are twice the numbers of the architecture plan, because the plan counts th
 
 ## Results
 
-All figures are from the schematic, with obl_bias supplying the lines and vcm. The testbench fixture (`benches/dev_biquad_fixture.sp`) drives each node with the mirror's 100 kOhm and 0.2 pF, the static offsets above, and k·i(t) with i(t) = (Q/45 ns)·exp(-t/45 ns) and a 1.5 ns rise. Each output carries 2 pF. Runs are `signoff sim benches/blocks.toml BENCH --corner CORNER` with the benches bq_event, bq_cmfb, bq_linearity and bq_trim, made with the first cut of the shaper (one fixed trim unit, cunit 1.05 pF and 0.44 pF). The trim bank has changed since, and the channel's own figures are in the README.
+All figures are from the schematic, with obl_bias supplying the lines and vcm. The testbench fixture (`benches/blocks/dev_biquad_fixture.sp`) drives each node with the mirror's 100 kOhm and 0.2 pF, the static offsets above, and k·i(t) with i(t) = (Q/45 ns)·exp(-t/45 ns) and a 1.5 ns rise. Each output carries 2 pF. Runs are `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` with the benches bq_event, bq_cmfb, bq_linearity and bq_trim, made with the first cut of the shaper (one fixed trim unit, cunit 1.05 pF and 0.44 pF). The trim bank has changed since, and the channel's own figures are in the README.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|

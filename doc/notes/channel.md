@@ -1,6 +1,6 @@
 # Channel integration
 
-The leaves were first designed on block benches (`benches/blocks.toml`) and then joined in `levels/obl_channel.sp`. The failures below were met when the blocks first ran together. Each figure is from the schematic, with the bench and corner named.
+The leaves were first designed on block benches (`benches/blocks/blocks.toml`) and then joined in `levels/obl_channel.sp`. The failures below were met when the blocks first ran together. Each figure is from the schematic, with the bench and corner named.
 
 ## Design failures
 

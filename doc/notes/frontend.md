@@ -32,7 +32,7 @@ The sink's noise current goes straight to the output, so its gate line is filter
 
 The tables below were taken with the first sizes of the amplifier (xamp 160u/1u, xload 35 units, xrz 1.7 kOhm, xcc 7.4 pF) and the first cut of the mirror. The section on the input impedance at 30 MHz gives the present figures.
 
-Schematic, from `benches/dev_frontend_zin.sp`. The margins are Vds less the model's Vdsat.
+Schematic, from `benches/blocks/dev_frontend_zin.sp`. The margins are Vds less the model's Vdsat.
 
 | corner | in (mV) | sink (uA) | amplifier (uA) | load Vsd (mV) | load margin (mV) | CG Vds (mV) | sink margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The currents follow obl_bias, whose lines give 63% of their typical current at s
 
 ## Results
 
-All figures are from the schematic, with obl_bias making the bias lines and obl_mirror loading `drain` (its x and y outputs held at 0.65 V). Each row was run with `signoff sim benches/blocks.toml frontend_BENCH --corner CORNER`, with the first cut of obl_mirror. The channel's own figures are in the README.
+All figures are from the schematic, with obl_bias making the bias lines and obl_mirror loading `drain` (its x and y outputs held at 0.65 V). Each row was run with `signoff sim benches/blocks/blocks.toml frontend_BENCH --corner CORNER`, with the first cut of obl_mirror. The channel's own figures are in the README.
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold | target |
 |---|---|---|---|---|---|---|
@@ -78,9 +78,9 @@ A one-off transient of the zin deck with a full-scale 4 pC event fired 20 us aft
 
 | deck | what it does |
 |---|---|
-| `benches/dev_frontend_zin.sp` | operating point and headroom, then `.ac` of v(in)/i(pin) with all 3600 pixels attached |
-| `benches/dev_frontend_stability.sp` | loop gain by Middlebrook's double injection between the leaves, with the sensor (noisy resistors) and with 100 pF, in one run |
-| `benches/dev_frontend_noise.sp` | `.noise` at 10 MHz of the current through a noiseless 1 Ohm resistor in the drain branch, referred to a test current at `in`, with 100 pF and with the sensor's resistors noiseless |
+| `benches/blocks/dev_frontend_zin.sp` | operating point and headroom, then `.ac` of v(in)/i(pin) with all 3600 pixels attached |
+| `benches/blocks/dev_frontend_stability.sp` | loop gain by Middlebrook's double injection between the leaves, with the sensor (noisy resistors) and with 100 pF, in one run |
+| `benches/blocks/dev_frontend_noise.sp` | `.noise` at 10 MHz of the current through a noiseless 1 Ohm resistor in the drain branch, referred to a test current at `in`, with 100 pF and with the sensor's resistors noiseless |
 
 Every deck prints its bias figures and replaces its result by a failing value when the bias is off or a crossing is not found.
 

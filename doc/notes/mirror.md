@@ -27,7 +27,7 @@ PMOS cascodes were left out. The n side of y rests 115 mV above vcm, and at ss_h
 
 ## Results
 
-Schematic. Mirror figures come from `signoff sim benches/blocks.toml mirror_ac` (obl_bias, obl_rcg_stage and the sensor, with the four outputs held at vcm), channel figures from `benches/event.sp` and `benches/noise.sp` without mismatch samples, except where noted. They were taken with a 4.5 pF bypass xcb, before it was reduced to 1.1 pF (see doc/notes/channel.md).
+Schematic. Mirror figures come from `signoff sim benches/blocks/blocks.toml mirror_ac` (obl_bias, obl_rcg_stage and the sensor, with the four outputs held at vcm), channel figures from `benches/event.sp` and `benches/noise.sp` without mismatch samples, except where noted. They were taken with a 4.5 pF bypass xcb, before it was reduced to 1.1 pF (see doc/notes/channel.md).
 
 | figure | bench | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
