@@ -18,12 +18,12 @@ obelune stability: regulation loop and common-mode loops opened between leaves
 * loaded node (b); the probes at the top level close it for the operating
 * point and inject for the loop gain.
 .subckt probed_channel in outp outn trim0 trim1 trim2 ga gb cxa cxb cya cyb vdd vss
-xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd vss obl_bias
+xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd vss obl_bias
 xrcg in gb drain nb_in vss obl_rcg
 xregamp in ga nb_amp pb_amp vdd vss obl_regamp
 xwin in vss cparasitic c=100f
 xwgate gb vss cparasitic c=40f
-xmirror drain xp xn yp yn nb_mir pb_mir vdd vss obl_mirror
+xmirror drain drain xp xn yp yn nb_in pb_mir vdd vss obl_mirror
 xgf1 yn yp xp xn cxb nb_gm vdd vss obl_gm
 xgf2 yn yp xp xn cxb nb_gm vdd vss obl_gm
 xgf3 yn yp xp xn cxb nb_gm vdd vss obl_gm

@@ -8,12 +8,11 @@ obl_bias start-up after a fast and a slow supply ramp
 vsupply supply 0 pwl(0 {vstart} {tramp} {vdd})
 rsupply supply vdd 1
 
-xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
+xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
 
 * consumers, about the gate area each line drives in the channel
-xload_in ld_in nb_in 0 0 sg13_lv_nmos w=50u l=1u ng=10
+xload_in ld_in nb_in 0 0 sg13_lv_nmos w=150u l=1u ng=30
 xload_amp ld_amp nb_amp 0 0 sg13_lv_nmos w=40u l=1u ng=8
-xload_mir ld_mir nb_mir 0 0 sg13_lv_nmos w=100u l=1u ng=20
 xload_gm ld_gm nb_gm 0 0 sg13_lv_nmos w=28u l=1u ng=6
 xload_cm ld_cm nb_cm 0 0 sg13_lv_nmos w=8u l=1u ng=2
 xload_buf ld_buf nb_buf 0 0 sg13_lv_nmos w=40u l=1u ng=8
@@ -21,7 +20,6 @@ xload_pamp ld_pamp pb_amp vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 xload_pmir ld_pmir pb_mir vdd vdd sg13_lv_pmos w=100u l=1u ng=20
 rload_in vdd ld_in 100
 rload_amp vdd ld_amp 100
-rload_mir vdd ld_mir 100
 rload_gm vdd ld_gm 100
 rload_cm vdd ld_cm 100
 rload_buf vdd ld_buf 100

@@ -1,4 +1,4 @@
-.subckt obl_bias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd vss
+.subckt obl_bias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd vss
 
 * beta multiplier core, 5 uA a branch
 xn1 ncore ncore vss vss sg13_lv_nmos w=2u l=2u  $ long devices keep the loop's supply and vds sensitivity low
@@ -13,12 +13,10 @@ xs2 kick ncore vss vss sg13_lv_nmos w=2u l=2u  $ sinks the pull-up once the core
 xs3 pcore kick ncore vss sg13_lv_nmos w=1u l=0.5u  $ injects core current while kick is high, off once kick falls
 
 * nmos lines, 10 uA from a pmos source into each diode
-xp10 nb_in_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn10 nb_in_d nb_in_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
+xp10 nb_in_d pcore vdd vdd sg13_lv_pmos w=32u l=2u ng=8  $ eight core units give 40 uA, four times the area for matching
+xn10 nb_in_d nb_in_d vss vss sg13_lv_nmos w=8u l=1u ng=4  $ four diodes of the bias convention, shared by the input sink and the mirror's cancellation
 xp11 nb_amp_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
 xn11 nb_amp_d nb_amp_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
-xp12 nb_mir_d pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xn12 nb_mir_d nb_mir_d vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp13 nb_gm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
 xn13 nb_gm nb_gm vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias convention
 xp14 nb_cm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
@@ -37,8 +35,6 @@ xp21 pb_mir_d pb_mir_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the bias 
 * copies, so their diode noise is filtered to about 1.6 MHz before it leaves.
 xr11 nb_amp_d nb_amp vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
 xc11 nb_amp vss cap_cmim w=36u l=36u  $ 2 pf
-xr12 nb_mir_d nb_mir vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
-xc12 nb_mir vss cap_cmim w=36u l=36u  $ 2 pf
 xr20 pb_amp_d pb_amp vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
 xc20 pb_amp vdd cap_cmim w=36u l=36u  $ 2 pf, referred to vdd like the pmos gates
 xr21 pb_mir_d pb_mir vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
@@ -56,7 +52,6 @@ xc30 vcm vss cap_cmim w=26u l=26u  $ 1 pf, holds vcm against cmfb kickback
 xw1 nb_in vss cparasitic c=50f
 xw2 nb_amp vss cparasitic c=50f
 xw3 pb_amp vss cparasitic c=50f
-xw4 nb_mir vss cparasitic c=50f
 xw5 pb_mir vss cparasitic c=50f
 xw6 nb_gm vss cparasitic c=50f
 xw7 nb_cm vss cparasitic c=50f

@@ -1,6 +1,6 @@
 * obl_mirror: level-shifted pmos input, differential copies, cascoded nmos, nmos fold, dc cancellation
 
-.subckt obl_mirror drain xp xn yp yn nb_mir pb_mir vdd vss
+.subckt obl_mirror drain sense xp xn yp yn nb_in pb_mir vdd vss
 
 * input diode, four units
 xpin1 drain gm pdeg1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ 62.5 ua a unit at gm/id near 7, l = 1 um doubles the copies' output resistance
@@ -19,8 +19,11 @@ xrin4 vdd pdeg4 vss rppd w=2u l=2u b=0  $ unit
 * 4.5 pf left 50 deg with the sensor at ff_cold and 0.6 pf left 52 deg with
 * 100 pf, so 1.1 pf balances the two and accepts 29% current peaking near
 * 100 mhz, far above the shaper's band.
-xsf vdd drain gm vss sg13_lv_nmos w=40u l=2u ng=4  $ weak inversion, vgs near 0.29 v is the shift
-xcb drain gm cap_cmim w=27u l=27u  $ 1.1 pf bypass, sets the drain impedance that both regulation-loop sources see
+* The follower's gate and the bypass sit on their own port, sense, which the
+* level joins to drain. The input loop of the mirror can then be opened
+* between the two ports.
+xsf vdd sense gm vss sg13_lv_nmos w=40u l=2u ng=4  $ weak inversion, vgs near 0.29 v is the shift
+xcb sense gm cap_cmim w=27u l=27u  $ 1.1 pf bypass, sets the drain impedance that both regulation-loop sources see
 xsfsink gm nbf vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 40 ua by the bias convention, follower pole above the mirror's
 
 * copies of k(ib - i), three units of four for k = 0.75
@@ -80,8 +83,8 @@ xcyp yp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua
 xcypt yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
 
 * local pmos reference of the cancellation sources
-xcpn pcd nbf vss vss sg13_lv_nmos w=4u l=1u ng=2  $ 20 ua by the bias convention
-xcpd pcd pcd vdd vdd sg13_lv_pmos w=16u l=2u ng=2  $ two 10 ua units of 8u/2u, the sources' unit
+xcpn pcd nbf vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 40 ua by the bias convention, four fingers for matching
+xcpd pcd pcd vdd vdd sg13_lv_pmos w=32u l=2u ng=4  $ four 10 ua units of 8u/2u, the sources' unit
 xrcp1 pcd pcm vss rppd w=0.5u l=96u b=0  $ 50 kohm
 xrcp2 pcm pcf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
 xccp vdd pcf cap_cmim w=40u l=40u  $ 2.4 pf, filters the diode's noise near 700 khz
@@ -95,7 +98,9 @@ xvcnd vcnd vcnd vss vss sg13_lv_nmos w=2u l=1u  $ 5 ua/um like the nmos cascodes
 xcvcn vcn vss cap_cmim w=20u l=20u  $ 0.6 pf, holds vcn against kickback
 
 * bias line filters, near 700 khz
-xrfn1 nb_mir nbm vss rppd w=0.5u l=96u b=0  $ 50 kohm
+* The mirror hangs on the input sink's own line, so an error of that line's
+* diode moves the sink and the cancellation together and leaves y's baseline.
+xrfn1 nb_in nbm vss rppd w=0.5u l=96u b=0  $ 50 kohm
 xrfn2 nbm nbf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
 xcfn nbf vss cap_cmim w=40u l=40u  $ 2.4 pf
 xrfp1 pb_mir pbm vss rppd w=0.5u l=96u b=0  $ 50 kohm

@@ -4,7 +4,7 @@ obl_bias operating point, line currents and supply current
 
 vsupply vdd 0 {vdd}
 vblock vdd vddb 0
-xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vddb 0 obl_bias
+xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vddb 0 obl_bias
 
 * unit copies with vds equal to vgs read each line's diode current
 .subckt ncopy line vss
@@ -19,7 +19,6 @@ xcopy d line vdd vdd sg13_lv_pmos w=4u l=1u
 .ends pcopy
 xc_in nb_in 0 ncopy
 xc_amp nb_amp 0 ncopy
-xc_mir nb_mir 0 ncopy
 xc_gm nb_gm 0 ncopy
 xc_cm nb_cm 0 ncopy
 xc_buf nb_buf 0 ncopy
@@ -39,7 +38,6 @@ let block_ua = i(vblock) * 1e6
 let core_ua = i(vcore) * 1e6
 let in_ua = i(v.xc_in.vread) * 1e6
 let amp_ua = i(v.xc_amp.vread) * 1e6
-let mir_ua = i(v.xc_mir.vread) * 1e6
 let gm_ua = i(v.xc_gm.vread) * 1e6
 let cm_ua = i(v.xc_cm.vread) * 1e6
 let buf_ua = i(v.xc_buf.vread) * 1e6
@@ -54,7 +52,6 @@ echo "block_ua = $&block_ua"
 echo "core_ua = $&core_ua"
 echo "nb_in_ua = $&in_ua"
 echo "nb_amp_ua = $&amp_ua"
-echo "nb_mir_ua = $&mir_ua"
 echo "nb_gm_ua = $&gm_ua"
 echo "nb_cm_ua = $&cm_ua"
 echo "nb_buf_ua = $&buf_ua"

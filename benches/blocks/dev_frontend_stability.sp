@@ -11,14 +11,14 @@ obelune front end: regulation loop gain by double injection, sensor and 100 pf s
 * loop below is a self-contained circuit, so the two sources run together,
 * and the same two elements can open the loop inside a whole channel.
 .subckt frontend_open in drain a b vdd vss
-xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd vss obl_bias
+xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd vss obl_bias
 xrcg in b drain nb_in vss obl_rcg
 xregamp in a nb_amp pb_amp vdd vss obl_regamp
 xwin in vss cparasitic c=100f
 xwgate b vss cparasitic c=40f
 
 * drain load: the mirror, its outputs held at the shaper's common mode
-xmirror drain xp xn yp yn nb_mir pb_mir vdd vss obl_mirror
+xmirror drain drain xp xn yp yn nb_in pb_mir vdd vss obl_mirror
 xwdrain drain vss cparasitic c=50f
 vxp xp vss 0.65
 vxn xn vss 0.65

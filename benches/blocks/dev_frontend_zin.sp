@@ -8,12 +8,12 @@ obelune front end: input impedance with the sensor attached, and headroom
 
 vsupply vdd 0 {vdd}
 vfront vdd vdd_front 0
-xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
+xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
 xfront in drain nb_in nb_amp pb_amp vdd_front 0 obl_rcg_stage
 
 * drain load: the mirror, its outputs held at the shaper's common mode
 vdrain drain_m drain 0
-xmirror drain_m xp xn yp yn nb_mir pb_mir vdd 0 obl_mirror
+xmirror drain_m drain_m xp xn yp yn nb_in pb_mir vdd 0 obl_mirror
 xwdrain drain 0 cparasitic c=50f
 vxp xp 0 0.65
 vxn xn 0 0.65

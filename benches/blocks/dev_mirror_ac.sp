@@ -3,12 +3,12 @@ mirror output resistance, transfer and headroom
 .include ../sipm.sp
 .param vsw = 0
 vsupply vdd 0 {vdd}
-xbias nb_in nb_amp pb_amp nb_mir pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
+xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
 xfront in drain nb_in nb_amp pb_amp vdd 0 obl_rcg_stage
 vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
 xrest in cathode sipm_rest nrest={sipm_n}
 iin 0 in dc 0 ac 0
-xm drain xp xn yp yn nb_mir pb_mir vdd 0 obl_mirror
+xm drain drain xp xn yp yn nb_in pb_mir vdd 0 obl_mirror
 * outputs held at vcm, shifted by vsw (p up, n down)
 exp xpe 0 vcm 0 1
 vxp xpe xp dc {vsw} ac 0
