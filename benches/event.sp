@@ -1,15 +1,22 @@
-obelune event: power-up, one full-scale SiPM event, then two 50 ns apart
+obelune event: power-up, one full-scale SiPM event once settled, then pairs 100 ns and 50 ns apart
 .include channel.inc
 .include sipm.sp
 
 .param qfs = 4p
 .param nfs = {sipm_nf(qfs)}
 .param tramp = 1u
-.param tevent = 6u
-.param tpair = 6.6u
+.param ramped = 1
+.param vin_settled = 0.3
+.param vcath = {sipm_vbd + sipm_vov + vin_settled}
+
+* The output settles within 7.5 us of the ramp at every corner (slope under
+* 1 mV/us), so the first event fires at 15 us with margin for mismatch.
+.param tevent = 15u
+.param tpair = 15.6u
+.param tclose = 16.2u
 
 * supply ramp through the package
-vsupply supply 0 pwl(0 0 {tramp} {vdd})
+vsupply supply 0 pwl(0 {vdd * (1 - ramped)} {tramp} {vdd})
 rsupply supply vdd 0.5
 
 * trim code 3 from cmos drivers, 1 kohm output impedance
@@ -17,15 +24,19 @@ rtrim0 vdd trim0 1k
 rtrim1 vdd trim1 1k
 rtrim2 trim2 0 1k
 
-* sensor, cathode at vbd + vov above the resting input
-vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+* sensor, cathode vbd + vov above the settled input
+vcathode cathode 0 {vcath}
 xfs anode cathode trig1 sipm_fired nf={nfs}
 xpair1 anode cathode trig2 sipm_fired nf={nfs}
 xpair2 anode cathode trig3 sipm_fired nf={nfs}
-xrest anode cathode sipm_rest nrest={sipm_n - 3 * nfs}
+xclose1 anode cathode trig4 sipm_fired nf={nfs}
+xclose2 anode cathode trig5 sipm_fired nf={nfs}
+xrest anode cathode sipm_rest nrest={sipm_n - 5 * nfs}
 vtrig1 trig1 0 pwl(0 0 {tevent} 0 {tevent + 0.1n} 1 {tevent + 1.5n} 1 {tevent + 1.6n} 0)
 vtrig2 trig2 0 pwl(0 0 {tpair} 0 {tpair + 0.1n} 1 {tpair + 1.5n} 1 {tpair + 1.6n} 0)
-vtrig3 trig3 0 pwl(0 0 {tpair + 50n} 0 {tpair + 50.1n} 1 {tpair + 51.5n} 1 {tpair + 51.6n} 0)
+vtrig3 trig3 0 pwl(0 0 {tpair + 100n} 0 {tpair + 100.1n} 1 {tpair + 101.5n} 1 {tpair + 101.6n} 0)
+vtrig4 trig4 0 pwl(0 0 {tclose} 0 {tclose + 0.1n} 1 {tclose + 1.5n} 1 {tclose + 1.6n} 0)
+vtrig5 trig5 0 pwl(0 0 {tclose + 50n} 0 {tclose + 50.1n} 1 {tclose + 51.5n} 1 {tclose + 51.6n} 0)
 vpin anode in 0
 
 xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
@@ -33,33 +44,59 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(in) v(outp) v(outn) v(xdut.yp) v(xdut.yn) v(xdut.xp) v(xdut.xn) i(vpin) i(vsupply)
-tran 0.2n 7u 0 2n
+* settled input at full supply sets the cathode
+alterparam ramped = 0
+reset
+op
+let vin_op = v(in)
+let vin_op_mv = vin_op * 1000
+echo "vin_op_mv = $&vin_op_mv"
+alterparam ramped = 1
+alterparam vin_settled = $&vin_op
+reset
+
+save v(in) v(outp) v(outn) v(xdut.yp) v(xdut.yn) v(xdut.xp) v(xdut.xn) i(vpin) i(vsupply) v(cathode)
+tran 0.2n 16.7u 0 2n
 let vout = v(outp) - v(outn)
 let vy = v(xdut.yp) - v(xdut.yn)
 let iin = i(vpin)
-set wr_singlescale
-set wr_vecnames
-wrdata event.txt vout vy iin
 let vx = v(xdut.xp) - v(xdut.xn)
 let ycm = (v(xdut.yp) + v(xdut.yn)) / 2
 let outcm = (v(outp) + v(outn)) / 2
-meas tran vy_idle avg vy from=5.5u to=5.9u
-meas tran vx_idle avg vx from=5.5u to=5.9u
-meas tran ycm_idle avg ycm from=5.5u to=5.9u
-meas tran outcm_idle avg outcm from=5.5u to=5.9u
+
+* idle figures, settled
+meas tran vy_idle avg vy from=14.5u to=14.95u
+meas tran vx_idle avg vx from=14.5u to=14.95u
+meas tran ycm_idle avg ycm from=14.5u to=14.95u
+meas tran outcm_idle avg outcm from=14.5u to=14.95u
+meas tran vin_idle avg v(in) from=14.5u to=14.95u
+meas tran isupply avg i(vsupply) from=14u to=14.95u
+meas tran vcath_tran avg v(cathode) from=14.5u to=14.95u
 let y_baseline_mv = vy_idle * 1000
 let x_baseline_mv = vx_idle * 1000
 let y_cm_mv = ycm_idle * 1000
+let out_cm_mv = outcm_idle * 1000
+let vin_idle_mv = vin_idle * 1000
+let idd_idle_ua = -isupply * 1e6
+let vov_v = vcath_tran - vin_idle - 25
 echo "y_baseline_mv = $&y_baseline_mv"
 echo "x_baseline_mv = $&x_baseline_mv"
 echo "y_cm_mv = $&y_cm_mv"
-let out_cm_mv = outcm_idle * 1000
 echo "out_cm_mv = $&out_cm_mv"
-let vin_mv = v(in)[length(v(in)) - 1] * 1000
-meas tran isupply avg i(vsupply) from=5u to=5.9u
-let idd_ua = -isupply * 1e6
-echo "vin_idle_mv = $&vin_mv"
-echo "idd_idle_ua = $&idd_ua"
+echo "vin_idle_mv = $&vin_idle_mv"
+echo "idd_idle_ua = $&idd_idle_ua"
+echo "vov_v = $&vov_v"
+
+* The waveform is written only for a channel at its operating point, so a
+* dead channel leaves the post without input and fails every event figure.
+let bias_ok = (vin_idle_mv gt 150) and (vin_idle_mv lt 450) and (idd_idle_ua gt 1000) and (idd_idle_ua lt 4000)
+echo "bias_ok = $&bias_ok"
+if bias_ok
+  set wr_singlescale
+  set wr_vecnames
+  wrdata event.txt vout vy iin
+else
+  echo "bias off: the channel did not reach its operating point"
+end
 .endc
 .end

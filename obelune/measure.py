@@ -21,6 +21,43 @@ def baseline(t, v, t_event, window):
     return float(np.trapezoid(values, times) / window)
 
 
+def slope(t, v, t_end, window):
+    """Slope of the least-squares line through v over the window that ends at t_end.
+
+    v is resampled on an even grid first, so that the fit weighs time evenly
+    however the simulator placed its steps.
+    """
+    t, v = _check(t, v)
+    if window <= 0:
+        raise MeasureError("slope window must be positive")
+    start = t_end - window
+    if start < t[0] or t_end > t[-1]:
+        raise MeasureError(f"slope window {start:g} to {t_end:g} s lies outside the data")
+    share = np.linspace(0, 1, 201)
+    rise, _ = np.polyfit(share, np.interp(start + share * window, t, v), 1)
+    return float(rise / window)
+
+
+def value_at(t, v, t_at):
+    """v interpolated at t_at, which must lie inside the data."""
+    t, v = _check(t, v)
+    if not t[0] <= t_at <= t[-1]:
+        raise MeasureError(f"{t_at:g} s lies outside the data")
+    return float(np.interp(t_at, t, v))
+
+
+def charge(t, i, t_start, t_end, base=0.0):
+    """Integral of i - base from t_start to t_end."""
+    t, i = _check(t, i)
+    if not t_end > t_start:
+        raise MeasureError("charge window is empty")
+    if t_start < t[0] or t_end > t[-1]:
+        raise MeasureError(f"charge window {t_start:g} to {t_end:g} s lies outside the data")
+    inside = (t > t_start) & (t < t_end)
+    times = np.concatenate(([t_start], t[inside], [t_end]))
+    return float(np.trapezoid(np.interp(times, t, i) - base, times))
+
+
 def peak(t, v, t_event, t_end, base=0.0, refine=True):
     """Largest value of v from t_event to t_end, above base.
 
@@ -55,11 +92,11 @@ def peaking_time(t, v, t_event, t_end, base=0.0):
     return t_peak - t_event
 
 
-def inl_pct(charges, peaks, full_scale_charge):
-    """Integral non-linearity in percent of the fitted full-scale output.
+def inl_pct(charges, peaks, full_scale):
+    """Integral non-linearity in percent of a full-scale output.
 
     The straight line is the least-squares fit through every point, with
-    slope and offset free.
+    slope and offset free. full_scale is in the unit of peaks.
     """
     charges = np.asarray(charges, dtype=float)
     peaks = np.asarray(peaks, dtype=float)
@@ -69,12 +106,13 @@ def inl_pct(charges, peaks, full_scale_charge):
         raise MeasureError("a linearity fit needs at least three points")
     if np.ptp(charges) == 0:
         raise MeasureError("charges are all equal")
-    slope, offset = np.polyfit(charges, peaks, 1)
-    fitted_full_scale = slope * full_scale_charge + offset
-    if fitted_full_scale <= 0:
-        raise MeasureError("fitted full-scale output is not positive")
-    deviation = np.max(np.abs(peaks - (slope * charges + offset)))
-    return float(100 * deviation / fitted_full_scale)
+    if not full_scale > 0:
+        raise MeasureError("full-scale output must be positive")
+    gain, offset = np.polyfit(charges, peaks, 1)
+    if gain <= 0:
+        raise MeasureError("output does not rise with the charge")
+    deviation = np.max(np.abs(peaks - (gain * charges + offset)))
+    return float(100 * deviation / full_scale)
 
 
 def line_fit(charges, peaks):
@@ -89,6 +127,9 @@ def phase_margin(freq, loop_gain):
     The loop gain is positive real at low frequency for negative feedback,
     so the margin is 180 plus its phase where its magnitude first falls
     through one. Magnitude and phase are interpolated on a log frequency axis.
+    A loop gain whose phase at the lowest frequency lies beyond 90 degrees
+    either way is positive feedback, or was taken with the wrong sign, and is
+    refused, as is a margin above 180 degrees.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(loop_gain, dtype=complex)
@@ -99,6 +140,12 @@ def phase_margin(freq, loop_gain):
     magnitude = np.abs(gain)
     if magnitude[0] < 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
+    start_phase = np.degrees(np.angle(gain[0]))
+    if abs(start_phase) > 90:
+        raise MeasureError(
+            f"loop gain has a phase of {start_phase:.1f} deg at the lowest frequency: "
+            "positive feedback or the wrong sign"
+        )
     below = np.flatnonzero(magnitude < 1)
     if below.size == 0:
         raise MeasureError("loop gain never falls through 1")
@@ -112,7 +159,21 @@ def phase_margin(freq, loop_gain):
     share = (0 - log_m[0]) / (log_m[1] - log_m[0])
     log_ugf = log_f[0] + share * (log_f[1] - log_f[0])
     phase_at = phase[low] + share * (phase[high] - phase[low])
-    return float(180 + np.degrees(phase_at)), float(10 ** log_ugf)
+    margin = 180 + np.degrees(phase_at)
+    if margin > 180:
+        raise MeasureError(f"phase margin of {margin:.1f} deg is above 180: the phase rose above zero")
+    return float(margin), float(10 ** log_ugf)
+
+
+def dc_gain(freq, loop_gain):
+    """Magnitude of a loop gain at its lowest frequency."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if freq.shape != gain.shape or freq.ndim != 1 or freq.size < 2:
+        raise MeasureError("frequency and loop gain must be equal-length vectors")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and increasing")
+    return float(np.abs(gain[0]))
 
 
 def choose_trim(tp_by_code, target):

@@ -18,6 +18,7 @@ from obelune import measure, wave
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 BASELINE_WINDOW = "50n"
+SLOPE_WINDOW = "2u"
 
 
 class PostError(ValueError):
@@ -73,31 +74,83 @@ def pulse(t, v, t_event, t_end, window):
     return base, amplitude, t_peak
 
 
+def current_peak(t, i, t_event, t_end, window, least):
+    """Peak of the input current during one event, in the sense into the pin.
+
+    The pulse is taken against the current before the event. A pulse out of
+    the pin, or one smaller than least, is an error, so that it cannot read
+    as a small peak that meets a lone maximum.
+    """
+    base = measure.baseline(t, i, t_event, window)
+    rise, _ = measure.peak(t, i, t_event, t_end, base, refine=False)
+    fall, _ = measure.trough(t, i, t_event, t_end, base)
+    if not rise > least or fall > rise:
+        raise PostError(
+            f"input current after {t_event:g} s rises {rise * 1e6:.4g} uA and falls "
+            f"{fall * 1e6:.4g} uA: wrong sign or no pulse"
+        )
+    return base + rise, base
+
+
+def pair_times(text, name):
+    if text is None:
+        return None
+    if len(text) != 2 or not text[1] > text[0]:
+        raise PostError(f"{name} needs two increasing times")
+    return text
+
+
 def event(args):
     t, (vout, vy, iin) = load(args.file, "vout", "vy", "iin")
     window = args.window
-    t_end = args.t_event2 if args.t_event2 is not None else t[-1]
-    if args.t_event2 is not None and not args.t_event2 > args.t_event:
-        raise PostError("the second event must come after the first")
+    pair = pair_times(args.pair, "--pair")
+    close = pair_times(args.close_pair, "--close-pair")
+    starts = [args.t_event] + (pair or []) + (close or [])
+    if any(np.diff(starts) <= 0):
+        raise PostError("events must come in the order --t-event, --pair, --close-pair")
 
+    def end_of(start):
+        later = [time for time in starts if time > start]
+        return later[0] if later else t[-1]
+
+    # the idle figures hold only for a settled channel
+    drift = measure.slope(t, vout, args.t_event, args.slope_window) * 1e-3
+    if abs(drift) > args.max_slope:
+        raise PostError(
+            f"output drifts {drift:.4g} mV/us before the event at {args.t_event:g} s, "
+            f"more than {args.max_slope:g} mV/us: the channel has not settled"
+        )
+
+    t_end = end_of(args.t_event)
     base, amplitude, t_peak = pulse(t, vout, args.t_event, t_end, window)
     _, swing, _ = pulse(t, vy, args.t_event, t_end, window)
-    current, _ = measure.peak(t, iin, args.t_event, t_end, refine=False)
+    t_tail = args.t_event + args.tail_delay
+    if not t_tail < t_end:
+        raise PostError(f"the tail at {t_tail:g} s falls after the next event")
+    tail = measure.value_at(t, vout, t_tail) - base
+    current, idle_current = current_peak(t, iin, args.t_event, t_end, window, args.least_current)
+    delivered = measure.charge(t, iin, args.t_event, t_end, idle_current)
     figures = {
         "vpk_fs_mv": amplitude * 1e3,
         "baseline_mv": base * 1e3,
+        "baseline_slope_mv_us": drift,
         "tp_ns": (t_peak - args.t_event) * 1e9,
+        "tail_pct": 100 * tail / amplitude,
         "iin_pk_ua": current * 1e6,
+        "q_in_pc": delivered * 1e12,
         "vy_swing_mv": swing * 1e3,
         "follower_gain": amplitude / swing,
     }
-    if args.t_event2 is not None:
-        # the second pulse rides on the tail of the first, so it is measured
-        # from the baseline before the first event
-        second, _ = measure.peak(t, vout, args.t_event2, t[-1], base)
-        current2, _ = measure.peak(t, iin, args.t_event2, t[-1], refine=False)
+
+    # The second pulse of a pair rides on the tail of the first, so it is
+    # measured from the baseline before the first.
+    if pair:
+        pair_base = measure.baseline(t, vout, pair[0], window)
+        second, _ = measure.peak(t, vout, pair[1], end_of(pair[1]), pair_base)
         figures["vpk_second_mv"] = second * 1e3
-        figures["iin_pk_pair_ua"] = max(current, current2) * 1e6
+    if close:
+        current, _ = current_peak(t, iin, close[0], end_of(close[1]), window, args.least_current)
+        figures["iin_pk_pair_ua"] = current * 1e6
     return figures
 
 
@@ -110,12 +163,11 @@ def linearity(args):
     ends = list(args.t_events[1:]) + [t[-1]]
     peaks = [pulse(t, vout, start, end, args.window)[1] for start, end in zip(args.t_events, ends)]
     charges = np.array(args.charges)
-    full_scale = float(charges.max())
-    slope, _ = measure.line_fit(charges, peaks)
+    gain, _ = measure.line_fit(charges, peaks)
     return {
-        "inl_pct": measure.inl_pct(charges, peaks, full_scale),
+        "inl_pct": measure.inl_pct(charges, peaks, args.full_scale_mv * 1e-3),
         "vfs_mv": peaks[int(np.argmax(charges))] * 1e3,
-        "gain_mv_pc": slope * 1e3,
+        "gain_mv_pc": gain * 1e3,
     }
 
 
@@ -123,15 +175,18 @@ def trim(args):
     if "{code}" not in args.pattern:
         raise PostError("the pattern must contain {code}")
     times = {}
+    amplitudes = {}
     for code in range(8):
         t, (vout,) = load(args.pattern.format(code=code), "vout")
-        _, _, t_peak = pulse(t, vout, args.t_event, t[-1], args.window)
+        _, amplitude, t_peak = pulse(t, vout, args.t_event, t[-1], args.window)
         times[code] = (t_peak - args.t_event) * 1e9
+        amplitudes[code] = amplitude * 1e3
     code, tp, span_down, span_up = measure.choose_trim(times, args.target)
     figures = {
         "tp_untrimmed_ns": times[3],
         "tp_trimmed_ns": tp,
         "code": code,
+        "vpk_trimmed_mv": amplitudes[code],
         "span_down_pct": span_down,
         "span_up_pct": span_up,
     }
@@ -139,13 +194,20 @@ def trim(args):
     return figures
 
 
-def margin_of(name, vector):
+def loop_gain(name, vector):
     path = locate(name)
     columns = wave.read(path)
     gain = wave.column(columns, vector, path)
     if not np.iscomplexobj(gain):
         raise PostError(f"{path}: loop gain {vector!r} is not complex")
-    return measure.phase_margin(wave.scale(columns), gain)
+    return wave.scale(columns), gain
+
+
+def margin_of(name, vector):
+    try:
+        return measure.phase_margin(*loop_gain(name, vector))
+    except measure.MeasureError as error:
+        raise PostError(f"{locate(name)}: {error}") from None
 
 
 def figure_files(text):
@@ -163,6 +225,8 @@ def loops(args):
         worst = min(range(len(results)), key=lambda index: results[index][0])
         figures[name] = results[worst][0]
         figures[f"{name}_ugf_mhz"] = results[worst][1] / 1e6
+    for name, files in args.dc_gain or []:
+        figures[name] = min(measure.dc_gain(*loop_gain(file, args.vector)) for file in files)
     return figures
 
 
@@ -322,17 +386,24 @@ def parser():
     main = argparse.ArgumentParser(prog="python3 -m obelune.post")
     kinds = main.add_subparsers(dest="kind", required=True)
 
-    one = kinds.add_parser("event", help="one full-scale event, optionally a second")
+    one = kinds.add_parser("event", help="one full-scale event, optionally pairs after it")
     one.add_argument("--file", required=True)
     one.add_argument("--t-event", type=number, required=True)
-    one.add_argument("--t-event2", type=number)
+    one.add_argument("--pair", type=numbers, help="T1,T2: a pair whose second pulse is measured")
+    one.add_argument("--close-pair", type=numbers, help="T1,T2: a pair whose input current is measured")
     one.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
+    one.add_argument("--slope-window", type=number, default=number(SLOPE_WINDOW))
+    one.add_argument("--max-slope", type=float, default=1.0, help="mV/us over the slope window")
+    one.add_argument("--tail-delay", type=number, default=number("100n"))
+    one.add_argument("--least-current", type=number, default=number("1u"),
+                     help="smallest input-current pulse that counts as an event")
     one.set_defaults(run=event)
 
     line = kinds.add_parser("linearity", help="events of rising charge in one transient")
     line.add_argument("--file", required=True)
     line.add_argument("--t-events", type=numbers, required=True)
     line.add_argument("--charges", type=numbers, required=True, help="pC")
+    line.add_argument("--full-scale-mv", type=float, required=True, help="the specification's full-scale output")
     line.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
     line.set_defaults(run=linearity)
 
@@ -346,6 +417,8 @@ def parser():
     several = kinds.add_parser("loops", help="worst phase margin of each group of loop gains")
     several.add_argument("--margin", type=figure_files, action="append", required=True,
                          help="NAME=FILE[,FILE...]")
+    several.add_argument("--dc-gain", type=figure_files, action="append",
+                         help="NAME=FILE[,FILE...], least |T| at the lowest frequency")
     several.add_argument("--vector", default="T")
     several.set_defaults(run=loops)
 

@@ -60,8 +60,9 @@ def test_inl_known_answer():
     charges = [1, 2, 3, 4, 5]
     peaks = [100, 200, 305, 400, 500]
     # the bump sits on the mean charge, so the slope stays 100 and the
-    # offset rises by 1: residual 4 at 3 pC over 501 fitted at full scale
-    assert measure.inl_pct(charges, peaks, 5) == pytest.approx(400 / 501, rel=1e-9)
+    # offset rises by 1: residual 4 at 3 pC over a full scale of 300
+    assert measure.inl_pct(charges, peaks, 300) == pytest.approx(400 / 300, rel=1e-9)
+    assert measure.inl_pct(charges, peaks, 600) == pytest.approx(400 / 600, rel=1e-9)
 
 
 def test_inl_of_a_straight_line_is_zero():
@@ -75,22 +76,100 @@ def test_inl_of_a_straight_line_is_zero():
 )
 def test_inl_bad_input_fails(charges, peaks):
     with pytest.raises(measure.MeasureError):
-        measure.inl_pct(charges, peaks, 3)
+        measure.inl_pct(charges, peaks, 300)
 
 
-def two_pole_integrator(freq, ugf):
-    s = 1j * freq / ugf
-    return 1 / (s * (1 + s))
+@pytest.mark.parametrize("full_scale", [0.0, -300.0])
+def test_inl_needs_a_positive_full_scale(full_scale):
+    with pytest.raises(measure.MeasureError):
+        measure.inl_pct([1, 2, 3], [100, 200, 300], full_scale)
+
+
+@pytest.mark.parametrize("rate", [2e3, -0.5e3])
+def test_slope_of_a_ramp_in_its_window(rate):
+    t = uneven_time(4e-6)
+    # the ramp runs only over the window; before it the level is flat
+    v = -0.2 + rate * np.clip(t - 1e-6, 0, None)
+    assert measure.slope(t, v, 3e-6, 2e-6) == pytest.approx(rate, rel=1e-3)
+    assert measure.slope(t, v, 1e-6, 0.5e-6) == pytest.approx(0, abs=0.05)
+
+
+def test_slope_window_outside_data_fails():
+    t = uneven_time(1e-6)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.slope(t, t, 0.5e-6, 2e-6)
+
+
+def test_charge_of_a_triangle_above_its_base():
+    t = uneven_time(1e-6)
+    i = 5e-6 + 100e-6 * np.interp(t, [0, 200e-9, 202e-9, 242e-9, 1e-6], [0, 0, 1, 0, 0])
+    assert measure.charge(t, i, 150e-9, 600e-9, 5e-6) == pytest.approx(0.5 * 100e-6 * 42e-9, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.charge(t, i, 600e-9, 150e-9)
+
+
+def two_pole(freq, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+
+
+def crossing_of_two_pole(dc_gain, first, second):
+    # iterate |T| = 1
+    f = np.sqrt(dc_gain * first * second)
+    for _ in range(100):
+        f = dc_gain * first / np.sqrt((1 + (first / f) ** 2) * (1 + (f / second) ** 2))
+    return f
 
 
 def test_phase_margin_known_answer():
-    freq = np.logspace(3, 10, 701)
-    ugf = 10e6
-    margin, crossing = measure.phase_margin(freq, 1e4 * two_pole_integrator(freq, ugf) / 1e4)
-    # |1/(jx(1+jx))| = 1 at x^2 = (sqrt(5) - 1) / 2
-    x = np.sqrt((np.sqrt(5) - 1) / 2)
-    assert crossing == pytest.approx(x * ugf, rel=2e-3)
-    assert margin == pytest.approx(90 - np.degrees(np.arctan(x)), abs=0.1)
+    freq = np.logspace(1, 10, 901)
+    margin, crossing = measure.phase_margin(freq, two_pole(freq, 1e4, 1e3, 10e6))
+    f = crossing_of_two_pole(1e4, 1e3, 10e6)
+    assert crossing == pytest.approx(f, rel=2e-3)
+    assert margin == pytest.approx(180 - np.degrees(np.arctan(f / 1e3) + np.arctan(f / 10e6)), abs=0.1)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_phase_margin_refuses_a_loop_gain_of_the_wrong_sign(sign):
+    freq = np.logspace(1, 10, 901)
+    gain = sign * two_pole(freq, 1e4, 1e3, 10e6)
+    if sign > 0:
+        margin, _ = measure.phase_margin(freq, gain)
+        assert 40 < margin < 60
+    else:
+        # negated, the same data would give 180 deg more
+        with pytest.raises(measure.MeasureError, match="wrong sign"):
+            measure.phase_margin(freq, gain)
+
+
+@pytest.mark.parametrize("lead", [30.0, -30.0])
+def test_phase_margin_above_180_fails(lead):
+    freq = np.logspace(3, 9, 601)
+    # phase starts at zero and moves by the lead before the crossing at 1 MHz
+    magnitude = 10 / np.sqrt(1 + (freq / 1e5) ** 2)
+    phase = np.where(freq < 1e4, 0.0, lead)
+    gain = magnitude * np.exp(1j * np.radians(phase))
+    if lead > 0:
+        with pytest.raises(measure.MeasureError, match="above 180"):
+            measure.phase_margin(freq, gain)
+    else:
+        margin, crossing = measure.phase_margin(freq, gain)
+        assert margin == pytest.approx(150.0, abs=1e-6)
+        assert crossing == pytest.approx(1e5 * np.sqrt(99), rel=2e-3)
+
+
+@pytest.mark.parametrize("dc", [3.5, 0.88])
+def test_dc_gain_is_the_magnitude_at_the_lowest_frequency(dc):
+    freq = np.logspace(3, 9, 61)
+    gain = -1j * two_pole(freq, dc, 1e2, 1e8)
+    expected = dc / np.sqrt(1 + (1e3 / 1e2) ** 2) / np.sqrt(1 + (1e3 / 1e8) ** 2)
+    assert measure.dc_gain(freq, gain) == pytest.approx(expected, rel=1e-9)
+
+
+def test_dc_gain_of_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.dc_gain([1e3, 1e3], [1 + 0j, 1 + 0j])
+    with pytest.raises(measure.MeasureError):
+        measure.dc_gain([1e3, 1e4], [1 + 0j])
 
 
 def test_phase_margin_past_minus_180_is_negative():
@@ -113,6 +192,7 @@ def test_phase_margin_takes_the_first_crossing(second_phase):
     magnitude = np.where(freq < 3e6, 10 ** (6 - decade), 10 ** (2 * (decade - np.log10(5e6))))
     magnitude = np.where(freq > 10e6, 10 ** (1.6 * (np.log10(20e6) - decade)), magnitude)
     phase = np.where(freq < 3e6, -120.0, second_phase)
+    phase = np.where(freq < 1e5, -30.0, phase)
     gain = magnitude * np.exp(1j * np.radians(phase))
     margin, crossing = measure.phase_margin(freq, gain)
     assert crossing == pytest.approx(1e6, rel=1e-3)

@@ -31,60 +31,129 @@ def figures(capsys, argv):
     return printed
 
 
-def event_file(folder, sign=1.0, second=0.0):
-    t = uneven_time(1.4e-6)
-    vout = -0.18 + sign * shaped(t, 1e-6, 20e-9, 0.36)
-    vy = -0.23 + sign * shaped(t, 1e-6, 19e-9, 0.46)
-    iin = 110e-6 * np.interp(t, [0, 1e-6, 1.002e-6, 1.04e-6, 2e-6], [0, 0, 1, 0, 0])
-    if second:
-        vout += shaped(t, 1.05e-6, 20e-9, 0.36)
-        iin += second * 1e-6 * np.interp(t, [0, 1.05e-6, 1.052e-6, 1.09e-6, 2e-6], [0, 0, 1, 0, 0])
+T_EVENT = 3e-6
+PAIR = (3.3e-6, 3.4e-6)
+CLOSE = (3.7e-6, 3.75e-6)
+
+
+def triangle(t, start, top):
+    """From 2 ns after start, rise in 2 ns, 2 ns flat, fall in 38 ns: top times 22 ns of charge."""
+    corners = np.array([2e-9, 4e-9, 6e-9, 44e-9]) + start
+    return top * np.interp(t, np.concatenate(([0], corners, [1])), [0, 0, 1, 1, 0, 0])
+
+
+def event_file(folder, sign=1.0, drift=0.0, current_sign=1.0, close=(110e-6, 110e-6), pairs=True):
+    """An event at 3 us on a baseline of -180 mV, with pairs at 3.3 and 3.4 us and at 3.7 and 3.75 us.
+
+    drift is a ramp in V/s that ends at the first event.
+    """
+    t = uneven_time(4.1e-6)
+    starts = (T_EVENT,) + (PAIR + CLOSE if pairs else ())
+    vout = -0.18 + drift * (np.minimum(t, T_EVENT) - T_EVENT)
+    vy = -0.23 + sign * shaped(t, T_EVENT, 19e-9, 0.46)
+    for start in starts:
+        vout = vout + sign * shaped(t, start, 20e-9, 0.36)
+    iin = 1e-9 + current_sign * triangle(t, T_EVENT, 110e-6)
+    if pairs:
+        iin += triangle(t, PAIR[0], 110e-6) + triangle(t, PAIR[1], 110e-6)
+        iin += triangle(t, CLOSE[0], close[0]) + triangle(t, CLOSE[1], close[1])
     write(folder / "event.txt", {"time": t, "vout": vout, "vy": vy, "iin": iin})
 
 
+EVENT = ["event", "--file", "event.txt", "--t-event", "3u"]
+PAIRS = ["--pair", "3.3u,3.4u", "--close-pair", "3.7u,3.75u"]
+
+
 def test_event_known_answer(tmp_path, monkeypatch, capsys):
-    event_file(tmp_path)
+    event_file(tmp_path, pairs=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    printed = figures(capsys, ["event", "--file", "event.txt", "--t-event", "1u"])
+    printed = figures(capsys, EVENT)
     assert printed["vpk_fs_mv"] == pytest.approx(360, abs=0.5)
     assert printed["baseline_mv"] == pytest.approx(-180, abs=0.01)
+    assert printed["baseline_slope_mv_us"] == pytest.approx(0, abs=0.01)
     assert printed["tp_ns"] == pytest.approx(20, abs=0.2)
+    # x^2 exp(2 (1 - x)) at x = 5
+    assert printed["tail_pct"] == pytest.approx(100 * 25 * np.exp(-8), abs=0.01)
     assert printed["iin_pk_ua"] == pytest.approx(110, abs=0.5)
+    # 110 uA times 22 ns above the idle 1 nA, less the corners that the samples cut
+    t = uneven_time(4.1e-6)
+    assert printed["q_in_pc"] == pytest.approx(np.trapezoid(triangle(t, T_EVENT, 110e-6), t) * 1e12, abs=0.001)
+    assert printed["q_in_pc"] == pytest.approx(2.42, rel=0.05)
     assert printed["vy_swing_mv"] == pytest.approx(460, abs=0.5)
     assert printed["follower_gain"] == pytest.approx(360 / 460, rel=2e-3)
     assert "vpk_second_mv" not in printed
+    assert "iin_pk_pair_ua" not in printed
 
 
-@pytest.mark.parametrize("second", [120.0, 100.0])
-def test_event_pair(tmp_path, monkeypatch, capsys, second):
-    event_file(tmp_path, second=second)
+@pytest.mark.parametrize("close", [(120e-6, 100e-6), (100e-6, 120e-6)])
+def test_event_pairs(tmp_path, monkeypatch, capsys, close):
+    event_file(tmp_path, close=close)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    printed = figures(
-        capsys, ["event", "--file", "event.txt", "--t-event", "1u", "--t-event2", "1.05u"]
-    )
-    dense = np.linspace(1.05e-6, 1.2e-6, 300001)
-    pile_up = np.max(shaped(dense, 1e-6, 20e-9, 0.36) + shaped(dense, 1.05e-6, 20e-9, 0.36))
-    assert printed["vpk_second_mv"] == pytest.approx(pile_up * 1e3, abs=0.5)
-    assert printed["iin_pk_pair_ua"] == pytest.approx(max(110, second), abs=0.5)
-    # the first pulse is measured before the second begins
+    printed = figures(capsys, EVENT + PAIRS)
+    dense = np.linspace(PAIR[1], PAIR[1] + 150e-9, 300001)
+    pile_up = np.max(shaped(dense, PAIR[0], 20e-9, 0.36) + shaped(dense, PAIR[1], 20e-9, 0.36))
+    assert printed["vpk_second_mv"] == pytest.approx(pile_up * 1e3, abs=0.02)
+    # the first pulse is 0.16 % of its peak 120 ns after it starts
+    assert printed["vpk_second_mv"] - 360 == pytest.approx(360 * 36 * np.exp(-10), abs=0.05)
+    assert printed["iin_pk_pair_ua"] == pytest.approx(120, abs=0.5)
+    # the first event is measured before the pairs begin
     assert printed["vpk_fs_mv"] == pytest.approx(360, abs=0.5)
     assert printed["iin_pk_ua"] == pytest.approx(110, abs=0.5)
+    assert printed["q_in_pc"] == pytest.approx(2.42, rel=0.05)
 
 
 def test_event_of_the_wrong_sign_fails(tmp_path, monkeypatch, capsys):
     event_file(tmp_path, sign=-1.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["event", "--file", "event.txt", "--t-event", "1u"]) == 1
+    assert post.main(EVENT) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "wrong sign" in captured.err
 
 
-def test_event_missing_column_fails(tmp_path, monkeypatch, capsys):
-    t = uneven_time(1.4e-6)
-    write(tmp_path / "event.txt", {"time": t, "vout": shaped(t, 1e-6, 20e-9, 0.36), "vy": t})
+@pytest.mark.parametrize("current_sign", [-1.0, 0.0])
+def test_event_input_current_out_of_the_pin_fails(tmp_path, monkeypatch, capsys, current_sign):
+    event_file(tmp_path, current_sign=current_sign, pairs=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["event", "--file", "event.txt", "--t-event", "1u"]) == 1
+    assert post.main(EVENT) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "input current" in captured.err
+
+
+@pytest.mark.parametrize("drift", [0.5e3, -0.5e3])
+def test_event_slow_drift_passes(tmp_path, monkeypatch, capsys, drift):
+    event_file(tmp_path, drift=drift)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = figures(capsys, EVENT)
+    assert printed["baseline_slope_mv_us"] == pytest.approx(drift * 1e-3, abs=0.01)
+
+
+@pytest.mark.parametrize("drift", [2e3, -2e3])
+def test_event_unsettled_baseline_fails(tmp_path, monkeypatch, capsys, drift):
+    event_file(tmp_path, drift=drift)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(EVENT + ["--max-slope", "1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not settled" in captured.err
+    # a looser bound lets the same drift through
+    assert figures(capsys, EVENT + ["--max-slope", "3"])["baseline_slope_mv_us"] == pytest.approx(drift * 1e-3, abs=0.01)
+
+
+def test_event_pair_out_of_order_fails(tmp_path, monkeypatch, capsys):
+    event_file(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(EVENT + ["--pair", "3.4u,3.3u"]) == 1
+    assert post.main(EVENT + ["--pair", "2.5u,2.6u"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_event_missing_column_fails(tmp_path, monkeypatch, capsys):
+    t = uneven_time(3.4e-6)
+    write(tmp_path / "event.txt", {"time": t, "vout": shaped(t, 3e-6, 20e-9, 0.36), "vy": t})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(EVENT) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "iin" in captured.err
@@ -106,9 +175,11 @@ def test_linearity_known_answer(tmp_path, monkeypatch, capsys):
             "linearity", "--file", "linearity.txt",
             "--t-events", ",".join(f"{start:g}" for start in starts),
             "--charges", ",".join(f"{charge:g}" for charge in CHARGES),
+            "--full-scale-mv", "300",
         ],
     )
-    assert printed["inl_pct"] == pytest.approx(400 / 501, abs=0.02)
+    # 4 mV off the line at 3 pC, over the 300 mV full scale and not the 501 mV fitted
+    assert printed["inl_pct"] == pytest.approx(400 / 300, abs=0.02)
     assert printed["vfs_mv"] == pytest.approx(500, abs=0.5)
     assert printed["gain_mv_pc"] == pytest.approx(100, abs=0.2)
 
@@ -117,28 +188,47 @@ def test_linearity_count_mismatch_fails(tmp_path, monkeypatch, capsys):
     t = uneven_time(1e-6)
     write(tmp_path / "linearity.txt", {"time": t, "vout": t})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = ["linearity", "--file", "linearity.txt", "--t-events", "200n,500n", "--charges", "1,2,3"]
+    argv = ["linearity", "--file", "linearity.txt", "--t-events", "200n,500n", "--charges", "1,2,3",
+            "--full-scale-mv", "300"]
     assert post.main(argv) == 1
     assert capsys.readouterr().out == ""
 
 
 TAUS_NS = [12.0, 14.5, 17.0, 19.9, 22.0, 25.0, 27.0, 30.0]
+AMPLITUDES_MV = [250.0, 280.0, 310.0, 340.0, 370.0, 400.0, 430.0, 460.0]
 
 
 def test_trim_known_answer(tmp_path, monkeypatch, capsys):
     t = uneven_time(600e-9)
     for code, tau in enumerate(TAUS_NS):
-        write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": 0.05 + shaped(t, 200e-9, tau * 1e-9, 0.3)})
+        vout = 0.05 + shaped(t, 200e-9, tau * 1e-9, AMPLITUDES_MV[code] / 1e3)
+        write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": vout})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     argv = ["trim", "--pattern", "trim_code{code}.txt", "--t-event", "200n", "--target", "20"]
     printed = figures(capsys, argv)
     assert printed["code"] == 3
     assert printed["tp_trimmed_ns"] == pytest.approx(19.9, abs=0.2)
+    assert printed["vpk_trimmed_mv"] == pytest.approx(340, abs=0.5)
     assert printed["tp_untrimmed_ns"] == pytest.approx(19.9, abs=0.2)
     assert printed["span_down_pct"] == pytest.approx((19.9 - 12) / 19.9 * 100, abs=1.5)
     assert printed["span_up_pct"] == pytest.approx((30 - 19.9) / 19.9 * 100, abs=1.5)
     for code, tau in enumerate(TAUS_NS):
         assert printed[f"tp_code{code}_ns"] == pytest.approx(tau, abs=0.2)
+
+
+@pytest.mark.parametrize("chosen", [2, 5])
+def test_trim_full_scale_follows_the_chosen_code(tmp_path, monkeypatch, capsys, chosen):
+    t = uneven_time(600e-9)
+    taus = [10.0, 12.0, 14.0, 16.0, 24.0, 26.0, 28.0, 30.0]
+    taus[chosen] = 20.3
+    for code, tau in enumerate(taus):
+        vout = -0.2 + shaped(t, 200e-9, tau * 1e-9, AMPLITUDES_MV[code] / 1e3)
+        write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": vout})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ["trim", "--pattern", "trim_code{code}.txt", "--t-event", "200n", "--target", "20"]
+    printed = figures(capsys, argv)
+    assert printed["code"] == chosen
+    assert printed["vpk_trimmed_mv"] == pytest.approx(AMPLITUDES_MV[chosen], abs=0.5)
 
 
 def test_trim_missing_code_fails(tmp_path, monkeypatch, capsys):
@@ -204,6 +294,44 @@ def test_loops_takes_the_worst_of_a_group(tmp_path, monkeypatch, capsys, order):
     printed = figures(capsys, ["loops", "--margin", f"pm_cmfb_deg={group}", "--margin", "pm_one_deg=high.txt"])
     assert printed["pm_cmfb_deg"] == pytest.approx(51.8, abs=1.0)
     assert printed["pm_one_deg"] == pytest.approx(84.3, abs=1.0)
+
+
+def one_pole_file(path, dc_gain, sign=1.0):
+    f = np.logspace(3, 10, 300)
+    gain = sign * dc_gain / ((1 + 1j * f / 1e5) * (1 + 1j * f / 1e9))
+    lines = [" frequency       T               T               "]
+    lines += [f" {x: .8e} {g.real: .8e} {g.imag: .8e}" for x, g in zip(f, gain)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("order", [(3.5, 12.0), (12.0, 3.5)])
+def test_loops_dc_gain_takes_the_least(tmp_path, monkeypatch, capsys, order):
+    one_pole_file(tmp_path / "first.txt", order[0])
+    one_pole_file(tmp_path / "second.txt", order[1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ["loops", "--margin", "pm_deg=first.txt", "--dc-gain", "gain_first=first.txt",
+            "--dc-gain", "gain_min=first.txt,second.txt"]
+    printed = figures(capsys, argv)
+    # |T| at 1 kHz, one hundredth of the first pole
+    assert printed["gain_first"] == pytest.approx(order[0] / np.sqrt(1.0001), rel=1e-5)
+    assert printed["gain_min"] == pytest.approx(3.5 / np.sqrt(1.0001), rel=1e-5)
+
+
+def test_loops_wrong_sign_fails(tmp_path, monkeypatch, capsys):
+    one_pole_file(tmp_path / "negated.txt", 100.0, sign=-1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loops", "--margin", "pm_deg=negated.txt"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "wrong sign" in captured.err
+
+
+def test_loops_missing_dc_gain_file_fails(tmp_path, monkeypatch, capsys):
+    one_pole_file(tmp_path / "first.txt", 10.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    argv = ["loops", "--margin", "pm_deg=first.txt", "--dc-gain", "gain=first.txt,absent.txt"]
+    assert post.main(argv) == 1
+    assert capsys.readouterr().out == ""
 
 
 def test_loops_missing_file_fails(tmp_path, monkeypatch, capsys):
