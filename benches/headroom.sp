@@ -1,4 +1,4 @@
-obelune headroom: operating point of the input sink and the common-gate device
+obelune headroom: vds above vdsat at idle, input stage and every tail, fold and sink
 .include channel.inc
 .include sipm.sp
 
@@ -31,7 +31,26 @@ let vin_mv = v(in) * 1000
 let y_baseline_mv = (v(xdut.yp) - v(xdut.yn)) * 1000
 let x_baseline_mv = (v(xdut.xp) - v(xdut.xn)) * 1000
 let y_cm_mv = (v(xdut.yp) + v(xdut.yn)) * 500
+let out_cm_mv = (v(outp) + v(outn)) * 500
 let idd_ua = -i(vsupply) * 1e6
+
+* nmos tails, folds and sinks of the channel, by path below xdut
+set devices = ( xshaper.xgf1.xt1 xshaper.xgf1.xt2 xshaper.xgf2.xt1 xshaper.xgf2.xt2 xshaper.xgf3.xt1 xshaper.xgf3.xt2 )
+set devices = ( $devices xshaper.xg2.xt1 xshaper.xg2.xt2 xshaper.xgq1.xt1 xshaper.xgq1.xt2 xshaper.xgq2.xt1 xshaper.xgq2.xt2 )
+set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xshaper.xcmy.xtn )
+set devices = ( $devices xbuffer.xsp xbuffer.xsn )
+set devices = ( $devices xmirror.xfxd xmirror.xfxo xmirror.xfyd xmirror.xfyo xmirror.xcxn xmirror.xcyn )
+
+let idle_margin_mv = 1e9
+set least_device = none
+foreach device $devices
+  let margin_mv = (@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]) * 1000
+  echo "device $device: $&margin_mv mV above vdsat"
+  if margin_mv lt idle_margin_mv
+    let idle_margin_mv = margin_mv
+    set least_device = $device
+  end
+end
 
 * The sink current is left out of the check on purpose, because its fall is
 * what this bench looks for.
@@ -39,16 +58,20 @@ let bias_ok = (vin_mv gt 100) and (vin_mv lt 500) and (idd_ua gt 1000) and (idd_
 if bias_ok
   echo "sink_margin_mv = $&sink_margin_mv"
   echo "cg_margin_mv = $&cg_margin_mv"
+  echo "idle_margin_mv = $&idle_margin_mv"
+  echo "least margin at $least_device"
 else
   echo "bias off: the channel did not reach its operating point"
   echo "sink_margin_mv = -1000"
   echo "cg_margin_mv = -1000"
+  echo "idle_margin_mv = -1000"
 end
 echo "sink_id_ua = $&sink_id_ua"
 echo "vin_mv = $&vin_mv"
 echo "y_baseline_mv = $&y_baseline_mv"
 echo "x_baseline_mv = $&x_baseline_mv"
 echo "y_cm_mv = $&y_cm_mv"
+echo "out_cm_mv = $&out_cm_mv"
 echo "idd_ua = $&idd_ua"
 echo "bias_ok = $&bias_ok"
 .endc

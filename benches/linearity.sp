@@ -1,4 +1,4 @@
-obelune linearity: seven SiPM events from 0.25 to 4 pC in one transient
+obelune linearity: seven SiPM events from 0.25 to 4 pC in one transient, at the code the trim search chooses
 .include channel.inc
 .include sipm.sp
 
@@ -9,13 +9,22 @@ obelune linearity: seven SiPM events from 0.25 to 4 pC in one transient
 .param n5 = {sipm_nf(2p)}
 .param n6 = {sipm_nf(3p)}
 .param n7 = {sipm_nf(4p)}
+.param bit0 = 1
+.param bit1 = 1
+.param bit2 = 0
+.param vin_settled = 0.3
+.param tsearch = 200n
 
 vsupply vdd 0 {vdd}
-rtrim0 vdd trim0 1k
-rtrim1 vdd trim1 1k
-rtrim2 trim2 0 1k
+vdrive0 drive0 0 {vdd * bit0}
+vdrive1 drive1 0 {vdd * bit1}
+vdrive2 drive2 0 {vdd * bit2}
+rtrim0 drive0 trim0 1k
+rtrim1 drive1 trim1 1k
+rtrim2 drive2 trim2 1k
 
-vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+* sensor, cathode vbd + vov above the settled input
+vcathode cathode 0 {sipm_vbd + sipm_vov + vin_settled}
 xe1 anode cathode t1 sipm_fired nf={n1}
 xe2 anode cathode t2 sipm_fired nf={n2}
 xe3 anode cathode t3 sipm_fired nf={n3}
@@ -23,7 +32,9 @@ xe4 anode cathode t4 sipm_fired nf={n4}
 xe5 anode cathode t5 sipm_fired nf={n5}
 xe6 anode cathode t6 sipm_fired nf={n6}
 xe7 anode cathode t7 sipm_fired nf={n7}
-xrest anode cathode sipm_rest nrest={sipm_n - n1 - n2 - n3 - n4 - n5 - n6 - n7}
+xsearch anode cathode ts sipm_fired nf={n7}
+xrest anode cathode sipm_rest nrest={sipm_n - n1 - n2 - n3 - n4 - n5 - n6 - 2 * n7}
+vts ts 0 pwl(0 0 {tsearch} 0 {tsearch + 0.1n} 1 {tsearch + 1.5n} 1 {tsearch + 1.6n} 0)
 vt1 t1 0 pwl(0 0 200n 0 200.1n 1 201.5n 1 201.6n 0)
 vt2 t2 0 pwl(0 0 700n 0 700.1n 1 701.5n 1 701.6n 0)
 vt3 t3 0 pwl(0 0 1200n 0 1200.1n 1 1201.5n 1 1201.6n 0)
@@ -38,13 +49,70 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-save v(outp) v(outn) v(in)
-tran 0.2n 3.6u 0 1n
-let vout = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.txt vout
-let vin_mv = v(in)[0] * 1000
-echo "vin_mv = $&vin_mv"
+
+op
+let vin_op = v(in)
+alterparam vin_settled = $&vin_op
+
+* trim search: a full-scale event at each code, the code nearest 20 ns wins
+* and a tie goes to the lower code, as in the trim post. The peak is read at
+* a sample, within 0.1 ns of the post's refined one.
+alterparam tsearch = 200n
+set best_code = -1
+set best_error = 1e9
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  save v(outp) v(outn) v(in) i(vsupply)
+  tran 0.2n 260n 0 0.2n
+  let vout = v(outp) - v(outn)
+  meas tran tpeak max_at vout from=200n to=260n
+  let tp_ns = (tpeak - 200n) * 1e9
+  echo "tp_search_code{$code}_ns = $&tp_ns"
+  let vin_mv = v(in)[0] * 1000
+  let idd_ua = -i(vsupply)[0] * 1e6
+  let code_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+  let tp_error = abs(tp_ns - 20)
+  if code_ok and (tp_error lt $best_error)
+    set best_code = $code
+    set best_error = "$&tp_error"
+  end
+  if code_ok eq 0
+    echo "bias off at code $code: the channel did not reach its operating point"
+  end
+  destroy all
+end
+echo "code = $best_code"
+
+* the seven events at the chosen code, search event moved past the run
+if $best_code ge 0
+  let b0 = $best_code % 2
+  let b1 = floor($best_code / 2) % 2
+  let b2 = floor($best_code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  alterparam tsearch = 10u
+  reset
+  save v(outp) v(outn) v(in) i(vsupply)
+  tran 0.2n 3.6u 0 1n
+  let vout = v(outp) - v(outn)
+  let vin_mv = v(in)[0] * 1000
+  let idd_ua = -i(vsupply)[0] * 1e6
+  echo "vin_mv = $&vin_mv"
+  echo "idd_ua = $&idd_ua"
+  if (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+    wrdata linearity.txt vout
+  else
+    echo "bias off: the channel did not reach its operating point"
+  end
+end
 .endc
 .end

@@ -7,6 +7,7 @@ obelune trim: full-scale event at each of the eight trim codes
 .param bit0 = 1
 .param bit1 = 1
 .param bit2 = 0
+.param vin_settled = 0.3
 
 vsupply vdd 0 {vdd}
 vdrive0 drive0 0 {vdd * bit0}
@@ -16,7 +17,8 @@ rtrim0 drive0 trim0 1k
 rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k
 
-vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+* sensor, cathode vbd + vov above the settled input
+vcathode cathode 0 {sipm_vbd + sipm_vov + vin_settled}
 xfs anode cathode trig sipm_fired nf={nfs}
 xrest anode cathode sipm_rest nrest={sipm_n - nfs}
 vtrig trig 0 pwl(0 0 {tevent} 0 {tevent + 0.1n} 1 {tevent + 1.5n} 1 {tevent + 1.6n} 0)
@@ -29,7 +31,12 @@ cloadn outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(in)
+
+op
+let vin_op = v(in)
+alterparam vin_settled = $&vin_op
+
+* A code whose channel is off writes no waveform, so the post fails.
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code % 2
   let b1 = floor($code / 2) % 2
@@ -38,11 +45,19 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
   reset
+  save v(outp) v(outn) v(in) i(vsupply)
   tran 0.2n 600n 0 1n
   let vout = v(outp) - v(outn)
   let vin_mv = v(in)[0] * 1000
+  let idd_ua = -i(vsupply)[0] * 1e6
   echo "vin_code{$code}_mv = $&vin_mv"
-  wrdata trim_code{$code}.txt vout
+  echo "idd_code{$code}_ua = $&idd_ua"
+  let code_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+  if code_ok
+    wrdata trim_code{$code}.txt vout
+  else
+    echo "bias off at code $code: the channel did not reach its operating point"
+  end
   setplot const
 end
 .endc
