@@ -58,29 +58,29 @@ xrd3 vdd ddeg_d3 vss rppd w=2u l=2u b=0  $ unit
 * cascoded nmos fold, sinks k(ib - i) from the p sides
 * The diode's gate is taken above its cascode, so both halves of each fold
 * run at the same vds.
-xfxd fxs fx vss vss sg13_lv_nmos w=36u l=1u ng=4  $ 1:1 fold, gm/id near 10
-xfxdc fx vcn fxs vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, density of the vcn diode
-xfxo fxo fx vss vss sg13_lv_nmos w=36u l=1u ng=4  $ matched to xfxd
-xfxoc xp vcn fxo vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, output resistance near 300 kohm at tt
-xfyd fys fy vss vss sg13_lv_nmos w=36u l=1u ng=4  $ 1:1 fold, gm/id near 10
-xfydc fy vcn fys vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, density of the vcn diode
-xfyo fyo fy vss vss sg13_lv_nmos w=36u l=1u ng=4  $ matched to xfyd
-xfyoc yp vcn fyo vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, output resistance near 300 kohm at tt
+xfxd fxs fx vss vss sg13_lv_nmos w=96u l=1u ng=12  $ 1:1 fold, wide for a low vdsat under the cascode
+xfxdc fx vcn fxs vss sg13_lv_nmos w=96u l=0.5u ng=12  $ cascode, density of the fold
+xfxo fxo fx vss vss sg13_lv_nmos w=96u l=1u ng=12  $ matched to xfxd
+xfxoc xp vcn fxo vss sg13_lv_nmos w=96u l=0.5u ng=12  $ cascode, matched to xfxdc
+xfyd fys fy vss vss sg13_lv_nmos w=96u l=1u ng=12  $ 1:1 fold, wide for a low vdsat under the cascode
+xfydc fy vcn fys vss sg13_lv_nmos w=96u l=0.5u ng=12  $ cascode, density of the fold
+xfyo fyo fy vss vss sg13_lv_nmos w=96u l=1u ng=12  $ matched to xfyd
+xfyoc yp vcn fyo vss sg13_lv_nmos w=96u l=0.5u ng=12  $ cascode, matched to xfydc
 
 * dc cancellation with the shaper's offsets
 * Each side of x is left about 35 ua short of the copy it cancels, which
 * places y's baseline near -230 mv, and each side of y about 25 ua short,
-* which holds x near zero. The nmos sinks run at 0.2 v of vds under their
-* cascodes, so they carry about 10 % less than their finger count.
-xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 140 ua at 0.2 v of vds
-xcxnt cxn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the x offset
-xcxnc xn vcn cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the vcn diode
-xcyn cyn nbf vss vss sg13_lv_nmos w=34u l=1u ng=17  $ 17 fingers, 150 ua at 0.2 v of vds
-xcynt cyn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the y offset
-xcync yn vcn cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the vcn diode
-xcxp xp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua in 8u/2u units, l = 2 um for about 140 kohm
-xcyp yp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua
-xcypt yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
+* which holds x near zero. The shortfall is the same on the p and n sides of
+* a pair, so the mirror puts no common-mode current into the cmfb loops.
+xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 150 ua
+xcxnc xn vcs cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the line
+xcyn cyn nbf vss vss sg13_lv_nmos w=34u l=1u ng=17  $ 17 fingers, 160 ua
+xcync yn vcs cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the line
+xcxp xp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 150 ua in 8u/2u units, l = 2 um for about 140 kohm
+xcxpt xp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the x offset
+xcyp yp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 150 ua
+xcypt1 yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
+xcypt2 yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
 
 * local pmos reference of the cancellation sources
 xcpn pcd nbf vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 40 ua by the bias convention, four fingers for matching
@@ -90,12 +90,15 @@ xrcp2 pcm pcf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
 xccp vdd pcf cap_cmim w=40u l=40u  $ 2.4 pf, filters the diode's noise near 700 khz
 
 * cascode bias
-* The gate sits one diode vgs plus 10 ua times 20 kohm above vss. The bias
-* current follows the core's 1/r, so the drop holds over the corners.
-xvcnp vcn pbf vdd vdd sg13_lv_pmos w=4u l=1u  $ 10 ua by the bias convention
-xrvcn vcn vcnd vss rppd w=0.5u l=37.5u b=0  $ 20 kohm, about 0.2 v of vds for the fold and sinks
-xvcnd vcnd vcnd vss vss sg13_lv_nmos w=2u l=1u  $ 5 ua/um like the nmos cascodes
+* vcn sits one diode vgs plus 10 ua in 12 kohm above vss, and vcs 10 ua in
+* 18 kohm above vcn. The bias current rises with temperature and the low
+* resistor corner as the devices' vdsat does, so the drops follow it.
+xvcnp vcs pbf vdd vdd sg13_lv_pmos w=4u l=1u  $ 10 ua by the bias convention
+xrvcs vcs vcn vss rppd w=0.5u l=34u b=0  $ 18 kohm, 0.18 v more for the cancellation sinks, whose density is the line's
+xrvcn vcn vcnd vss rppd w=0.5u l=22.5u b=0  $ 12 kohm, the wide fold devices need less vds than the line density
+xvcnd vcnd vcnd vss vss sg13_lv_nmos w=2u l=1u  $ density of the bias convention
 xcvcn vcn vss cap_cmim w=20u l=20u  $ 0.6 pf, holds vcn against kickback
+xcvcs vcs vss cap_cmim w=20u l=20u  $ 0.6 pf, holds vcs against kickback
 
 * bias line filters, near 700 khz
 * The mirror hangs on the input sink's own line, so an error of that line's
