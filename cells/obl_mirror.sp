@@ -1,5 +1,3 @@
-* obl_mirror: level-shifted pmos input, differential copies, cascoded nmos, nmos fold, dc cancellation
-
 .subckt obl_mirror drain sense xp xn yp yn nb_in pb_mir vdd vss
 
 * input diode, four units

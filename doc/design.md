@@ -4,7 +4,7 @@
 
 The SiPM's anode current i flows into `in`. The input sink of obl_rcg pulls I_B = 250 uA from `in`, and the common-gate device passes I_B - i up to `drain`. The regulation amplifier obl_regamp senses `in` and drives the common-gate device's gate, so the input impedance is that of the common-gate device divided by the loop gain. The amplifier's input device is wide and in weak inversion, and its Vgs holds `in` near 0.31 V. Its PMOS load also takes the input signal through a capacitor, so that the load adds its transconductance instead of its noise. A series RC at the amplifier's output lowers its gain above 28 MHz, which compensates the loop for the SiPM, whose pixels look like 490 Ohm above a few MHz and leave only about 12 pF on the input node.
 
-obl_mirror takes I_B - i in a PMOS diode of four units and delivers k(I_B - i), with k = 0.75, from copies of three units. A source follower holds the diode's gate one NMOS Vgs below `drain`, so the common-gate device keeps about 0.4 V of Vds at 1.08 V. Each node pair of the shaper receives one copy directly on its n side and one through a cascoded NMOS fold on its p side, so an event puts +k·i into xp and yp and -k·i into xn and yn. Cascoded NMOS sinks and long PMOS sources of the bias convention cancel k·I_B at each node and leave the static offsets that place the baseline.
+obl_mirror takes I_B - i in a PMOS diode of four units and delivers k(I_B - i), with k = 0.75, from copies of three units. A source follower holds the diode's gate one NMOS Vgs below `drain`, so the common-gate device keeps about 0.4 V of Vds at 1.08 V. Each node pair of the shaper receives one copy directly on its n side and one through a cascoded NMOS fold on its p side, so an event puts +k·i into xp and yp and -k·i into xn and yn. Cascoded NMOS sinks and long PMOS sources cancel k·I_B at each node and leave the static offsets that place the baseline. They hang on nb_in, the input sink's own bias line, so an error of that line's diode moves I_B and the cancellation together and leaves the baseline where it was. The follower's gate sits on its own port, `sense`, which the channel joins to `drain`, so that the stability bench can open the mirror's input loop between the two.
 
 obl_biquad is a two-integrator gm-C loop on the node pairs x and y. With G the current into each output node per volt of differential input, C_1 and C_2 the capacitance from each node of x and y to vss, and the mirror's split injection,
 
@@ -22,15 +22,16 @@ A static differential current into x sets the idle voltage of y (y = I_x/G_f at 
 
 ## Bias
 
-obl_bias is a beta multiplier with a 20 kOhm rppd, so the currents that it sets follow 1/R and the transconductors follow the resistor. A weak PMOS pull-up and an injector start it and turn off once the core runs. Every line is the gate of a diode that carries 10 uA.
+obl_bias is a beta multiplier with a 20 kOhm rppd, so the currents that it sets follow 1/R and the transconductors follow the resistor. A weak PMOS pull-up and an injector start it and turn off once the core runs. Every line is the gate of a diode that carries 10 uA, except nb_in, whose diode carries 40 uA in four fingers so that it matches four times better.
 
 | line | diode | consumers |
 |---|---|---|
-| nb_in, nb_amp, nb_mir, nb_gm, nb_cm, nb_buf | sg13_lv_nmos 2u/1u | NMOS sources of l = 1 um and 2 um fingers, 10 uA a finger |
+| nb_in | sg13_lv_nmos 8u/1u, four fingers, 40 uA | the input sink and every NMOS device of the mirror, 10 uA a finger |
+| nb_amp, nb_gm, nb_cm, nb_buf | sg13_lv_nmos 2u/1u | NMOS sources of l = 1 um and 2 um fingers, 10 uA a finger |
 | pb_amp, pb_mir | sg13_lv_pmos 4u/1u | PMOS sources of l = 1 um and 4 um fingers, 10 uA a finger |
 | vcm | NMOS diode plus 10 uA in 23 kOhm | common-mode reference of the shaper, 0.65 V at tt (block bench bias_op) |
 
-The fingers of a consumer must have the width of the line's diode, because narrow-width effects change the current per um by about 40% between a 2 um and a 10 um finger. The lines that feed high-gain copies (nb_in, nb_amp, nb_mir, pb_amp, pb_mir) are filtered to below 2 MHz, and the input sink and the mirror filter their own lines again.
+The fingers of a consumer must have the width of the line's diode, because narrow-width effects change the current per um by about 40% between a 2 um and a 10 um finger. The lines that feed high-gain copies (nb_in, nb_amp, pb_amp, pb_mir) are filtered to below 2 MHz, and the input sink and the mirror filter their own lines again.
 
 A constant-gm reference holds gm, not current. The line currents therefore fall to about two thirds at ss_cold and rise by up to 45% at ff and 85 C (block bench bias_op), and the input sink carries 160 uA at ss_cold and 361 uA at ff, 85 C and 1.32 V (headroom bench). All figures in this document are from the schematic.
 
