@@ -107,8 +107,10 @@ echo "cm_error_y_mv = $&cmy_error_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
 * A loop gain is written only for a copy at its operating point, so a copy
-* that is off leaves its post without input.
-let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000) and (abs(cmx_error_mv) lt 100) and (abs(cmy_error_mv) lt 100)
+* that is off leaves its post without input. The common-mode errors are
+* figures of their own and stay out of the check, so that a weak common-mode
+* loop still shows its gain and margin.
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
 let bias_c100p_ok = (vin_c100p_mv gt 150) and (vin_c100p_mv lt 450) and (idd_c100p_ua gt 1000) and (idd_c100p_ua lt 4000)
 set bias_flag = $&bias_ok
 set bias_c100p_flag = $&bias_c100p_ok
@@ -179,7 +181,7 @@ foreach code 0 7
   echo "vin_code{$code}_mv = $&vin_code"
   echo "cm_error_x_code{$code}_mv = $&cmx_code"
   echo "cm_error_y_code{$code}_mv = $&cmy_code"
-  let code_ok = (vin_code gt 150) and (vin_code lt 450) and (idd_code gt 1000) and (idd_code lt 4000) and (abs(cmx_code) lt 100) and (abs(cmy_code) lt 100)
+  let code_ok = (vin_code gt 150) and (vin_code lt 450) and (idd_code gt 1000) and (idd_code lt 4000)
   set code_flag = $&code_ok
   echo "bias_ok_code{$code} = $code_flag"
   foreach pair x y
