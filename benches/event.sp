@@ -78,14 +78,14 @@ let y_cm_mv = ycm_idle * 1000
 let out_cm_mv = outcm_idle * 1000
 let vin_idle_mv = vin_idle * 1000
 let idd_idle_ua = -isupply * 1e6
-let vov_v = vcath_tran - vin_idle - 25
+let vsensor_v = vcath_tran - vin_idle
 echo "y_baseline_mv = $&y_baseline_mv"
 echo "x_baseline_mv = $&x_baseline_mv"
 echo "y_cm_mv = $&y_cm_mv"
 echo "out_cm_mv = $&out_cm_mv"
 echo "vin_idle_mv = $&vin_idle_mv"
 echo "idd_idle_ua = $&idd_idle_ua"
-echo "vov_v = $&vov_v"
+echo "vsensor_v = $&vsensor_v"
 
 * The waveform is written only for a channel at its operating point, so a
 * dead channel leaves the post without input and fails every event figure.
