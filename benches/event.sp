@@ -9,7 +9,7 @@ obelune event: power-up, one full-scale SiPM event once settled, then pairs 100 
 .param vin_settled = 0.3
 .param vcath = {sipm_vbd + sipm_vov + vin_settled}
 
-* The output settles within 7.5 us of the ramp at every corner (slope under
+* The output settles within 8 us of the ramp at every corner (slope under
 * 1 mV/us), so the first event fires at 15 us with margin for mismatch.
 .param tevent = 15u
 .param tpair = 15.6u

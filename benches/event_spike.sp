@@ -4,8 +4,11 @@ obelune event_spike: full-scale event from a sensor with a fast quench spike, be
 
 .param qfs = 4p
 .param nfs = {sipm_nf(qfs)}
-.param tramp = 1u
-.param tevent = 6u
+.param vin_settled = 0.3
+
+* Both channels start from their operating point, so they are settled from
+* the first step and the event can fire early.
+.param tevent = 0.5u
 
 * spiking sensor
 * Cq = 2 fF and Cd = 23.1 fF keep Cd + Cq, the charge and tau_r of the stated
@@ -14,12 +17,12 @@ obelune event_spike: full-scale event from a sensor with a fast quench spike, be
 .param spike_cd = 23.1f
 .param spike_cq = 2f
 
-* common trigger and cathode
+* common trigger, cathode vbd + vov above the settled input
 vtrig trig 0 pwl(0 0 {tevent} 0 {tevent + 0.1n} 1 {tevent + 1.5n} 1 {tevent + 1.6n} 0)
-vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
+vcathode cathode 0 {sipm_vbd + sipm_vov + vin_settled}
 
 * channel with the spiking sensor
-vsupply_s supply_s 0 pwl(0 0 {tramp} {vdd})
+vsupply_s supply_s 0 {vdd}
 rsupply_s supply_s vdd_s 0.5
 rtrim0_s vdd_s trim0_s 1k
 rtrim1_s vdd_s trim1_s 1k
@@ -33,7 +36,7 @@ cloadp_s outp_s 0 2p
 cloadn_s outn_s 0 2p
 
 * channel with the stated sensor
-vsupply_r supply_r 0 pwl(0 0 {tramp} {vdd})
+vsupply_r supply_r 0 {vdd}
 rsupply_r supply_r vdd_r 0.5
 rtrim0_r vdd_r trim0_r 1k
 rtrim1_r vdd_r trim1_r 1k
@@ -46,10 +49,15 @@ cloadp_r outp_r 0 2p
 cloadn_r outn_r 0 2p
 
 .control
+op
+let vin_op = v(in_r)
+alterparam vin_settled = $&vin_op
+reset
+
 save v(in_s) v(outp_s) v(outn_s) i(vpin_s) i(vsensor_s) v(xspike.drain) v(xspike.xfront.gate) i(vsupply_s)
 save v(in_r) v(outp_r) v(outn_r) i(vpin_r) i(vsupply_r)
 save @n.xspike.xfront.xrcg.xcg.nsg13_lv_nmos[ids] @n.xspike.xfront.xrcg.xsink.nsg13_lv_nmos[ids]
-tran 0.1n 6.4u 0 1n
+tran 0.1n 0.9u 0 1n
 
 let vout_s = v(outp_s) - v(outn_s)
 let vout_r = v(outp_r) - v(outn_r)
@@ -62,24 +70,25 @@ set wr_singlescale
 set wr_vecnames
 wrdata event_spike.txt vout_s vout_r iin_s iin_r isen_s icg_s v(in_s) v(xspike.drain) v(xspike.xfront.gate)
 
-* idle point before the event
-meas tran base_s avg vout_s from=5.95u to=6u
-meas tran base_r avg vout_r from=5.95u to=6u
-meas tran vin_idle_s avg v(in_s) from=5.95u to=6u
-meas tran idd_s avg i(vsupply_s) from=5.5u to=5.95u
-meas tran idd_r avg i(vsupply_r) from=5.5u to=5.95u
+* idle point before the event, and its drift
+meas tran base_s avg vout_s from=0.45u to=0.5u
+meas tran base_r avg vout_r from=0.45u to=0.5u
+meas tran early_r avg vout_r from=0.1u to=0.15u
+meas tran vin_idle_s avg v(in_s) from=0.45u to=0.5u
+meas tran idd_s avg i(vsupply_s) from=0.1u to=0.45u
+meas tran idd_r avg i(vsupply_r) from=0.1u to=0.45u
 
 * event
-meas tran top_s max vout_s from=6u to=6.2u
-meas tran top_r max vout_r from=6u to=6.2u
-meas tran ipin_s max iin_s from=6u to=6.1u
-meas tran ipin_r max iin_r from=6u to=6.1u
-meas tran isensor_s max isen_s from=6u to=6.1u
-meas tran vin_top_s max v(in_s) from=6u to=6.1u
-meas tran icg_low_s min icg_s from=6u to=6.1u
-meas tran sink_idle_s avg isink_s from=5.95u to=6u
-meas tran q_s integ iin_s from=6u to=6.4u
-meas tran q_r integ iin_r from=6u to=6.4u
+meas tran top_s max vout_s from=0.5u to=0.7u
+meas tran top_r max vout_r from=0.5u to=0.7u
+meas tran ipin_s max iin_s from=0.5u to=0.6u
+meas tran ipin_r max iin_r from=0.5u to=0.6u
+meas tran isensor_s max isen_s from=0.5u to=0.6u
+meas tran vin_top_s max v(in_s) from=0.5u to=0.6u
+meas tran icg_low_s min icg_s from=0.5u to=0.6u
+meas tran sink_idle_s avg isink_s from=0.45u to=0.5u
+meas tran q_s integ iin_s from=0.5u to=0.9u
+meas tran q_r integ iin_r from=0.5u to=0.9u
 
 let vpk_spike_mv = (top_s - base_s) * 1000
 let vpk_ref_mv = (top_r - base_r) * 1000
@@ -95,10 +104,12 @@ let qin_spike_pc = q_s * 1e12
 let qin_ref_pc = q_r * 1e12
 let idd_spike_ua = -idd_s * 1e6
 let idd_ref_ua = -idd_r * 1e6
+let drift_mv_us = (base_r - early_r) / 0.35 * 1e3
+echo "drift_mv_us = $&drift_mv_us"
 
 * The idle point is checked before any figure is printed, because a channel
 * that did not start would still give finite ratios.
-let bias_ok = (vin_idle_s gt 0.15) and (vin_idle_s lt 0.45) and (idd_spike_ua gt 1000) and (idd_ref_ua gt 1000) and (vpk_ref_mv gt 50)
+let bias_ok = (vin_idle_s gt 0.15) and (vin_idle_s lt 0.45) and (idd_spike_ua gt 1000) and (idd_ref_ua gt 1000) and (vpk_ref_mv gt 50) and (abs(drift_mv_us) lt 1)
 if bias_ok
   echo "vpk_spike_mv = $&vpk_spike_mv"
   echo "vpk_ref_mv = $&vpk_ref_mv"
