@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean
+.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png
 
 all: test
 
@@ -42,6 +42,14 @@ crossings:
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# drawn front end into build/gds, with the kit's pcells
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/frontend.py
+
+# pictures of the drawn blocks for the notes
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py
 
 clean:
 	rm -rf build
