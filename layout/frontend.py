@@ -297,8 +297,221 @@ def regamp():
     b.write()
 
 
+class Trunks:
+    """Vertical metal-3 lines, one a net, drawn last over the span of their taps."""
+
+    def __init__(self, block, nets, x, pitch=0.8):
+        self.block, self.x, self.points = block, {net: x + i * pitch for i, net in enumerate(nets)}, {}
+
+    def tap(self, net, y, metal):
+        """Via from metal 2 or 4 onto the trunk."""
+        x = self.x[net]
+        self.block.via(x, y, min(metal, 3), max(metal, 3))
+        self.points.setdefault(net, []).append(y)
+
+    def near(self, net, x, y, low=2):
+        """Metal-2 stub from a point on metal low to the trunk."""
+        if low < 2:
+            self.block.via(x, y, low, 2)
+        self.block.hwire(2, min(x, self.x[net]) - 0.2, max(x, self.x[net]) + 0.2, y)
+        self.tap(net, y, 2)
+
+    def far(self, net, x, y, low, rise=None):
+        """Metal-4 stub from a point on metal low (optionally up a metal-3 riser first) to the trunk."""
+        if rise is not None:
+            self.block.via(x, y, low, 3)
+            self.block.vwire(3, x, min(y, rise), max(y, rise))
+            y, low = rise, 3
+        if low < 4:
+            self.block.via(x, y, low, 4)
+        self.block.hwire(4, min(x, self.x[net]) - 0.2, max(x, self.x[net]) + 0.2, y)
+        self.tap(net, y, 4)
+
+    def draw(self):
+        for net, ys in self.points.items():
+            self.block.vwire(3, self.x[net], min(ys) - 0.2, max(ys) + 0.2)
+
+
+def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
+    """Transistors side by side over one tap strip; source and drain nets on metal-2 bars at
+    the given heights, gate nets on metal-2 buses above. A part whose three nets are the
+    tap's is a dummy. Returns the height of the row's top."""
+    placed = []
+    for kind, w, l, ng, drain, gate, source in parts:
+        mos = b.mos(kind, x, y, w, l, ng)
+        placed.append((mos, drain, gate, source))
+        x = mos.right + gap
+    first, last = placed[0][0].x, placed[-1][0].right
+    b.tap(first - 0.3, y - 1.2, last + 0.3, y - 0.6, tap == "vdd")
+    trunks.near(tap, first - 0.1, y - 0.9, low=1)
+    top = max(mos.top for mos, *_ in placed)
+    reach = {}
+    for mos, drain, gate, source in placed:
+        for index, strip in enumerate(mos.strips):
+            net = source if index % 2 == 0 else drain
+            if net == tap:
+                b.box(METAL[1], strip - 0.08, y - 0.7, strip + 0.08, y)
+            else:
+                b.box(METAL[1], strip - 0.2, y + heights[net] - 0.2, strip + 0.2, y + heights[net] + 0.2)
+                b.via(strip, y + heights[net], 1, 2)
+                reach[net] = max(reach.get(net, strip), strip)
+        middle = (mos.gates[0] + mos.gates[-1] + mos.l) / 2
+        if drain == gate == source == tap:
+            bar = mos.gate(x1=mos.strips[0] - 0.08)
+            b.box(METAL[1], mos.strips[0] - 0.08, mos.top, mos.strips[0] + 0.08, bar)
+            continue
+        bar = mos.gate()
+        bus = top + 0.68 + 0.8 * buses.index(gate)
+        if abs(bar - bus) > 0.01:
+            b.box(METAL[1], middle - 0.2, bar, middle + 0.2, bus + 0.2)
+        b.via(middle, bus, 1, 2)
+        reach[gate, "gate"] = max(reach.get((gate, "gate"), middle), middle)
+    for net, height in heights.items():
+        trunks.near(net, reach[net], y + height)
+    for index, gate in enumerate(buses):
+        trunks.near(gate, reach[gate, "gate"], top + 0.68 + 0.8 * index)
+    return top + 0.68 + 0.8 * len(buses)
+
+
+def halves(kind, w, l, ng, nets, order):
+    """A device split in two halves of equal fingers, by letter in order; dummies at both ends."""
+    parts = [(kind, 2 * w / ng, l, 2) + (("vss",) * 3 if kind == "nmos" else ("vdd",) * 3)]
+    for letter in order:
+        parts.append((kind, w / 2, l, ng // 2) + nets[letter])
+    return parts + parts[:1]
+
+
+def mirror():
+    b = Block("obl_mirror")
+    nets = ["vss", "vdd", "gm", "drain", "sense", "xn", "fx", "yn", "fy", "fxs", "fxo", "fys", "fyo", "xp", "yp",
+            "cxn", "cyn", "vcn", "vcs", "vcnd", "nbf", "pcf", "pcd", "pbf", "nb_in", "pb_mir"]
+    trunks = Trunks(b, nets, 3.0)
+    left = 27.0
+
+    # long filter and bias resistors, vertical segments
+    ends = {}
+    chains = [("nb_in", "nbf", [48] * 4), ("pb_mir", "pbf", [48] * 4), ("pcd", "pcf", [48] * 4), ("vcs", "vcn", [17, 17])]
+    x = left
+    for start, finish, lengths in chains:
+        segments = []
+        for length in lengths:
+            segments.append(b.rppd(x, 4, length))
+            x += 1.6
+        for index, (one, other) in enumerate(zip(segments, segments[1:])):
+            a, c = (one[1], other[1]) if index % 2 == 0 else (one[0], other[0])
+            b.hwire(1, a.x - 0.2, c.x + 0.2, a.y, 0.3)
+        ends[start], ends[finish] = segments[0][0], segments[-1][0]
+    vcn = b.rppd(x, 4, 22.5)
+    b.hwire(1, ends["vcn"].x - 0.2, vcn[0].x + 0.2, vcn[0].y, 0.3)
+    ends["vcnd"] = vcn[1]
+    for index, net in enumerate(["nb_in", "nbf", "pb_mir", "pbf", "pcd", "pcf", "vcs", "vcn", "vcnd"]):
+        trunks.far(net, ends[net].x, ends[net].y, 1, rise=30 + 1.5 * index)
+
+    # capacitors, plates out to the left
+    caps = [(60, 4, 40, "vss", "nbf", 2), (106, 4, 40, "pbf", "vdd", 10), (152, 4, 40, "pcf", "vdd", 18),
+            (60, 50, 27, "gm", "sense", 2), (96, 50, 20, "vss", "vcn", 10), (125, 50, 20, "vss", "vcs", 4)]
+    for cx, cy, side, bottom, top, at in caps:
+        b.cmim(cx, cy, side)
+        point = b.mim_bottom(cx, cy, side, at, 4)
+        trunks.far(bottom, point.x, point.y, 4)
+        point = b.mim_top(cx, cy, side, at + 4, 4, left=True)
+        trunks.far(top, point.x, point.y, 4)
+
+    # level shift and bias devices
+    y = 82.0
+    y = row(b, trunks, left, y, "vss", [("nmos", 8, 1, 4, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
+            {"gm": 0.6, "pcd": 1.4}, ["nbf"]) + 2.5
+    y = row(b, trunks, left, y, "vss", [("nmos", 40, 2, 4, "vdd", "sense", "gm"), ("nmos", 2, 1, 1, "vcnd", "vcnd", "vss")],
+            {"vcnd": 0.6, "gm": 1.4, "vdd": 2.2}, ["sense", "vcnd"]) + 2.5
+
+    # cancellation sinks, interdigitated
+    sinks = [("nmos", 4, 1, 2, "vss", "vss", "vss")]
+    for letter, fingers in zip("xyxyyxyx", (4, 4, 4, 5, 4, 4, 4, 4)):
+        sinks.append(("nmos", 2 * fingers, 1, fingers, "c" + letter + "n", "nbf", "vss"))
+    sinks.append(sinks[0])
+    y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.4}, ["nbf"]) + 2.5
+    cascodes = halves("nmos", 30, 1, 6, {"x": ("xn", "vcs", "cxn")}, "x")[:1]
+    for letter in "xyyx":
+        cascodes.append(("nmos", 15, 1, 3, "xn", "vcs", "cxn") if letter == "x" else ("nmos", 16, 1, 4, "yn", "vcs", "cyn"))
+    cascodes.append(cascodes[0])
+    y = row(b, trunks, left, y, "vss", cascodes, {"xn": 0.6, "cxn": 1.4, "yn": 2.2, "cyn": 3.0}, ["vcs"]) + 2.5
+
+    # fold and its cascodes, each pair common-centroid
+    fold = {"a": ("fxs", "fx", "vss"), "b": ("fxo", "fx", "vss"), "c": ("fys", "fy", "vss"), "d": ("fyo", "fy", "vss")}
+    y = row(b, trunks, left, y, "vss", halves("nmos", 96, 1, 12, fold, "acbddbca"),
+            {"fxs": 0.6, "fxo": 1.4, "fys": 2.2, "fyo": 3.0}, ["fx", "fy"]) + 2.5
+    cascode = {"a": ("fx", "vcn", "fxs"), "b": ("xp", "vcn", "fxo"), "c": ("fy", "vcn", "fys"), "d": ("yp", "vcn", "fyo")}
+    y = row(b, trunks, left, y, "vss", halves("nmos", 96, 0.5, 12, cascode, "acbddbca"),
+            {"fx": 0.6, "xp": 1.4, "fy": 2.2, "yp": 3.0, "fxs": 3.8, "fxo": 4.6, "fys": 5.4, "fyo": 6.2}, ["vcn"]) + 3.0
+
+    # unit array: 4 input units, copies a to d, one dummy in the middle and one at each end
+    order = "x i a c d b b i d x c i a a c d b i x"
+    drains = {"i": "drain", "a": "xn", "b": "fx", "c": "yn", "d": "fy"}
+    pitch = 6.6
+    resistor_y = y + 0.8
+    unit_y = resistor_y + 7.2
+    b.box(NWELL, left - 1.5, unit_y - 3.0, left + 19 * pitch + 1.0, unit_y + 28.0)
+    b.ring(left - 1.0, unit_y - 2.5, left + 19 * pitch + 0.5, unit_y + 27.5, well=True)
+    trunks.near("vdd", left - 0.7, unit_y - 2.2, low=1)
+    b.hwire(1, left + 1.91, left + 18 * pitch + 3.91, resistor_y - 0.28, 0.3)
+    trunks.near("vdd", left + 1.91, resistor_y - 0.28, low=1)
+    reach = {}
+    for slot, letter in enumerate(order.split()):
+        x = left + slot * pitch
+        unit = b.mos("pmos", x, unit_y, 20, 1, 4)
+        head = b.rppd(x + 1.91, resistor_y, 2, w=2)
+        b.box(METAL[1], unit.strips[0] - 0.08, unit_y - 1.3, unit.strips[-1] + 0.08, unit_y - 0.9)
+        for index, strip in enumerate(unit.strips):
+            if index % 2 == 0 or letter == "x":
+                b.box(METAL[1], strip - 0.08, unit_y - 1.0, strip + 0.08, unit_y)
+            else:
+                height = unit_y + 0.6 + 0.8 * "iabcd".index(letter)
+                b.box(METAL[1], strip - 0.2, height - 0.2, strip + 0.2, height + 0.2)
+                b.via(strip, height, 1, 2)
+                reach[drains[letter]] = strip
+        b.via(unit.strips[2], unit_y - 1.1, 1, 2)
+        b.vwire(2, unit.strips[2], head[1].y, unit_y - 1.1)
+        b.via(unit.strips[2], head[1].y, 1, 2)
+        if letter == "x":
+            bar = unit.gate(x1=unit.strips[0] - 0.08)
+            b.box(METAL[1], unit.strips[0] - 0.08, unit.top, unit.strips[0] + 0.08, bar)
+            b.box(METAL[1], head[0].x - 1.3, head[0].y - 0.15, head[0].x - 0.9, head[1].y + 0.15)
+            b.hwire(1, head[0].x - 1.3, head[0].x, head[1].y, 0.3)
+        else:
+            bar = unit.gate()
+            middle = (unit.gates[0] + unit.gates[-1] + 1) / 2
+            b.via(middle, bar, 1, 2)
+            reach["gm"] = middle
+    for index, letter in enumerate("iabcd"):
+        trunks.near(drains[letter], reach[drains[letter]], unit_y + 0.6 + 0.8 * index)
+    trunks.near("gm", reach["gm"], unit_y + 5.68)
+
+    # cancellation sources and their reference, in the same well
+    y = unit_y + 9.0
+    sources = [("pmos", 8, 2, 2, "vdd", "vdd", "vdd"), ("pmos", 4, 2, 1, "xp", "pcf", "vdd"), ("pmos", 4, 2, 1, "yp", "pcf", "vdd")]
+    for letter in "xy":
+        sources.append(("pmos", 56, 2, 7, letter + "p", "pcf", "vdd"))
+    sources.append(("pmos", 32, 2, 4, "pcd", "pcd", "vdd"))
+    for letter in "yx":
+        sources.append(("pmos", 56, 2, 7, letter + "p", "pcf", "vdd"))
+    sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"), sources[0]]
+    row(b, trunks, left + 1.5, y, "vdd", sources, {"xp": 0.6, "yp": 1.4, "pcd": 2.2, "vcs": 3.0}, ["pcf", "pcd", "pbf"])
+
+    top = unit_y + 29.0
+    width = 197.0
+    b.ring(0, 0, width, top + 1.0)
+    b.via(trunks.x["vss"], 0.3, 1, 3)
+    trunks.points["vss"].append(0.3)
+    trunks.draw()
+    for net in trunks.points if os.environ.get("PROBE") else ("drain", "sense", "xp", "xn", "yp", "yn", "nb_in", "pb_mir"):
+        b.label(net, 3, trunks.x[net], sum(trunks.points[net]) / len(trunks.points[net]))
+    b.label("vdd", 3, trunks.x["vdd"], trunks.points["vdd"][0])
+    b.label("vss", 1, 0.3, 40)
+    b.write()
+
+
 if __name__ == "__main__":
     os.chdir(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-    cells = sys.argv[1:] or ["obl_rcg", "obl_regamp"]
+    cells = sys.argv[1:] or ["obl_rcg", "obl_regamp", "obl_mirror"]
     for cell in cells:
         globals()[cell.removeprefix("obl_")]()
