@@ -12,14 +12,16 @@ obelune frontend_zin: input impedance of the drawn front end with the SiPM attac
 .include sipm.sp
 
 vsupply vdd 0 {vdd}
+vfront vdd vdd_front 0
 rtrim0 vdd trim0 1k
 rtrim1 vdd trim1 1k
 rtrim2 trim2 0 1k
 
 * bias, front end and mirror as the channel joins them
 xbias nb_in nb_amp pb_amp pb_mir nb_gm nb_cm nb_buf vcm vdd 0 obl_bias
-xfront in drain nb_in nb_amp pb_amp vdd 0 obl_rcg_stage
-xmirror drain drain xp xn yp yn nb_in pb_mir vdd 0 obl_mirror
+xfront in drain nb_in nb_amp pb_amp vdd_front 0 obl_rcg_stage
+vdrain drain_m drain 0
+xmirror drain_m drain_m xp xn yp yn nb_in pb_mir vdd 0 obl_mirror
 xwdrain drain 0 cparasitic c=60f
 
 * mirror outputs loaded by the shaper and buffer, as in the channel
@@ -44,13 +46,17 @@ vpin anode in 0
 op
 let vin_mv = v(in) * 1000
 let idd_ua = -i(vsupply) * 1e6
+let i_cg_ua = i(vdrain) * 1e6
+let i_amp_ua = i(vfront) * 1e6
 let vsd_load_mv = (v(vdd) - v(xfront.gate)) * 1000
 let vds_cg_mv = (v(drain) - v(in)) * 1000
 echo "vin_mv = $&vin_mv"
 echo "idd_ua = $&idd_ua"
+echo "i_cg_ua = $&i_cg_ua"
+echo "i_amp_ua = $&i_amp_ua"
 echo "vsd_amp_load_mv = $&vsd_load_mv"
 echo "vds_cg_mv = $&vds_cg_mv"
-let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000) and (i_cg_ua gt 120) and (i_cg_ua lt 450) and (i_amp_ua gt 200) and (i_amp_ua lt 650)
 set bias_flag = $&bias_ok
 
 ac dec 20 1k 30meg

@@ -1,4 +1,6 @@
+import atexit
 import os
+import shutil
 import sys
 import tempfile
 
@@ -7,6 +9,7 @@ sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell
 
 # the pcell library writes preprocessed modules under fixed names in the temp folder
 tempfile.tempdir = tempfile.mkdtemp(prefix="obl_pcell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
@@ -63,21 +66,18 @@ class Block:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", values)
         return self.variants[key]
 
-    def place(self, cell, x, y, rotation=0):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def mos(self, kind, x, y, w, l, ng=1):
         cell = self.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
         self.place(cell, x, y)
         return Mos(self, cell, x, y, w / ng, l, ng)
 
-    def rppd(self, x, y, l, w=0.5, rotation=0):
+    def rppd(self, x, y, l, w=0.5):
         """Straight rppd; returns the centres of its two contact heads."""
-        cell = self.pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0")
-        self.place(cell, x, y, rotation)
-        ends = [db.DPoint(w / 2, -0.28), db.DPoint(w / 2, l + 0.28)]
-        turn = db.DTrans(rotation, False, x, y)
-        return [turn * point for point in ends]
+        self.place(self.pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), x, y)
+        return [db.DPoint(x + w / 2, y - 0.28), db.DPoint(x + w / 2, y + l + 0.28)]
 
     def cmim(self, x, y, side):
         self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
@@ -152,7 +152,7 @@ class Mos:
     def drains(self):
         return self.strips[1::2]
 
-    def strap(self, strips, height, x1=None, x2=None, metal=2, trunk=None):
+    def strap(self, strips, height, x1=None, x2=None, trunk=None):
         """Via1 on each strip at height (above the active's bottom), joined by a metal-2 bar, out to a metal-3 trunk."""
         if trunk is not None:
             x2 = trunk + 0.2
@@ -160,23 +160,18 @@ class Mos:
         y = self.y + height
         for x in strips:
             self.block.box(METAL[1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            self.block.via(x, y, 1, metal)
+            self.block.via(x, y, 1, 2)
         left = min(strips) - 0.2 if x1 is None else x1
         right = max(strips) + 0.2 if x2 is None else x2
-        self.block.hwire(metal, left, right, y)
+        self.block.hwire(2, left, right, y)
         return y
 
-    def gate(self, side="top", x1=None, x2=None):
-        """Poly bar joining the fingers with contacts and a metal-1 bar; returns its centre height."""
+    def gate(self, x1=None, x2=None):
+        """Poly bar over the fingers with contacts and a metal-1 bar; returns its centre height."""
         b = self.block
-        if side == "top":
-            y1, y2 = self.top + 0.18, self.top + 0.5
-            bar = self.top + 0.5, self.top + 0.86
-        else:
-            y1, y2 = self.y - 0.5, self.y - 0.18
-            bar = self.y - 0.86, self.y - 0.5
+        bar = self.top + 0.5, self.top + 0.86
         for x in self.gates:
-            b.box(POLY, x, y1, x + self.l, y2)
+            b.box(POLY, x, self.top + 0.18, x + self.l, bar[0])
         left, right = self.gates[0], self.gates[-1] + self.l
         b.box(POLY, left, bar[0], right, bar[1])
         b.contacts(left + 0.07, bar[0] + 0.03, right - 0.07, bar[1] - 0.03)
@@ -409,7 +404,7 @@ def mirror():
 
     # capacitors, plates out to the left
     caps = [(60, 4, 40, "vss", "nbf", 2), (106, 4, 40, "pbf", "vdd", 10), (152, 4, 40, "pcf", "vdd", 18),
-            (60, 50, 27, "gm", "sense", 2), (96, 50, 20, "vss", "vcn", 10), (125, 50, 20, "vss", "vcs", 4)]
+            (118, 58, 27, "gm", "sense", 2), (151, 58, 20, "vss", "vcn", 10), (177, 58, 20, "vss", "vcs", 4)]
     for cx, cy, side, bottom, top, at in caps:
         b.cmim(cx, cy, side)
         point = b.mim_bottom(cx, cy, side, at, 4)
@@ -418,7 +413,7 @@ def mirror():
         trunks.far(top, point.x, point.y, 4)
 
     # level shift and bias devices
-    y = 82.0
+    y = 57.0
     y = row(b, trunks, left, y, "vss", [("nmos", 8, 1, 4, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
             {"gm": 0.6, "pcd": 1.4}, ["nbf"]) + 2.5
     y = row(b, trunks, left, y, "vss", [("nmos", 40, 2, 4, "vdd", "sense", "gm"), ("nmos", 2, 1, 1, "vcnd", "vcnd", "vss")],
@@ -430,7 +425,7 @@ def mirror():
         sinks.append(("nmos", 2 * fingers, 1, fingers, "c" + letter + "n", "nbf", "vss"))
     sinks.append(sinks[0])
     y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.4}, ["nbf"]) + 2.5
-    cascodes = halves("nmos", 30, 1, 6, {"x": ("xn", "vcs", "cxn")}, "x")[:1]
+    cascodes = [("nmos", 10, 1, 2, "vss", "vss", "vss")]
     for letter in "xyyx":
         cascodes.append(("nmos", 15, 1, 3, "xn", "vcs", "cxn") if letter == "x" else ("nmos", 16, 1, 4, "yn", "vcs", "cyn"))
     cascodes.append(cascodes[0])
@@ -444,7 +439,7 @@ def mirror():
     y = row(b, trunks, left, y, "vss", halves("nmos", 96, 0.5, 12, cascode, "acbddbca"),
             {"fx": 0.6, "xp": 1.4, "fy": 2.2, "yp": 3.0, "fxs": 3.8, "fxo": 4.6, "fys": 5.4, "fyo": 6.2}, ["vcn"]) + 3.0
 
-    # unit array: 4 input units, copies a to d, one dummy in the middle and one at each end
+    # unit array, common-centroid: input units i, copies a to d, dummies x at both ends and in the middle
     order = "x i a c d b b i d x c i a a c d b i x"
     drains = {"i": "drain", "a": "xn", "b": "fx", "c": "yn", "d": "fy"}
     pitch = 6.6
@@ -498,12 +493,11 @@ def mirror():
     row(b, trunks, left + 1.5, y, "vdd", sources, {"xp": 0.6, "yp": 1.4, "pcd": 2.2, "vcs": 3.0}, ["pcf", "pcd", "pbf"])
 
     top = unit_y + 29.0
-    width = 197.0
+    width = 200.0
     b.ring(0, 0, width, top + 1.0)
-    b.via(trunks.x["vss"], 0.3, 1, 3)
-    trunks.points["vss"].append(0.3)
+    trunks.tap("vss", 0.3, 1)
     trunks.draw()
-    for net in trunks.points if os.environ.get("PROBE") else ("drain", "sense", "xp", "xn", "yp", "yn", "nb_in", "pb_mir"):
+    for net in ("drain", "sense", "xp", "xn", "yp", "yn", "nb_in", "pb_mir"):
         b.label(net, 3, trunks.x[net], sum(trunks.points[net]) / len(trunks.points[net]))
     b.label("vdd", 3, trunks.x["vdd"], trunks.points["vdd"][0])
     b.label("vss", 1, 0.3, 40)

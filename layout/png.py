@@ -4,8 +4,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-HIDDEN = {(63, 0), (51, 0), (52, 0), (189, 0), (189, 4)}
+# pcell annotations and pin shapes only clutter a picture this small
+HIDDEN = {63, 51, 52, 189}
 
 
 def draw(cell, target, size=900, window=None):
@@ -14,18 +14,15 @@ def draw(cell, target, size=900, window=None):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(os.path.join("build", "gds", f"{cell}.gds"), True)
-    view.load_layer_props(PROPERTIES)
-    for node in view.each_layer():
-        info = node.source_layer, node.source_datatype
-        node.visible = info not in HIDDEN and info[1] in (0, 25)
+    layout = view.cellview(0).layout()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer in HIDDEN or info.datatype not in (0, 25):
+            layout.clear_layer(index)
     view.max_hier()
-    if window:
-        view.zoom_box(db.DBox(*window))
-    else:
-        view.zoom_fit()
-    box = view.box()
-    height = max(200, int(size * box.height() / box.width()))
-    view.save_image_with_options(target, size, height, 0, 0, 0, db.DBox(), True)
+    box = db.DBox(*window) if window else view.cellview(0).cell.dbbox().enlarged(2, 2)
+    height = int(size * box.height() / box.width())
+    view.save_image_with_options(target, size, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
