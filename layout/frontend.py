@@ -75,7 +75,7 @@ class Block:
         return Mos(self, cell, x, y, w / ng, l, ng)
 
     def rppd(self, x, y, l, w=0.5):
-        """Straight rppd; returns the centres of its two contact heads."""
+        """Straight rppd, returning the centres of its two contact heads."""
         self.place(self.pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), x, y)
         return [db.DPoint(x + w / 2, y - 0.28), db.DPoint(x + w / 2, y + l + 0.28)]
 
@@ -83,7 +83,7 @@ class Block:
         self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
 
     def mim_top(self, x, y, side, at, down_to, left=False):
-        """Top plate out to one side at height at, down to metal down_to beside the plate; returns the via's place."""
+        """Top plate led out to one side at height at and down to metal down_to. Returns the via's place."""
         sign, edge = (-1, x) if left else (1, x + side)
         self.box(METAL[6], edge - sign, y + at - 1, edge + sign * 3.6, y + at + 1)
         self.box(METAL[5], edge + sign * 1.7, y + at - 0.8, edge + sign * 3.6, y + at + 0.8)
@@ -92,7 +92,7 @@ class Block:
         return point
 
     def mim_bottom(self, x, y, side, at, down_to, left=True):
-        """Bottom plate out to one side at height at, down to metal down_to; returns the via's place."""
+        """Bottom plate led out to one side at height at and down to metal down_to. Returns the via's place."""
         sign, edge = (-1, x) if left else (1, x + side)
         self.box(METAL[5], edge, y + at - 0.5, edge + sign * 2.6, y + at + 0.5)
         point = db.DPoint(edge + sign * 2.0, y + at)
@@ -133,11 +133,13 @@ class Block:
 
     def write(self):
         os.makedirs(OUT, exist_ok=True)
-        self.layout.write(os.path.join(OUT, f"{self.name}.gds"))
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(os.path.join(OUT, f"{self.name}.gds"), options)
 
 
 class Mos:
-    """A placed transistor: strip centres, active box, and helpers to join its terminals."""
+    """A placed transistor with its strip and gate positions."""
 
     def __init__(self, block, cell, x, y, width, length, fingers):
         self.block, self.x, self.y, self.wf, self.l, self.ng = block, x, y, width, length, fingers
@@ -167,7 +169,7 @@ class Mos:
         return y
 
     def gate(self, x1=None, x2=None):
-        """Poly bar over the fingers with contacts and a metal-1 bar; returns its centre height."""
+        """Poly bar over the fingers with contacts and a metal-1 bar. Returns its centre height."""
         b = self.block
         bar = self.top + 0.5, self.top + 0.86
         for x in self.gates:
@@ -328,9 +330,9 @@ class Trunks:
 
 
 def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
-    """Transistors side by side over one tap strip; source and drain nets on metal-2 bars at
-    the given heights, gate nets on metal-2 buses above. A part whose three nets are the
-    tap's is a dummy. Returns the height of the row's top."""
+    """Transistors side by side over one tap strip, with source and drain nets on metal-2 bars
+    at the given heights and gate nets on metal-2 buses above. A part whose three nets are
+    the tap's is a dummy. Returns the height of the row's top."""
     placed = []
     for kind, w, l, ng, drain, gate, source in parts:
         mos = b.mos(kind, x, y, w, l, ng)
@@ -369,7 +371,7 @@ def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
 
 
 def halves(kind, w, l, ng, nets, order):
-    """A device split in two halves of equal fingers, by letter in order; dummies at both ends."""
+    """Devices split into halves of equal fingers, placed by letter in order between two dummies."""
     parts = [(kind, 2 * w / ng, l, 2) + (("vss",) * 3 if kind == "nmos" else ("vdd",) * 3)]
     for letter in order:
         parts.append((kind, w / 2, l, ng // 2) + nets[letter])
