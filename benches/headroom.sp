@@ -41,30 +41,24 @@ set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xsha
 set devices = ( $devices xbuffer.xsp xbuffer.xsn )
 set devices = ( $devices xmirror.xfxd xmirror.xfxo xmirror.xfyd xmirror.xfyo xmirror.xcxn xmirror.xcyn )
 
-let idle_margin_mv = 1e9
-set least_device = none
-foreach device $devices
-  let margin_mv = (@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]) * 1000
-  echo "device $device: $&margin_mv mV above vdsat"
-  if margin_mv lt idle_margin_mv
-    let idle_margin_mv = margin_mv
-    set least_device = $device
-  end
-end
-
 * The sink current is left out of the check on purpose, because its fall is
 * what this bench looks for.
 let bias_ok = (vin_mv gt 100) and (vin_mv lt 500) and (idd_ua gt 1000) and (idd_ua lt 4000)
+
+* margins go to a file for the post, which picks the least; a channel that
+* is off writes none, so the post fails
 if bias_ok
   echo "sink_margin_mv = $&sink_margin_mv"
   echo "cg_margin_mv = $&cg_margin_mv"
-  echo "idle_margin_mv = $&idle_margin_mv"
-  echo "least margin at $least_device"
+  echo "device margin_mv" > headroom_margins.txt
+  foreach device $devices
+    let margin_mv = (@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]) * 1000
+    echo "$device $&margin_mv" >> headroom_margins.txt
+  end
 else
   echo "bias off: the channel did not reach its operating point"
   echo "sink_margin_mv = -1000"
   echo "cg_margin_mv = -1000"
-  echo "idle_margin_mv = -1000"
 end
 echo "sink_id_ua = $&sink_id_ua"
 echo "vin_mv = $&vin_mv"

@@ -94,17 +94,10 @@ let idd_ua = -i(vsupply1) * 1e6
 let idd_c100p_ua = -i(vsupply2) * 1e6
 let cmx_error_mv = ((v(xdut1.xp) + v(xdut1.xn)) / 2 - v(xdut1.vcm)) * 1000
 let cmy_error_mv = ((v(xdut1.yp) + v(xdut1.yn)) / 2 - v(xdut1.vcm)) * 1000
-let cm_error_mv = abs(cmx_error_mv)
-if abs(cmy_error_mv) gt cm_error_mv
-  let cm_error_mv = abs(cmy_error_mv)
-end
 echo "vin_mv = $&vin_mv"
 echo "vin_c100p_mv = $&vin_c100p_mv"
 echo "idd_ua = $&idd_ua"
 echo "idd_c100p_ua = $&idd_c100p_ua"
-echo "cm_error_x_mv = $&cmx_error_mv"
-echo "cm_error_y_mv = $&cmy_error_mv"
-echo "cm_error_mv = $&cm_error_mv"
 
 * A loop gain is written only for a copy at its operating point, so a copy
 * that is off leaves its post without input. The common-mode errors are
@@ -116,6 +109,11 @@ set bias_flag = $&bias_ok
 set bias_c100p_flag = $&bias_c100p_ok
 echo "bias_ok = $bias_flag"
 echo "bias_c100p_ok = $bias_c100p_flag"
+if $bias_flag
+  echo "pair error_mv" > cm_error.txt
+  echo "x $&cmx_error_mv" >> cm_error.txt
+  echo "y $&cmy_error_mv" >> cm_error.txt
+end
 
 * regulation loop at code 3, both sources
 alter vloop1 acmag = 1

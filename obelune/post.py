@@ -227,6 +227,52 @@ def loops(args):
         figures[f"{name}_ugf_mhz"] = results[worst][1] / 1e6
     for name, files in args.dc_gain or []:
         figures[name] = min(measure.dc_gain(*loop_gain(file, args.vector)) for file in files)
+    if args.cm_error:
+        figures.update(common_mode(args.cm_error))
+    return figures
+
+
+def read_named(name):
+    """Pairs of a name and a number, one a line under a header line, from a text file."""
+    path = locate(name)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise PostError(f"{path}: no values under the header")
+    pairs = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 2:
+            raise PostError(f"{path}:{number}: expected a name and a value")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise PostError(f"{path}:{number}: non-numeric value {fields[1]!r}") from None
+        if not np.isfinite(value):
+            raise PostError(f"{path}:{number}: non-finite value")
+        if fields[0] in pairs:
+            raise PostError(f"{path}:{number}: {fields[0]} appears twice")
+        pairs[fields[0]] = value
+    return pairs
+
+
+def headroom(args):
+    margins = read_named(args.file)
+    if len(margins) < args.least_count:
+        raise PostError(f"{len(margins)} devices, expected at least {args.least_count}")
+    device = min(margins, key=margins.get)
+    figures = {"idle_margin_mv": margins[device]}
+    return figures, [f"least margin at {device} ({margins[device]:.4g} mV)"]
+
+
+def common_mode(name, pairs=("x", "y")):
+    """Common-mode error of each pair in mV, and the largest in magnitude."""
+    errors = read_named(name)
+    missing = [pair for pair in pairs if pair not in errors]
+    if missing:
+        raise PostError(f"no common-mode error for {', '.join(missing)}")
+    figures = {f"cm_error_{pair}_mv": errors[pair] for pair in pairs}
+    figures["cm_error_mv"] = max(abs(errors[pair]) for pair in pairs)
     return figures
 
 
@@ -419,8 +465,14 @@ def parser():
                          help="NAME=FILE[,FILE...]")
     several.add_argument("--dc-gain", type=figure_files, action="append",
                          help="NAME=FILE[,FILE...], least |T| at the lowest frequency")
+    several.add_argument("--cm-error", help="file of the x and y common-mode errors in mV")
     several.add_argument("--vector", default="T")
     several.set_defaults(run=loops)
+
+    margin = kinds.add_parser("headroom", help="least vds above vdsat over a list of devices")
+    margin.add_argument("--file", required=True, help="device and margin in mV, one a line")
+    margin.add_argument("--least-count", type=int, default=1, help="devices the file must hold")
+    margin.set_defaults(run=headroom)
 
     spectrum = kinds.add_parser("noise", help="input-referred noise of each block and the largest devices")
     spectrum.add_argument("--file", required=True, help="ascii raw file of one noise analysis")

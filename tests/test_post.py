@@ -339,3 +339,67 @@ def test_loops_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["loops", "--margin", "pm_deg=high.txt,absent.txt"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def named_file(path, header, pairs):
+    path.write_text(header + "\n" + "".join(f"{name} {value}\n" for name, value in pairs))
+
+
+MARGINS = [("xshaper.xgf1.xt1", 147.9), ("xbuffer.xsp", -25.7), ("xmirror.xfxd", 8.5)]
+
+
+@pytest.mark.parametrize("order", [MARGINS, MARGINS[::-1]])
+def test_headroom_picks_the_least_margin(tmp_path, monkeypatch, capsys, order):
+    named_file(tmp_path / "margins.txt", "device margin_mv", order)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["headroom", "--file", "margins.txt", "--least-count", "3"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "idle_margin_mv = -25.7"
+    assert lines[1].startswith("least margin at xbuffer.xsp")
+    assert " = " not in lines[1]
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("device margin_mv\n", "no values"),
+        ("device margin_mv\nxbuffer.xsp\n", "a name and a value"),
+        ("device margin_mv\nxbuffer.xsp ten\n", "non-numeric"),
+        ("device margin_mv\nxbuffer.xsp 5\nxbuffer.xsp 6\n", "twice"),
+        ("device margin_mv\nxbuffer.xsp nan\n", "non-finite"),
+    ],
+)
+def test_headroom_garbled_file_fails(tmp_path, monkeypatch, capsys, text, message):
+    (tmp_path / "margins.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["headroom", "--file", "margins.txt"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+
+
+def test_headroom_short_or_missing_list_fails(tmp_path, monkeypatch, capsys):
+    named_file(tmp_path / "margins.txt", "device margin_mv", MARGINS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["headroom", "--file", "margins.txt", "--least-count", "24"]) == 1
+    assert post.main(["headroom", "--file", "absent.txt"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("errors", [(-21.9, 32.5), (32.5, -21.9), (-32.5, 21.9)])
+def test_common_mode_errors_and_the_largest(tmp_path, monkeypatch, capsys, errors):
+    one_pole_file(tmp_path / "loop.txt", 10.0)
+    named_file(tmp_path / "cm.txt", "pair error_mv", zip("xy", errors))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = figures(capsys, ["loops", "--margin", "pm_deg=loop.txt", "--cm-error", "cm.txt"])
+    assert printed["cm_error_x_mv"] == errors[0]
+    assert printed["cm_error_y_mv"] == errors[1]
+    assert printed["cm_error_mv"] == 32.5
+
+
+def test_common_mode_error_missing_pair_fails(tmp_path, monkeypatch, capsys):
+    one_pole_file(tmp_path / "loop.txt", 10.0)
+    named_file(tmp_path / "cm.txt", "pair error_mv", [("x", 3.0)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["loops", "--margin", "pm_deg=loop.txt", "--cm-error", "cm.txt"]) == 1
+    assert post.main(["loops", "--margin", "pm_deg=loop.txt", "--cm-error", "absent.txt"]) == 1
+    assert capsys.readouterr().out == ""
