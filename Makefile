@@ -10,10 +10,10 @@ CORNER ?= tt
 all: test
 
 # main job: one full-scale event through the channel at the typical corner
-event:
+event: layout
 	signoff sim signoff/obelune.toml event --corner tt --samples 0
 
-sim:
+sim: layout
 	signoff sim signoff/obelune.toml $(BENCH) --corner $(CORNER)
 
 # block benches used while designing
@@ -29,7 +29,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit layout signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 crossings:
