@@ -35,6 +35,17 @@ xspike in_s outp_s outn_s trim0_s trim1_s trim2_s vdd_s 0 obl_channel
 cloadp_s outp_s 0 2p
 cloadn_s outn_s 0 2p
 
+* replicas of the spiking channel's common-gate device and input sink
+* The extracted netlist renumbers the devices of the drawn front end, so their
+* currents are read from copies outside the channel that follow its nets.
+ecg_d rcg_d 0 xspike.drain 0 1
+ecg_g rcg_g 0 xspike.xfront.gate 0 1
+ecg_s rcg_s 0 in_s 0 1
+xr_cg rcg_d rcg_g rcg_s 0 sg13_lv_nmos w=260u l=0.25u ng=26  $ as xfront.xrcg.xcg
+esink_d rsink_d 0 in_s 0 1
+esink_g rsink_g 0 xspike.xfront.xrcg.nbf 0 1
+xr_sink rsink_d rsink_g 0 0 sg13_lv_nmos w=50u l=1u ng=25  $ as xfront.xrcg.xsink
+
 * channel with the stated sensor
 vsupply_r supply_r 0 {vdd}
 rsupply_r supply_r vdd_r 0.5
@@ -56,7 +67,7 @@ reset
 
 save v(in_s) v(outp_s) v(outn_s) i(vpin_s) i(vsensor_s) v(xspike.drain) v(xspike.xfront.gate) i(vsupply_s)
 save v(in_r) v(outp_r) v(outn_r) i(vpin_r) i(vsupply_r)
-save @n.xspike.xfront.xrcg.xcg.nsg13_lv_nmos[ids] @n.xspike.xfront.xrcg.xsink.nsg13_lv_nmos[ids]
+save @n.xr_cg.nsg13_lv_nmos[ids] @n.xr_sink.nsg13_lv_nmos[ids]
 tran 0.1n 0.9u 0 1n
 
 let vout_s = v(outp_s) - v(outn_s)
@@ -64,8 +75,8 @@ let vout_r = v(outp_r) - v(outn_r)
 let iin_s = i(vpin_s)
 let iin_r = i(vpin_r)
 let isen_s = i(vsensor_s)
-let icg_s = @n.xspike.xfront.xrcg.xcg.nsg13_lv_nmos[ids]
-let isink_s = @n.xspike.xfront.xrcg.xsink.nsg13_lv_nmos[ids]
+let icg_s = @n.xr_cg.nsg13_lv_nmos[ids]
+let isink_s = @n.xr_sink.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata event_spike.txt vout_s vout_r iin_s iin_r isen_s icg_s v(in_s) v(xspike.drain) v(xspike.xfront.gate)

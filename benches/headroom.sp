@@ -15,14 +15,40 @@ xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* replicas of devices in the drawn blocks
+* The extracted netlist renumbers the devices of a drawn block, so each is
+* read from a copy outside the channel whose terminals follow its nets.
+ecg_d rcg_d 0 xdut.drain 0 1
+ecg_g rcg_g 0 xdut.xfront.gate 0 1
+ecg_s rcg_s 0 in 0 1
+xr_cg rcg_d rcg_g rcg_s 0 sg13_lv_nmos w=260u l=0.25u ng=26  $ as xfront.xrcg.xcg
+esink_d rsink_d 0 in 0 1
+esink_g rsink_g 0 xdut.xfront.xrcg.nbf 0 1
+xr_sink rsink_d rsink_g 0 0 sg13_lv_nmos w=50u l=1u ng=25  $ as xfront.xrcg.xsink
+efxd_d rfxd_d 0 xdut.xmirror.fxs 0 1
+efx_g rfx_g 0 xdut.xmirror.fx 0 1
+xr_fxd rfxd_d rfx_g 0 0 sg13_lv_nmos w=96u l=1u ng=12  $ as xmirror.xfxd
+efxo_d rfxo_d 0 xdut.xmirror.fxo 0 1
+xr_fxo rfxo_d rfx_g 0 0 sg13_lv_nmos w=96u l=1u ng=12  $ as xmirror.xfxo
+efyd_d rfyd_d 0 xdut.xmirror.fys 0 1
+efy_g rfy_g 0 xdut.xmirror.fy 0 1
+xr_fyd rfyd_d rfy_g 0 0 sg13_lv_nmos w=96u l=1u ng=12  $ as xmirror.xfyd
+efyo_d rfyo_d 0 xdut.xmirror.fyo 0 1
+xr_fyo rfyo_d rfy_g 0 0 sg13_lv_nmos w=96u l=1u ng=12  $ as xmirror.xfyo
+ecxn_d rcxn_d 0 xdut.xmirror.cxn 0 1
+enbf_g rnbf_g 0 xdut.xmirror.nbf 0 1
+xr_cxn rcxn_d rnbf_g 0 0 sg13_lv_nmos w=32u l=1u ng=16  $ as xmirror.xcxn
+ecyn_d rcyn_d 0 xdut.xmirror.cyn 0 1
+xr_cyn rcyn_d rnbf_g 0 0 sg13_lv_nmos w=34u l=1u ng=17  $ as xmirror.xcyn
+
 .control
 op
 
-let sink_vds = @n.xdut.xfront.xrcg.xsink.nsg13_lv_nmos[vds]
-let sink_vdss = @n.xdut.xfront.xrcg.xsink.nsg13_lv_nmos[vdss]
-let sink_ids = @n.xdut.xfront.xrcg.xsink.nsg13_lv_nmos[ids]
-let cg_vds = @n.xdut.xfront.xrcg.xcg.nsg13_lv_nmos[vds]
-let cg_vdss = @n.xdut.xfront.xrcg.xcg.nsg13_lv_nmos[vdss]
+let sink_vds = @n.xr_sink.nsg13_lv_nmos[vds]
+let sink_vdss = @n.xr_sink.nsg13_lv_nmos[vdss]
+let sink_ids = @n.xr_sink.nsg13_lv_nmos[ids]
+let cg_vds = @n.xr_cg.nsg13_lv_nmos[vds]
+let cg_vdss = @n.xr_cg.nsg13_lv_nmos[vdss]
 
 let sink_margin_mv = (sink_vds - sink_vdss) * 1000
 let cg_margin_mv = (cg_vds - cg_vdss) * 1000
@@ -34,12 +60,13 @@ let y_cm_mv = (v(xdut.yp) + v(xdut.yn)) * 500
 let out_cm_mv = (v(outp) + v(outn)) * 500
 let idd_ua = -i(vsupply) * 1e6
 
-* nmos tails, folds and sinks of the channel, by path below xdut
+* nmos tails and sinks of the undrawn blocks, by path below xdut, and the
+* mirror's folds and sinks by their replicas
 set devices = ( xshaper.xgf1.xt1 xshaper.xgf1.xt2 xshaper.xgf2.xt1 xshaper.xgf2.xt2 xshaper.xgf3.xt1 xshaper.xgf3.xt2 )
 set devices = ( $devices xshaper.xg2.xt1 xshaper.xg2.xt2 xshaper.xgq1.xt1 xshaper.xgq1.xt2 xshaper.xgq2.xt1 xshaper.xgq2.xt2 )
 set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xshaper.xcmy.xtn )
 set devices = ( $devices xbuffer.xsp xbuffer.xsn )
-set devices = ( $devices xmirror.xfxd xmirror.xfxo xmirror.xfyd xmirror.xfyo xmirror.xcxn xmirror.xcyn )
+set mirror_devices = ( fxd fxo fyd fyo cxn cyn )
 
 * The sink current is left out of the check on purpose, because its fall is
 * what this bench looks for.
@@ -54,6 +81,10 @@ if bias_ok
   foreach device $devices
     let margin_mv = (@n.xdut.{$device}.nsg13_lv_nmos[vds] - @n.xdut.{$device}.nsg13_lv_nmos[vdss]) * 1000
     echo "$device $&margin_mv" >> headroom_margins.txt
+  end
+  foreach device $mirror_devices
+    let margin_mv = (@n.xr_{$device}.nsg13_lv_nmos[vds] - @n.xr_{$device}.nsg13_lv_nmos[vdss]) * 1000
+    echo "xmirror.x$device $&margin_mv" >> headroom_margins.txt
   end
 else
   echo "bias off: the channel did not reach its operating point"

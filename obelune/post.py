@@ -352,10 +352,12 @@ def noise_sources(names):
     its sources the same with a suffix after an underscore. A name is a
     source when cutting it at one of its underscores gives another name.
     The element inside a kit instance is dropped, so the device is the path
-    of the kit instance (xdut1.xmirror.xpin1).
+    of the kit instance (xdut1.xmirror.xpin1). An extracted block can hold
+    bare elements beside its kit instances, and those keep their element
+    name wherever the short path would be taken twice.
     """
     present = set(names)
-    devices = {}
+    totals = []
     for index, name in enumerate(names):
         if not name.startswith("onoise_") or name == "onoise_spectrum":
             continue
@@ -363,11 +365,45 @@ def noise_sources(names):
         if any(name[:position] in present for position in cuts if position > len("onoise")):
             continue
         parts = name[len("onoise_"):].split(".")
-        device = ".".join(parts[1:-1]) if len(parts) > 2 else ".".join(parts)
+        short = ".".join(parts[1:-1]) if len(parts) > 2 else ".".join(parts)
+        totals.append((short, ".".join(parts[1:]) or parts[0], index))
+    taken = {}
+    for short, _, _ in totals:
+        taken[short] = taken.get(short, 0) + 1
+    devices = {}
+    for short, full, index in totals:
+        device = short if taken[short] == 1 else full
         if device in devices:
             raise PostError(f"device {device} has two total noise vectors")
         devices[device] = index
     return devices
+
+
+def cg_fingers(name, cell="obl_rcg", gate="gate"):
+    """Instances of a cell in a netlist whose gate is on the given net.
+
+    The extracted input stage renumbers its fingers, so the common-gate
+    device is told from the input sink by the net on its gate.
+    """
+    path = locate(name)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    fingers = set()
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x") and len(words) > 5:
+            if words[2] == gate and "sg13_lv_nmos" in words:
+                fingers.add(words[0].lower())
+    if not fingers:
+        raise PostError(f"{path}: no nmos of {cell} with its gate on {gate}")
+    return fingers
 
 
 def noise(args):
@@ -388,6 +424,7 @@ def noise(args):
         raise PostError(f"{path}: input noise, output noise and {args.reference} must be positive")
 
     devices = noise_sources(names)
+    fingers = cg_fingers(args.netlist) if args.netlist else set()
     output_total = np.sqrt(sum(row[index] ** 2 for index in devices.values()))
     if abs(output_total - onoise) > 0.01 * onoise:
         raise PostError(
@@ -404,6 +441,8 @@ def noise(args):
             continue
         inside = device[len(prefix):] + "."
         block = next((block for block, start in NOISE_BLOCKS if inside.startswith(start)), None)
+        if block == "sink" and inside.split(".")[2] in fingers:
+            block = "cg"
         if block is None:
             raise PostError(f"{path}: device {device} belongs to no block")
         share = row[index] * inoise / onoise * 1e12
@@ -481,6 +520,7 @@ def parser():
     spectrum.add_argument("--reference", default="in_10meg_c100p",
                           help="vector in the file with the input noise in pA/rtHz")
     spectrum.add_argument("--tolerance", type=float, default=0.03, help="relative, for the reference")
+    spectrum.add_argument("--netlist", help="netlist of the run, to tell the input stage's fingers apart")
     spectrum.set_defaults(run=noise)
     return main
 

@@ -3,6 +3,8 @@
 from collections import Counter
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).parent.parent
 
 
@@ -42,7 +44,7 @@ def test_a_changed_parameter_is_seen():
 
 
 def subcircuits():
-    """Instance lines of every subcircuit in cells and levels, by name."""
+    """Ports of every subcircuit in cells and levels, and its instances with their nets and model."""
     bodies = {}
     for path in list((ROOT / "cells").glob("*.sp")) + list((ROOT / "levels").glob("*.sp")):
         name = None
@@ -52,13 +54,40 @@ def subcircuits():
                 continue
             if words[0].lower() == ".subckt":
                 name = words[1]
-                bodies[name] = {}
+                bodies[name] = {"ports": words[2:], "instances": {}}
             elif words[0].lower() == ".ends":
                 name = None
             elif name and words[0].lower().startswith("x"):
-                model = next(word for word in reversed(words) if "=" not in word)
-                bodies[name][words[0].lower()] = model
+                plain = [word for word in words[1:] if "=" not in word]
+                bodies[name]["instances"][words[0].lower()] = (plain[:-1], plain[-1])
     return bodies
+
+
+def resolve(bodies, device):
+    """The model of an instance path below the channel, or None."""
+    cell = "obl_channel"
+    for part in device.split("."):
+        if part not in bodies.get(cell, {}).get("instances", {}):
+            return None
+        cell = bodies[cell]["instances"][part][1]
+    return cell
+
+
+def top_net(bodies, device, terminal, top="xdut"):
+    """The flattened name of a device terminal's net, as a bench outside the channel sees it."""
+    parts = device.split(".")
+    cells = ["obl_channel"]
+    for part in parts[:-1]:
+        cells.append(bodies[cells[-1]]["instances"][part][1])
+    net = bodies[cells[-1]]["instances"][parts[-1]][0][terminal]
+    for depth in range(len(parts) - 1, 0, -1):
+        ports = bodies[cells[depth]]["ports"]
+        if net not in ports:
+            return ".".join([top] + parts[:depth] + [net])
+        net = bodies[cells[depth - 1]]["instances"][parts[depth - 1]][0][ports.index(net)]
+    if net in bodies["obl_channel"]["ports"]:
+        return {"vss": "0"}.get(net, net)
+    return f"{top}.{net}"
 
 
 def headroom_devices():
@@ -71,22 +100,57 @@ def headroom_devices():
     return devices
 
 
-def resolve(bodies, device):
-    """The model of an instance path below the channel, or None."""
-    cell = "obl_channel"
-    for part in device.split("."):
-        if part not in bodies.get(cell, {}):
-            return None
-        cell = bodies[cell][part]
-    return cell
+def replicas(deck, top="xdut"):
+    """Replica instances of a deck with the device each copies, its nets and its sizes."""
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    followers = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower().startswith("e") and len(words) == 6:
+            followers[words[1]] = words[3]
+    found = []
+    for line in lines:
+        if line.startswith("xr_") and "$ as " in line:
+            body, device = line.split("$ as ")
+            words = body.split()
+            nets = [followers.get(net, net) for net in words[1:5]]
+            sizes = sorted(word for word in words if "=" in word)
+            found.append((device.strip(), nets, words[5], sizes))
+    return found
 
 
 def test_headroom_devices_are_nmos_of_the_channel():
     bodies = subcircuits()
     devices = headroom_devices()
-    assert len(devices) == 24
+    assert len(devices) == 18
     for device in devices:
         assert resolve(bodies, device) == "sg13_lv_nmos", device
+
+
+@pytest.mark.parametrize("deck, top, count", [("headroom.sp", "xdut", 8), ("event_spike.sp", "xspike", 2)])
+def test_replicas_follow_their_devices(deck, top, count):
+    bodies = subcircuits()
+    found = replicas(deck)
+    assert len(found) == count
+    text = (ROOT / "benches" / deck).read_text()
+    for device, nets, model, sizes in found:
+        assert resolve(bodies, device) == model, device
+        parts = device.split(".")
+        cell = "obl_channel"
+        for part in parts[:-1]:
+            cell = bodies[cell]["instances"][part][1]
+        original = next(line for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines()
+                        if line.split() and line.split()[0] == parts[-1])
+        assert sorted(word for word in original.split("$")[0].split() if "=" in word) == sizes, device
+        for terminal in range(4):
+            expected = top_net(bodies, device, terminal, top)
+            if deck == "event_spike.sp":
+                expected = {"in": "in_s", "0": "0"}.get(expected, expected)
+            assert nets[terminal] == expected, f"{device} terminal {terminal}"
+    if deck == "headroom.sp":
+        mirror = text.split("set mirror_devices = (")[1].split(")")[0].split()
+        assert sorted(f"xmirror.x{name}" for name in mirror) == sorted(
+            device for device, _, _, _ in found if device.startswith("xmirror."))
 
 
 def test_a_renamed_device_is_seen():
@@ -95,6 +159,10 @@ def test_a_renamed_device_is_seen():
     assert resolve(bodies, "xbuffer.xsq") is None
     assert resolve(bodies, "xbuffer.xfp.xsp") is None
     assert resolve(bodies, "xshaper.xgf1") == "obl_gm"
+    assert top_net(bodies, "xmirror.xfxd", 0) == "xdut.xmirror.fxs"
+    assert top_net(bodies, "xfront.xrcg.xcg", 1) == "xdut.xfront.gate"
+    assert top_net(bodies, "xfront.xrcg.xcg", 2) == "in"
+    assert top_net(bodies, "xfront.xrcg.xsink", 3) == "0"
 
 
 def test_every_channel_bench_checks_its_bias():

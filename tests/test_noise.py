@@ -202,3 +202,54 @@ def test_command_line(tmp_path):
     )
     assert bad.returncode != 0 and bad.stdout == ""
     assert "garbled.txt" in bad.stderr
+
+
+EXTRACTED = {
+    "n.xdut1.xfront.xrcg.xcg.nsg13_lv_nmos": "n.xdut1.xfront.xrcg.x3.nsg13_lv_nmos",
+    "n.xdut1.xfront.xrcg.xsink.nsg13_lv_nmos": "n.xdut1.xfront.xrcg.x7.nsg13_lv_nmos",
+}
+
+RCG_NETLIST = """.subckt obl_rcg in gate drain nb_in vss
+X3 drain gate in vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.25u
+X7 in nbf vss vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=1u
+X24 net_45_60 nbf vss rppd l=48u w=0.5u b=0
+Rfloat0 net_45_12 vss 1e15
+.ends
+"""
+
+
+def extracted_devices():
+    devices = [(EXTRACTED.get(name, name), share, sources) for name, share, sources in DEVICES]
+    # bare resistors of the extracted block sit beside its kit instances
+    devices += [("r.xdut1.xfront.xrcg.rfloat0", 0.0, [("thermal", 0.0)]),
+                ("r.xdut1.xfront.xrcg.rfloat1", 0.0, [("thermal", 0.0)])]
+    return devices
+
+
+def test_extracted_fingers_split_by_their_gate(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text(raw_text(vectors(extracted_devices())))
+    (tmp_path / "cells.spice").write_text(RCG_NETLIST)
+    status = post.main(["noise", "--file", str(tmp_path / "noise.raw"), "--netlist", str(tmp_path / "cells.spice")])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    printed = {key: float(value) for key, value in
+               (line.split(" = ") for line in captured.out.splitlines() if " = " in line)}
+    for block, share in BLOCKS.items():
+        assert printed[f"noise_{block}_pa"] == pytest.approx(share, rel=1e-5)
+
+
+def test_extracted_fingers_without_the_netlist_fall_to_the_sink(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text(raw_text(vectors(extracted_devices())))
+    status, printed, _, _ = run(capsys, tmp_path, "noise.raw")
+    assert status == 0
+    assert printed["noise_cg_pa"] == 0
+    assert printed["noise_sink_pa"] == pytest.approx(math.sqrt(4.0**2 + 2.0**2 + 1.0**2), rel=1e-5)
+
+
+def test_netlist_without_the_common_gate_device_fails(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text(raw_text(vectors(extracted_devices())))
+    (tmp_path / "cells.spice").write_text(RCG_NETLIST.replace(" gate in vss", " gx in vss"))
+    status = post.main(["noise", "--file", str(tmp_path / "noise.raw"), "--netlist", str(tmp_path / "cells.spice")])
+    captured = capsys.readouterr()
+    assert status == 1 and captured.out == ""
+    assert "gate" in captured.err
