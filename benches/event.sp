@@ -39,6 +39,13 @@ vtrig4 trig4 0 pwl(0 0 {tclose} 0 {tclose + 0.1n} 1 {tclose + 1.5n} 1 {tclose + 
 vtrig5 trig5 0 pwl(0 0 {tclose + 50n} 0 {tclose + 50.1n} 1 {tclose + 51.5n} 1 {tclose + 51.6n} 0)
 vpin anode in 0
 
+* time-step pacer
+* A breakpoint every 2 ns from just before the first event holds the step
+* near 0.5 ns over the pulses, while the settling runs on steps that only the
+* truncation error limits. A maximum step alone would hold the whole run fine.
+vpace pace 0 pwl(0 0 2n 1 4n 0) r=0 td={tevent - 10n}
+rpace pace 0 1k
+
 xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -56,7 +63,7 @@ alterparam vin_settled = $&vin_op
 reset
 
 save v(in) v(outp) v(outn) v(xdut.yp) v(xdut.yn) v(xdut.xp) v(xdut.xn) i(vpin) i(vsupply) v(cathode)
-tran 0.2n 16.7u 0 2n
+tran 0.2n 16.7u 0 50n
 let vout = v(outp) - v(outn)
 let vy = v(xdut.yp) - v(xdut.yn)
 let iin = i(vpin)

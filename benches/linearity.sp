@@ -14,6 +14,7 @@ obelune linearity: seven SiPM events from 0.25 to 4 pC in one transient, at the 
 .param bit2 = 0
 .param vin_settled = 0.3
 .param tsearch = 200n
+.param tfirst = 200n
 
 vsupply vdd 0 {vdd}
 vdrive0 drive0 0 {vdd * bit0}
@@ -35,14 +36,18 @@ xe7 anode cathode t7 sipm_fired nf={n7}
 xsearch anode cathode ts sipm_fired nf={n7}
 xrest anode cathode sipm_rest nrest={sipm_n - n1 - n2 - n3 - n4 - n5 - n6 - 2 * n7}
 vts ts 0 pwl(0 0 {tsearch} 0 {tsearch + 0.1n} 1 {tsearch + 1.5n} 1 {tsearch + 1.6n} 0)
-vt1 t1 0 pwl(0 0 200n 0 200.1n 1 201.5n 1 201.6n 0)
-vt2 t2 0 pwl(0 0 700n 0 700.1n 1 701.5n 1 701.6n 0)
-vt3 t3 0 pwl(0 0 1200n 0 1200.1n 1 1201.5n 1 1201.6n 0)
-vt4 t4 0 pwl(0 0 1700n 0 1700.1n 1 1701.5n 1 1701.6n 0)
-vt5 t5 0 pwl(0 0 2200n 0 2200.1n 1 2201.5n 1 2201.6n 0)
-vt6 t6 0 pwl(0 0 2700n 0 2700.1n 1 2701.5n 1 2701.6n 0)
-vt7 t7 0 pwl(0 0 3200n 0 3200.1n 1 3201.5n 1 3201.6n 0)
+vt1 t1 0 pwl(0 0 {tfirst} 0 {tfirst + 0.1n} 1 {tfirst + 1.5n} 1 {tfirst + 1.6n} 0)
+vt2 t2 0 pwl(0 0 {tfirst + 500n} 0 {tfirst + 500.1n} 1 {tfirst + 501.5n} 1 {tfirst + 501.6n} 0)
+vt3 t3 0 pwl(0 0 {tfirst + 1000n} 0 {tfirst + 1000.1n} 1 {tfirst + 1001.5n} 1 {tfirst + 1001.6n} 0)
+vt4 t4 0 pwl(0 0 {tfirst + 1500n} 0 {tfirst + 1500.1n} 1 {tfirst + 1501.5n} 1 {tfirst + 1501.6n} 0)
+vt5 t5 0 pwl(0 0 {tfirst + 2000n} 0 {tfirst + 2000.1n} 1 {tfirst + 2001.5n} 1 {tfirst + 2001.6n} 0)
+vt6 t6 0 pwl(0 0 {tfirst + 2500n} 0 {tfirst + 2500.1n} 1 {tfirst + 2501.5n} 1 {tfirst + 2501.6n} 0)
+vt7 t7 0 pwl(0 0 {tfirst + 3000n} 0 {tfirst + 3000.1n} 1 {tfirst + 3001.5n} 1 {tfirst + 3001.6n} 0)
 vpin anode in 0
+
+* time-step pacer of the trim bench, a breakpoint every 1 ns over the search event
+vpace pace 0 pwl(0 0 1n 1 2n 0) r=0 td={tsearch - 10n}
+rpace pace 0 1k
 
 xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
 cloadp outp 0 2p
@@ -57,9 +62,11 @@ let vin_op = v(in)
 alterparam vin_settled = $&vin_op
 
 * trim search: a full-scale event at each code, the code nearest 20 ns wins
-* and a tie goes to the lower code, as in the trim post. The peak is read at
-* a sample, within 0.1 ns of the post's refined one.
+* and a tie goes to the lower code. The transient and the peak's parabola
+* through the largest sample and its neighbours are the trim bench's and its
+* post's, so both choose the same code. The seven events wait until after.
 alterparam tsearch = 200n
+alterparam tfirst = 10u
 set best_code = -1
 set best_error = 1e9
 foreach code 0 1 2 3 4 5 6 7
@@ -71,10 +78,28 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit2 = $&b2
   reset
   save v(outp) v(outn) v(in) i(vsupply)
-  tran 0.2n 260n 0 0.2n
+  tran 0.2n 320n 0 20n
   let vout = v(outp) - v(outn)
-  meas tran tpeak max_at vout from=200n to=260n
-  let tp_ns = (tpeak - 200n) * 1e9
+  meas tran tpeak max_at vout from=200n to=320n
+  let k = 0
+  while time[k] lt tpeak
+    let k = k + 1
+  end
+  let shift = 0
+  if (k gt 0) and (k lt length(time) - 1)
+    let before = time[k - 1] - time[k]
+    let after = time[k + 1] - time[k]
+    let rise = (vout[k] - vout[k - 1]) / (0 - before)
+    let fall = (vout[k + 1] - vout[k]) / after
+    let curve = (fall - rise) / (after - before)
+    if curve lt 0
+      let shift = -(rise - curve * before) / (2 * curve)
+      if (shift lt before) or (shift gt after)
+        let shift = 0
+      end
+    end
+  end
+  let tp_ns = (time[k] + shift - 200n) * 1e9
   echo "tp_search_code{$code}_ns = $&tp_ns"
   let vin_mv = v(in)[0] * 1000
   let idd_ua = -i(vsupply)[0] * 1e6
@@ -100,6 +125,7 @@ if $best_code ge 0
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
   alterparam tsearch = 10u
+  alterparam tfirst = 200n
   reset
   save v(outp) v(outn) v(in) i(vsupply)
   tran 0.2n 3.6u 0 1n

@@ -24,6 +24,10 @@ xrest anode cathode sipm_rest nrest={sipm_n - nfs}
 vtrig trig 0 pwl(0 0 {tevent} 0 {tevent + 0.1n} 1 {tevent + 1.5n} 1 {tevent + 1.6n} 0)
 vpin anode in 0
 
+* time-step pacer, a breakpoint every 1 ns over the pulse for steps near 0.25 ns
+vpace pace 0 pwl(0 0 1n 1 2n 0) r=0 td={tevent - 10n}
+rpace pace 0 1k
+
 xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -46,7 +50,7 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit2 = $&b2
   reset
   save v(outp) v(outn) v(in) i(vsupply)
-  tran 0.2n 600n 0 1n
+  tran 0.2n 320n 0 20n
   let vout = v(outp) - v(outn)
   let vin_mv = v(in)[0] * 1000
   let idd_ua = -i(vsupply)[0] * 1e6
