@@ -5,7 +5,6 @@ obelune event: power-up, one full-scale SiPM event once settled, then pairs 100 
 .param qfs = 4p
 .param nfs = {sipm_nf(qfs)}
 .param tramp = 1u
-.param ramped = 1
 .param vin_settled = 0.3
 .param vcath = {sipm_vbd + sipm_vov + vin_settled}
 
@@ -16,7 +15,7 @@ obelune event: power-up, one full-scale SiPM event once settled, then pairs 100 
 .param tclose = 16.2u
 
 * supply ramp through the package
-vsupply supply 0 pwl(0 {vdd * (1 - ramped)} {tramp} {vdd})
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
 rsupply supply vdd 0.5
 
 * trim code 3 from cmos drivers, 1 kohm output impedance
@@ -51,18 +50,18 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 .control
-* settled input at full supply sets the cathode
-alterparam ramped = 0
-reset
-op
-let vin_op = v(in)
-let vin_op_mv = vin_op * 1000
-echo "vin_op_mv = $&vin_op_mv"
-alterparam ramped = 1
-alterparam vin_settled = $&vin_op
-reset
-
+* A first power-up, cut before the events, gives the settled input that sets
+* the cathode. An operating point at full supply would give it too, but some
+* mismatch samples of the self-biased channel do not converge from scratch.
 save v(in) v(outp) v(outn) v(xdut.yp) v(xdut.yn) v(xdut.xp) v(xdut.xn) i(vpin) i(vsupply) v(cathode)
+tran 0.2n 14.9u 0 50n
+meas tran vin_pre avg v(in) from=14.5u to=14.9u
+let vin_pre_mv = vin_pre * 1000
+echo "vin_pre_mv = $&vin_pre_mv"
+alterparam vin_settled = $&vin_pre
+reset
+destroy all
+
 tran 0.2n 16.7u 0 50n
 let vout = v(outp) - v(outn)
 let vy = v(xdut.yp) - v(xdut.yn)
