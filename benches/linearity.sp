@@ -45,9 +45,12 @@ vt6 t6 0 pwl(0 0 {tfirst + 2500n} 0 {tfirst + 2500.1n} 1 {tfirst + 2501.5n} 1 {t
 vt7 t7 0 pwl(0 0 {tfirst + 3000n} 0 {tfirst + 3000.1n} 1 {tfirst + 3001.5n} 1 {tfirst + 3001.6n} 0)
 vpin anode in 0
 
-* time-step pacer of the trim bench, a breakpoint every 1 ns over the search event
+* time-step pacers, as in the trim bench for the search and as in the event
+* bench for the seven events
 vpace pace 0 pwl(0 0 1n 1 2n 0) r=0 td={tsearch - 10n}
 rpace pace 0 1k
+vpace7 pace7 0 pwl(0 0 2n 1 4n 0) r=0 td={tfirst - 10n}
+rpace7 pace7 0 1k
 
 xdut in outp outn trim0 trim1 trim2 vdd 0 obl_channel
 cloadp outp 0 2p
@@ -128,7 +131,7 @@ if $best_code ge 0
   alterparam tfirst = 200n
   reset
   save v(outp) v(outn) v(in) i(vsupply)
-  tran 0.2n 3.6u 0 1n
+  tran 0.2n 3.6u 0 20n
   let vout = v(outp) - v(outn)
   let vin_mv = v(in)[0] * 1000
   let idd_ua = -i(vsupply)[0] * 1e6
