@@ -44,7 +44,7 @@ xc10 nb_in vss cap_cmim w=26u l=26u  $ 1 pf
 
 * common-mode reference
 xp30 vcm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xr30 vcm vcmd vss rppd w=0.5u l=45u b=0  $ 23 kohm, about 0.22 V above the diode, and it tracks the core's 1/r
+xr30 vcm vcmd vss rppd w=0.5u l=27u b=0  $ 14 kohm, about 0.14 V above the diode, so the shaper's pmos loads and copies keep their vdsat at 1.08 V and 85 C
 xn30 vcmd vcmd vss vss sg13_lv_nmos w=2u l=1u  $ follows the nmos threshold of the shaper
 xc30 vcm vss cap_cmim w=26u l=26u  $ 1 pf, holds vcm against cmfb kickback
 
