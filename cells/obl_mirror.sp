@@ -68,17 +68,17 @@ xfyo fyo fy vss vss sg13_lv_nmos w=36u l=1u ng=4  $ matched to xfyd
 xfyoc yp vcn fyo vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, output resistance near 300 kohm at tt
 
 * dc cancellation with the shaper's offsets
-* Each side of x is left about 35 ua short of the copy it cancels, which
-* places y's baseline near -230 mv, and each side of y about 25 ua short,
+* Each side of x is left about 30 ua short of the copy it cancels, which
+* places y's baseline near -200 mv, and each side of y about 25 ua short,
 * which holds x near zero. The nmos sinks run at 0.2 v of vds under their
 * cascodes, so they carry about 10 % less than their finger count.
 xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 140 ua at 0.2 v of vds
 xcxnt cxn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the x offset
 xcxnc xn vcn cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the vcn diode
-xcyn cyn nbf vss vss sg13_lv_nmos w=34u l=1u ng=17  $ 17 fingers, 150 ua at 0.2 v of vds
+xcyn cyn nbf vss vss sg13_lv_nmos w=36u l=1u ng=18  $ 18 fingers, 160 ua at 0.2 v of vds
 xcynt cyn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the y offset
 xcync yn vcn cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the vcn diode
-xcxp xp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua in 8u/2u units, l = 2 um for about 140 kohm
+xcxp xp pcf vdd vdd sg13_lv_pmos w=120u l=2u ng=15  $ 150 ua in 8u/2u units, l = 2 um for about 140 kohm
 xcyp yp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 140 ua
 xcypt yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
 
