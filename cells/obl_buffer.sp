@@ -3,11 +3,19 @@
 .subckt obl_buffer yp yn outp outn nb_buf vdd vss
 
 * followers, body on vss
-xfp vdd yp outp vss sg13_lv_nmos w=40u l=1u ng=4 $ weak inversion keeps the output well above the sink's vdsat
-xfn vdd yn outn vss sg13_lv_nmos w=40u l=1u ng=4 $ matched to xfp
+xfp vdd yp outp vss sg13_lv_nmos w=80u l=1u ng=8 $ weak inversion, low vgs keeps the output above the sink's vdsat
+xfn vdd yn outn vss sg13_lv_nmos w=80u l=1u ng=8 $ matched to xfp
 
 * sinks
-xsp outp nb_buf vss vss sg13_lv_nmos w=20u l=1u ng=10 $ 100 ua by the bias convention, slews 2 pf fast enough
-xsn outn nb_buf vss vss sg13_lv_nmos w=20u l=1u ng=10 $ 100 ua by the bias convention
+xsp outp nbs vss vss sg13_lv_nmos w=96u l=1u ng=12 $ 60 ua, slews 2 pf at 30 mv/ns
+xsn outn nbs vss vss sg13_lv_nmos w=96u l=1u ng=12 $ as xsp
+
+* sink line
+* The line is copied into a diode of 8u fingers at 5 ua each, so the sinks
+* keep a vdsat near 0.13 v under the low output.
+xbn pbs nb_buf vss vss sg13_lv_nmos w=2u l=1u $ 10 ua by the bias convention
+xbp pbs pbs vdd vdd sg13_lv_pmos w=4u l=1u $ pmos diode of the bias convention
+xbc nbs pbs vdd vdd sg13_lv_pmos w=4u l=1u $ 10 ua into the sink diode
+xbd nbs nbs vss vss sg13_lv_nmos w=16u l=1u ng=2 $ two 8u fingers, the sinks' unit
 
 .ends obl_buffer
