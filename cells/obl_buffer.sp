@@ -3,12 +3,12 @@
 .subckt obl_buffer yp yn outp outn nb_buf vdd vss
 
 * followers, body on vss
-xfp vdd yp outp vss sg13_lv_nmos w=80u l=1u ng=8 $ weak inversion, low vgs keeps the output above the sink's vdsat
-xfn vdd yn outn vss sg13_lv_nmos w=80u l=1u ng=8 $ matched to xfp
+xfp vdd yp outp vss sg13_lv_nmos w=160u l=1u ng=16 $ weak inversion, low vgs keeps the output above the sink's vdsat
+xfn vdd yn outn vss sg13_lv_nmos w=160u l=1u ng=16 $ matched to xfp
 
 * sinks
-xsp outp nbs vss vss sg13_lv_nmos w=96u l=1u ng=12 $ 60 ua, slews 2 pf at 30 mv/ns
-xsn outn nbs vss vss sg13_lv_nmos w=96u l=1u ng=12 $ as xsp
+xsp outp nbs vss vss sg13_lv_nmos w=160u l=1u ng=20 $ 100 ua, so the falling side slews 2 pf fast enough at ss and -20 c
+xsn outn nbs vss vss sg13_lv_nmos w=160u l=1u ng=20 $ as xsp
 
 * sink line
 * The line is copied into a diode of 8u fingers at 5 ua each, so the sinks

@@ -1,6 +1,6 @@
 * obl_cmfb: degenerated sense pairs against vcm, diode output on cmc, tail line of the pair
 
-.subckt obl_cmfb outp outn vcm cmc nbt nb vdd vss lsense=20u lref=20u
+.subckt obl_cmfb outp outn vcm cmc nbt nb vdd vss lsense=20u lref=20u lload=0.5u
 
 * sense pair on outp
 xsp1 vdd outp sa vss sg13_lv_nmos w=8u l=1u ng=2 $ low vgs leaves the tail its headroom
@@ -17,7 +17,7 @@ xrnb sd tn vss rppd w=1u l={lref} b=0 $ as xrpa
 xtn tn nbt vss vss sg13_lv_nmos w=64u l=2u ng=4 $ as xtp
 
 * diode mirrored by every load on the pair
-xd cmc cmc vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 20 ua at balance, two fingers against three in each load keep the cmc pole fast
+xd cmc cmc vdd vdd sg13_lv_pmos w={8 * lload} l={lload} ng=2 $ 20 ua at balance, two fingers against three in each load keep the cmc pole fast
 
 * tail line of the pair
 * The line's 2u/1u fingers run near 0.2 v of vdsat when hot, which the tails

@@ -1,7 +1,8 @@
 * obl_trimcap: binary cap_cmim bank from each node to vss, code 3 untrimmed
 
-.subckt obl_trimcap p n trim0 trim1 trim2 vdd vss cunit=0.5p cfixed=0.25p
+.subckt obl_trimcap p n trim0 trim1 trim2 vdd vss cunit=0.5p cfixed=0.25p w2=4
 .param side = {sqrt(cunit / 1.5e-3)}
+.param side2 = {sqrt(cunit * w2 / 4 / 1.5e-3)}
 .param fixedside = {sqrt(cfixed / 1.5e-3)}
 
 * fixed part
@@ -27,21 +28,21 @@ xc1n2 n b1n2 cap_cmim w={side} l={side} $ one unit
 xs1n2 b1n2 trim1 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
 
 * trim2, four units per side
-xc2p1 p b2p1 cap_cmim w={side} l={side} $ one unit
+xc2p1 p b2p1 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2p1 b2p1 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2p2 p b2p2 cap_cmim w={side} l={side} $ one unit
+xc2p2 p b2p2 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2p2 b2p2 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2p3 p b2p3 cap_cmim w={side} l={side} $ one unit
+xc2p3 p b2p3 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2p3 b2p3 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2p4 p b2p4 cap_cmim w={side} l={side} $ one unit
+xc2p4 p b2p4 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2p4 b2p4 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2n1 n b2n1 cap_cmim w={side} l={side} $ one unit
+xc2n1 n b2n1 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2n1 b2n1 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2n2 n b2n2 cap_cmim w={side} l={side} $ one unit
+xc2n2 n b2n2 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2n2 b2n2 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2n3 n b2n3 cap_cmim w={side} l={side} $ one unit
+xc2n3 n b2n3 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2n3 b2n3 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
-xc2n4 n b2n4 cap_cmim w={side} l={side} $ one unit
+xc2n4 n b2n4 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2n4 b2n4 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
 
 .ends obl_trimcap
