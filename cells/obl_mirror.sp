@@ -75,7 +75,7 @@ xfyoc yp vcn fyo vss sg13_lv_nmos w=36u l=1u ng=4  $ cascode, output resistance 
 xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 140 ua at 0.2 v of vds
 xcxnt cxn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the x offset
 xcxnc xn vcn cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the vcn diode
-xcyn cyn nbf vss vss sg13_lv_nmos w=36u l=1u ng=18  $ 18 fingers, 160 ua at 0.2 v of vds
+xcyn cyn nbf vss vss sg13_lv_nmos w=40u l=1u ng=20  $ 20 fingers, 175 ua at 0.2 v of vds
 xcynt cyn nbf vss vss sg13_lv_nmos w=2u l=2u  $ about 5 ua, fine step of the y offset
 xcync yn vcn cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the vcn diode
 xcxp xp pcf vdd vdd sg13_lv_pmos w=120u l=2u ng=15  $ 150 ua in 8u/2u units, l = 2 um for about 140 kohm
