@@ -5,15 +5,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean
+.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png
 
 all: test
 
 # main job: one full-scale event through the channel at the typical corner
-event:
+event: layout
 	signoff sim signoff/obelune.toml event --corner tt --samples 0
 
-sim:
+sim: layout
 	signoff sim signoff/obelune.toml $(BENCH) --corner $(CORNER)
 
 # block benches used while designing
@@ -29,7 +29,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
+test: unit layout signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 crossings:
@@ -42,6 +42,14 @@ crossings:
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# drawn front end into build/gds, with the kit's pcells
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/frontend.py
+
+# pictures of the drawn blocks for the notes
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,513 @@
+import atexit
+import os
+import shutil
+import sys
+import tempfile
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python", "pycell4klayout-api", "source", "python")]
+
+# the pcell library writes preprocessed modules under fixed names in the temp folder
+tempfile.tempdir = tempfile.mkdtemp(prefix="obl_pcell_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+OUT = "build/gds"
+
+ACTIV, POLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+TEXT = 25
+
+
+class Block:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.name = name
+        self.variants = {}
+
+    # shapes
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        self.top.shapes(index).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def hwire(self, metal, x1, x2, y, width=0.4):
+        self.box(METAL[metal], x1, y - width / 2, x2, y + width / 2)
+
+    def vwire(self, metal, x, y1, y2, width=0.4):
+        self.box(METAL[metal], x - width / 2, y1, x + width / 2, y2)
+
+    def via(self, x, y, low, high):
+        for metal in range(low, high):
+            if metal == 5:
+                self.box(CUT[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+                self.box(METAL[5], x - 0.36, y - 0.36, x + 0.36, y + 0.36)
+                self.box(METAL[6], x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+                continue
+            self.box(CUT[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            for pad in (metal, metal + 1):
+                self.box(METAL[pad], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def label(self, net, metal, x, y):
+        index = self.layout.layer(METAL[metal][0], TEXT)
+        self.top.shapes(index).insert(db.DText(net, db.DTrans(x, y)))
+
+    # devices
+
+    def pcell(self, name, **values):
+        key = (name, tuple(sorted(values.items())))
+        if key not in self.variants:
+            self.variants[key] = self.layout.create_cell(name, "SG13_dev", values)
+        return self.variants[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def mos(self, kind, x, y, w, l, ng=1):
+        cell = self.pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        self.place(cell, x, y)
+        return Mos(self, cell, x, y, w / ng, l, ng)
+
+    def rppd(self, x, y, l, w=0.5):
+        """Straight rppd, returning the centres of its two contact heads."""
+        self.place(self.pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b="0"), x, y)
+        return [db.DPoint(x + w / 2, y - 0.28), db.DPoint(x + w / 2, y + l + 0.28)]
+
+    def cmim(self, x, y, side):
+        self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
+
+    def mim_top(self, x, y, side, at, down_to, left=False):
+        """Top plate led out to one side at height at and down to metal down_to. Returns the via's place."""
+        sign, edge = (-1, x) if left else (1, x + side)
+        self.box(METAL[6], edge - sign, y + at - 1, edge + sign * 3.6, y + at + 1)
+        self.box(METAL[5], edge + sign * 1.7, y + at - 0.8, edge + sign * 3.6, y + at + 0.8)
+        point = db.DPoint(edge + sign * 2.7, y + at)
+        self.via(point.x, point.y, down_to, 6)
+        return point
+
+    def mim_bottom(self, x, y, side, at, down_to, left=True):
+        """Bottom plate led out to one side at height at and down to metal down_to. Returns the via's place."""
+        sign, edge = (-1, x) if left else (1, x + side)
+        self.box(METAL[5], edge, y + at - 0.5, edge + sign * 2.6, y + at + 0.5)
+        point = db.DPoint(edge + sign * 2.0, y + at)
+        self.via(point.x, point.y, down_to, 5)
+        return point
+
+    def link(self, x, y, trunk, low=2):
+        """Metal-2 stub from a point on metal low to the metal-3 trunk at x = trunk."""
+        if low < 2:
+            self.via(x, y, low, 2)
+        self.hwire(2, min(x, trunk) - 0.2, max(x, trunk) + 0.2, y)
+        self.via(trunk, y, 2, 3)
+
+    # taps
+
+    def contacts(self, x1, y1, x2, y2):
+        """A grid of contacts inside a box."""
+        nx, ny = max(1, int((x2 - x1 - 0.16) / 0.36) + 1), max(1, int((y2 - y1 - 0.16) / 0.36) + 1)
+        sx, sy = x1 + (x2 - x1 - (nx - 1) * 0.36 - 0.16) / 2, y1 + (y2 - y1 - (ny - 1) * 0.36 - 0.16) / 2
+        for i in range(nx):
+            for j in range(ny):
+                self.box(CONT, sx + i * 0.36, sy + j * 0.36, sx + i * 0.36 + 0.16, sy + j * 0.36 + 0.16)
+
+    def tap(self, x1, y1, x2, y2, well):
+        self.box(ACTIV, x1, y1, x2, y2)
+        if well:
+            self.box(NWELL, x1 - 0.5, y1 - 0.5, x2 + 0.5, y2 + 0.5)
+        else:
+            self.box(PSD, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+        self.contacts(x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+        self.box(METAL[1], x1, y1, x2, y2)
+
+    def ring(self, x1, y1, x2, y2, well=False, width=0.6):
+        self.tap(x1, y1, x2, y1 + width, well)
+        self.tap(x1, y2 - width, x2, y2, well)
+        self.tap(x1, y1 + width, x1 + width, y2 - width, well)
+        self.tap(x2 - width, y1 + width, x2, y2 - width, well)
+
+    def write(self):
+        os.makedirs(OUT, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(os.path.join(OUT, f"{self.name}.gds"), options)
+
+
+class Mos:
+    """A placed transistor with its strip and gate positions."""
+
+    def __init__(self, block, cell, x, y, width, length, fingers):
+        self.block, self.x, self.y, self.wf, self.l, self.ng = block, x, y, width, length, fingers
+        self.strips = [x + 0.15 + i * (length + 0.38) for i in range(fingers + 1)]
+        self.gates = [x + 0.34 + i * (length + 0.38) for i in range(fingers)]
+        self.right = self.strips[-1] + 0.15
+        self.top = y + width
+
+    def sources(self):
+        return self.strips[0::2]
+
+    def drains(self):
+        return self.strips[1::2]
+
+    def strap(self, strips, height, x1=None, x2=None, trunk=None):
+        """Via1 on each strip at height (above the active's bottom), joined by a metal-2 bar, out to a metal-3 trunk."""
+        if trunk is not None:
+            x2 = trunk + 0.2
+            self.block.via(trunk, self.y + height, 2, 3)
+        y = self.y + height
+        for x in strips:
+            self.block.box(METAL[1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+            self.block.via(x, y, 1, 2)
+        left = min(strips) - 0.2 if x1 is None else x1
+        right = max(strips) + 0.2 if x2 is None else x2
+        self.block.hwire(2, left, right, y)
+        return y
+
+    def gate(self, x1=None, x2=None):
+        """Poly bar over the fingers with contacts and a metal-1 bar. Returns its centre height."""
+        b = self.block
+        bar = self.top + 0.5, self.top + 0.86
+        for x in self.gates:
+            b.box(POLY, x, self.top + 0.18, x + self.l, bar[0])
+        left, right = self.gates[0], self.gates[-1] + self.l
+        b.box(POLY, left, bar[0], right, bar[1])
+        b.contacts(left + 0.07, bar[0] + 0.03, right - 0.07, bar[1] - 0.03)
+        b.box(METAL[1], left if x1 is None else x1, bar[0], right if x2 is None else x2, bar[1])
+        return (bar[0] + bar[1]) / 2
+
+
+def rcg():
+    b = Block("obl_rcg")
+    width, height = 131.0, 84.0
+    b.ring(0, 0, width, height)
+
+    # common-gate device over the input sink
+    sink = b.mos("nmos", 4, 5, 50, 1, 25)
+    cg = b.mos("nmos", 4, 12, 260, 0.25, 26)
+    ysv = sink.strap(sink.sources(), 0.5, x1=0.3)
+    b.via(0.3, ysv, 1, 2)
+    ysi = sink.strap(sink.drains(), 1.5, x2=41)
+    yci = cg.strap(cg.sources(), 1, x2=41)
+    ycd = cg.strap(cg.drains(), 9, x2=43)
+    ycg = cg.gate()
+    ysg = sink.gate(x2=48.6)
+
+    # input trunk
+    b.via(41, ysi, 2, 3)
+    b.via(41, yci, 2, 3)
+    b.vwire(3, 41, ysi, yci)
+    b.label("in", 3, 41, (ysi + yci) / 2)
+    b.label("drain", 2, 42.5, ycd)
+    b.label("gate", 1, cg.gates[0] + 1, ycg)
+
+    # gate filter, two 48 um segments in series
+    first = b.rppd(45, 12, 48)
+    second = b.rppd(48, 12, 48)
+    b.hwire(1, first[1].x - 0.2, second[1].x + 0.2, first[1].y, 0.3)
+    b.via(first[0].x, first[0].y, 1, 2)
+    b.label("nb_in", 2, first[0].x, first[0].y)
+    b.via(second[0].x, second[0].y, 1, 2)
+    b.via(second[0].x, ysg, 1, 2)
+    b.vwire(2, second[0].x, ysg, second[0].y)
+
+    # filter capacitor, top plate on nbf, bottom plate to the ring
+    b.cmim(52, 6, 73)
+    b.mim_bottom(52, 6, 73, 70, 1)
+    b.vwire(1, 50, 76, height - 0.3)
+    b.label("vss", 1, 0.3, height / 2)
+    b.mim_top(52, 6, 73, 4, 2)
+    b.hwire(2, second[0].x - 0.2, 52 + 73 + 2.7, 6 + 4)
+    b.write()
+
+
+def regamp():
+    b = Block("obl_regamp")
+    width, height = 195.0, 80.0
+    b.ring(0, 0, width, height)
+    trunk_out, trunk_in, trunk_pgate = 39.5, 41.0, 42.5
+
+    # input device
+    amp = b.mos("nmos", 4, 4, 162, 0.5, 12)
+    yv = amp.strap(amp.sources(), 0.5, x1=0.3)
+    b.via(0.3, yv, 1, 2)
+    amp.strap(amp.drains(), 7, trunk=trunk_out)
+    yamp = amp.gate(x2=amp.right + 0.4)
+    b.link(amp.right + 0.2, yamp, trunk_in, low=1)
+
+    # load, two rows of 22 fingers in a well tied around
+    b.box(NWELL, 1.5, 20, 37.5, 38)
+    b.ring(2, 20.5, 37, 37.5, well=True)
+    b.label("vdd", 1, 2.3, 29)
+    b.label("vss", 1, 0.3, 40)
+    for y in (22.5, 30):
+        load = b.mos("pmos", 4, y, 88, 1, 22)
+        ys = load.strap(load.sources(), 1, x1=2.3)
+        b.via(2.3, ys, 1, 2)
+        load.strap(load.drains(), 3, trunk=trunk_out)
+        yg = load.gate(x2=load.right + 0.4)
+        b.link(load.right + 0.2, yg, trunk_pgate, low=1)
+
+    # bias resistor, four 49 um segments in series from pb_amp to pgate
+    segments = [b.rppd(45 + 2 * i, 6, 49) for i in range(4)]
+    for (low, high), (next_low, next_high), top in zip(segments, segments[1:], (True, False, True)):
+        a, c = (high, next_high) if top else (low, next_low)
+        b.hwire(1, a.x - 0.2, c.x + 0.2, a.y, 0.3)
+    b.label("pb_amp", 1, segments[0][0].x, segments[0][0].y)
+    b.link(segments[3][0].x, segments[3][0].y, trunk_pgate, low=1)
+
+    # compensation resistor
+    zero = b.rppd(54, 20, 5.43, w=1)
+    b.link(zero[0].x, zero[0].y, trunk_out, low=1)
+
+    # coupling capacitor, top plate on in, bottom plate on pgate
+    b.cmim(60, 5, 67)
+    bottom = b.mim_bottom(60, 5, 67, 10, 2)
+    b.link(bottom.x, bottom.y, trunk_pgate)
+    top = b.mim_top(60, 5, 67, 60, 2, left=True)
+    b.link(top.x, top.y, trunk_in)
+
+    # compensation capacitor, top plate on comp, bottom plate to the ring
+    b.cmim(136, 5, 51)
+    top = b.mim_top(136, 5, 51, 30, 2, left=True)
+    b.hwire(2, zero[1].x - 0.2, top.x, top.y)
+    b.via(zero[1].x, zero[1].y, 1, 3)
+    b.via(zero[1].x, top.y, 2, 3)
+    b.vwire(3, zero[1].x, zero[1].y, top.y)
+    bottom = b.mim_bottom(136, 5, 51, 10, 1, left=False)
+    b.hwire(1, bottom.x - 0.2, width - 0.3, bottom.y)
+
+    # trunks
+    b.vwire(3, trunk_out, 4 + 7, 33, 0.4)
+    b.vwire(3, trunk_in, yamp, 65, 0.4)
+    b.vwire(3, trunk_pgate, segments[3][0].y, 34.7, 0.4)
+    b.label("out", 3, trunk_out, 20)
+    b.label("in", 3, trunk_in, 40)
+
+    # nb_amp reaches no device of this block
+    b.hwire(3, 6, 9, 2)
+    b.label("nb_amp", 3, 7.5, 2)
+    b.write()
+
+
+class Trunks:
+    """Vertical metal-3 lines, one a net, drawn last over the span of their taps."""
+
+    def __init__(self, block, nets, x, pitch=0.8):
+        self.block, self.x, self.points = block, {net: x + i * pitch for i, net in enumerate(nets)}, {}
+
+    def tap(self, net, y, metal):
+        """Via from metal 2 or 4 onto the trunk."""
+        x = self.x[net]
+        self.block.via(x, y, min(metal, 3), max(metal, 3))
+        self.points.setdefault(net, []).append(y)
+
+    def near(self, net, x, y, low=2):
+        """Metal-2 stub from a point on metal low to the trunk."""
+        if low < 2:
+            self.block.via(x, y, low, 2)
+        self.block.hwire(2, min(x, self.x[net]) - 0.2, max(x, self.x[net]) + 0.2, y)
+        self.tap(net, y, 2)
+
+    def far(self, net, x, y, low, rise=None):
+        """Metal-4 stub from a point on metal low (optionally up a metal-3 riser first) to the trunk."""
+        if rise is not None:
+            self.block.via(x, y, low, 3)
+            self.block.vwire(3, x, min(y, rise), max(y, rise))
+            y, low = rise, 3
+        if low < 4:
+            self.block.via(x, y, low, 4)
+        self.block.hwire(4, min(x, self.x[net]) - 0.2, max(x, self.x[net]) + 0.2, y)
+        self.tap(net, y, 4)
+
+    def draw(self):
+        for net, ys in self.points.items():
+            self.block.vwire(3, self.x[net], min(ys) - 0.2, max(ys) + 0.2)
+
+
+def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
+    """Transistors side by side over one tap strip, with source and drain nets on metal-2 bars
+    at the given heights and gate nets on metal-2 buses above. A part whose three nets are
+    the tap's is a dummy. Returns the height of the row's top."""
+    placed = []
+    for kind, w, l, ng, drain, gate, source in parts:
+        mos = b.mos(kind, x, y, w, l, ng)
+        placed.append((mos, drain, gate, source))
+        x = mos.right + gap
+    first, last = placed[0][0].x, placed[-1][0].right
+    b.tap(first - 0.3, y - 1.2, last + 0.3, y - 0.6, tap == "vdd")
+    trunks.near(tap, first - 0.1, y - 0.9, low=1)
+    top = max(mos.top for mos, *_ in placed)
+    reach = {}
+    for mos, drain, gate, source in placed:
+        for index, strip in enumerate(mos.strips):
+            net = source if index % 2 == 0 else drain
+            if net == tap:
+                b.box(METAL[1], strip - 0.08, y - 0.7, strip + 0.08, y)
+            else:
+                b.box(METAL[1], strip - 0.2, y + heights[net] - 0.2, strip + 0.2, y + heights[net] + 0.2)
+                b.via(strip, y + heights[net], 1, 2)
+                reach[net] = max(reach.get(net, strip), strip)
+        middle = (mos.gates[0] + mos.gates[-1] + mos.l) / 2
+        if drain == gate == source == tap:
+            bar = mos.gate(x1=mos.strips[0] - 0.08)
+            b.box(METAL[1], mos.strips[0] - 0.08, mos.top, mos.strips[0] + 0.08, bar)
+            continue
+        bar = mos.gate()
+        bus = top + 0.68 + 0.8 * buses.index(gate)
+        if abs(bar - bus) > 0.01:
+            b.box(METAL[1], middle - 0.2, bar, middle + 0.2, bus + 0.2)
+        b.via(middle, bus, 1, 2)
+        reach[gate, "gate"] = max(reach.get((gate, "gate"), middle), middle)
+    for net, height in heights.items():
+        trunks.near(net, reach[net], y + height)
+    for index, gate in enumerate(buses):
+        trunks.near(gate, reach[gate, "gate"], top + 0.68 + 0.8 * index)
+    return top + 0.68 + 0.8 * len(buses)
+
+
+def halves(kind, w, l, ng, nets, order):
+    """Devices split into halves of equal fingers, placed by letter in order between two dummies."""
+    parts = [(kind, 2 * w / ng, l, 2) + (("vss",) * 3 if kind == "nmos" else ("vdd",) * 3)]
+    for letter in order:
+        parts.append((kind, w / 2, l, ng // 2) + nets[letter])
+    return parts + parts[:1]
+
+
+def mirror():
+    b = Block("obl_mirror")
+    nets = ["vss", "vdd", "gm", "drain", "sense", "xn", "fx", "yn", "fy", "fxs", "fxo", "fys", "fyo", "xp", "yp",
+            "cxn", "cyn", "vcn", "vcs", "vcnd", "nbf", "pcf", "pcd", "pbf", "nb_in", "pb_mir"]
+    trunks = Trunks(b, nets, 3.0)
+    left = 27.0
+
+    # long filter and bias resistors, vertical segments
+    ends = {}
+    chains = [("nb_in", "nbf", [48] * 4), ("pb_mir", "pbf", [48] * 4), ("pcd", "pcf", [48] * 4), ("vcs", "vcn", [17, 17])]
+    x = left
+    for start, finish, lengths in chains:
+        segments = []
+        for length in lengths:
+            segments.append(b.rppd(x, 4, length))
+            x += 1.6
+        for index, (one, other) in enumerate(zip(segments, segments[1:])):
+            a, c = (one[1], other[1]) if index % 2 == 0 else (one[0], other[0])
+            b.hwire(1, a.x - 0.2, c.x + 0.2, a.y, 0.3)
+        ends[start], ends[finish] = segments[0][0], segments[-1][0]
+    vcn = b.rppd(x, 4, 22.5)
+    b.hwire(1, ends["vcn"].x - 0.2, vcn[0].x + 0.2, vcn[0].y, 0.3)
+    ends["vcnd"] = vcn[1]
+    for index, net in enumerate(["nb_in", "nbf", "pb_mir", "pbf", "pcd", "pcf", "vcs", "vcn", "vcnd"]):
+        trunks.far(net, ends[net].x, ends[net].y, 1, rise=30 + 1.5 * index)
+
+    # capacitors, plates out to the left
+    caps = [(60, 4, 40, "vss", "nbf", 2), (106, 4, 40, "pbf", "vdd", 10), (152, 4, 40, "pcf", "vdd", 18),
+            (118, 58, 27, "gm", "sense", 2), (151, 58, 20, "vss", "vcn", 10), (177, 58, 20, "vss", "vcs", 4)]
+    for cx, cy, side, bottom, top, at in caps:
+        b.cmim(cx, cy, side)
+        point = b.mim_bottom(cx, cy, side, at, 4)
+        trunks.far(bottom, point.x, point.y, 4)
+        point = b.mim_top(cx, cy, side, at + 4, 4, left=True)
+        trunks.far(top, point.x, point.y, 4)
+
+    # level shift and bias devices
+    y = 57.0
+    y = row(b, trunks, left, y, "vss", [("nmos", 8, 1, 4, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
+            {"gm": 0.6, "pcd": 1.4}, ["nbf"]) + 2.5
+    y = row(b, trunks, left, y, "vss", [("nmos", 40, 2, 4, "vdd", "sense", "gm"), ("nmos", 2, 1, 1, "vcnd", "vcnd", "vss")],
+            {"vcnd": 0.6, "gm": 1.4, "vdd": 2.2}, ["sense", "vcnd"]) + 2.5
+
+    # cancellation sinks, interdigitated
+    sinks = [("nmos", 4, 1, 2, "vss", "vss", "vss")]
+    for letter, fingers in zip("xyxyyxyx", (4, 4, 4, 5, 4, 4, 4, 4)):
+        sinks.append(("nmos", 2 * fingers, 1, fingers, "c" + letter + "n", "nbf", "vss"))
+    sinks.append(sinks[0])
+    y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.4}, ["nbf"]) + 2.5
+    cascodes = [("nmos", 10, 1, 2, "vss", "vss", "vss")]
+    for letter in "xyyx":
+        cascodes.append(("nmos", 15, 1, 3, "xn", "vcs", "cxn") if letter == "x" else ("nmos", 16, 1, 4, "yn", "vcs", "cyn"))
+    cascodes.append(cascodes[0])
+    y = row(b, trunks, left, y, "vss", cascodes, {"xn": 0.6, "cxn": 1.4, "yn": 2.2, "cyn": 3.0}, ["vcs"]) + 2.5
+
+    # fold and its cascodes, each pair common-centroid
+    fold = {"a": ("fxs", "fx", "vss"), "b": ("fxo", "fx", "vss"), "c": ("fys", "fy", "vss"), "d": ("fyo", "fy", "vss")}
+    y = row(b, trunks, left, y, "vss", halves("nmos", 96, 1, 12, fold, "acbddbca"),
+            {"fxs": 0.6, "fxo": 1.4, "fys": 2.2, "fyo": 3.0}, ["fx", "fy"]) + 2.5
+    cascode = {"a": ("fx", "vcn", "fxs"), "b": ("xp", "vcn", "fxo"), "c": ("fy", "vcn", "fys"), "d": ("yp", "vcn", "fyo")}
+    y = row(b, trunks, left, y, "vss", halves("nmos", 96, 0.5, 12, cascode, "acbddbca"),
+            {"fx": 0.6, "xp": 1.4, "fy": 2.2, "yp": 3.0, "fxs": 3.8, "fxo": 4.6, "fys": 5.4, "fyo": 6.2}, ["vcn"]) + 3.0
+
+    # unit array, common-centroid: input units i, copies a to d, dummies x at both ends and in the middle
+    order = "x i a c d b b i d x c i a a c d b i x"
+    drains = {"i": "drain", "a": "xn", "b": "fx", "c": "yn", "d": "fy"}
+    pitch = 6.6
+    resistor_y = y + 0.8
+    unit_y = resistor_y + 7.2
+    b.box(NWELL, left - 1.5, unit_y - 3.0, left + 19 * pitch + 1.0, unit_y + 28.0)
+    b.ring(left - 1.0, unit_y - 2.5, left + 19 * pitch + 0.5, unit_y + 27.5, well=True)
+    trunks.near("vdd", left - 0.7, unit_y - 2.2, low=1)
+    b.hwire(1, left + 1.91, left + 18 * pitch + 3.91, resistor_y - 0.28, 0.3)
+    trunks.near("vdd", left + 1.91, resistor_y - 0.28, low=1)
+    reach = {}
+    for slot, letter in enumerate(order.split()):
+        x = left + slot * pitch
+        unit = b.mos("pmos", x, unit_y, 20, 1, 4)
+        head = b.rppd(x + 1.91, resistor_y, 2, w=2)
+        b.box(METAL[1], unit.strips[0] - 0.08, unit_y - 1.3, unit.strips[-1] + 0.08, unit_y - 0.9)
+        for index, strip in enumerate(unit.strips):
+            if index % 2 == 0 or letter == "x":
+                b.box(METAL[1], strip - 0.08, unit_y - 1.0, strip + 0.08, unit_y)
+            else:
+                height = unit_y + 0.6 + 0.8 * "iabcd".index(letter)
+                b.box(METAL[1], strip - 0.2, height - 0.2, strip + 0.2, height + 0.2)
+                b.via(strip, height, 1, 2)
+                reach[drains[letter]] = strip
+        b.via(unit.strips[2], unit_y - 1.1, 1, 2)
+        b.vwire(2, unit.strips[2], head[1].y, unit_y - 1.1)
+        b.via(unit.strips[2], head[1].y, 1, 2)
+        if letter == "x":
+            bar = unit.gate(x1=unit.strips[0] - 0.08)
+            b.box(METAL[1], unit.strips[0] - 0.08, unit.top, unit.strips[0] + 0.08, bar)
+            b.box(METAL[1], head[0].x - 1.3, head[0].y - 0.15, head[0].x - 0.9, head[1].y + 0.15)
+            b.hwire(1, head[0].x - 1.3, head[0].x, head[1].y, 0.3)
+        else:
+            bar = unit.gate()
+            middle = (unit.gates[0] + unit.gates[-1] + 1) / 2
+            b.via(middle, bar, 1, 2)
+            reach["gm"] = middle
+    for index, letter in enumerate("iabcd"):
+        trunks.near(drains[letter], reach[drains[letter]], unit_y + 0.6 + 0.8 * index)
+    trunks.near("gm", reach["gm"], unit_y + 5.68)
+
+    # cancellation sources and their reference, in the same well
+    y = unit_y + 9.0
+    sources = [("pmos", 8, 2, 2, "vdd", "vdd", "vdd"), ("pmos", 4, 2, 1, "xp", "pcf", "vdd"), ("pmos", 4, 2, 1, "yp", "pcf", "vdd")]
+    for letter in "xy":
+        sources.append(("pmos", 56, 2, 7, letter + "p", "pcf", "vdd"))
+    sources.append(("pmos", 32, 2, 4, "pcd", "pcd", "vdd"))
+    for letter in "yx":
+        sources.append(("pmos", 56, 2, 7, letter + "p", "pcf", "vdd"))
+    sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"), sources[0]]
+    row(b, trunks, left + 1.5, y, "vdd", sources, {"xp": 0.6, "yp": 1.4, "pcd": 2.2, "vcs": 3.0}, ["pcf", "pcd", "pbf"])
+
+    top = unit_y + 29.0
+    width = 200.0
+    b.ring(0, 0, width, top + 1.0)
+    trunks.tap("vss", 0.3, 1)
+    trunks.draw()
+    for net in ("drain", "sense", "xp", "xn", "yp", "yn", "nb_in", "pb_mir"):
+        b.label(net, 3, trunks.x[net], sum(trunks.points[net]) / len(trunks.points[net]))
+    b.label("vdd", 3, trunks.x["vdd"], trunks.points["vdd"][0])
+    b.label("vss", 1, 0.3, 40)
+    b.write()
+
+
+if __name__ == "__main__":
+    os.chdir(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+    cells = sys.argv[1:] or ["obl_rcg", "obl_regamp", "obl_mirror"]
+    for cell in cells:
+        globals()[cell.removeprefix("obl_")]()
