@@ -72,13 +72,14 @@ xfyoc yp vcn fyo vss sg13_lv_nmos w=96u l=0.5u ng=12  $ cascode, matched to xfyd
 * a pair, so the mirror puts no common-mode current into the cmfb loops.
 xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 150 ua
 xcxnc xn vcs cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the line
-xcyn cyn nbf vss vss sg13_lv_nmos w=34u l=1u ng=17  $ 17 fingers, 160 ua
+xcyn cyn nbf vss vss sg13_lv_nmos w=36u l=1u ng=18  $ 18 fingers, 170 ua
 xcync yn vcs cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the line
 xcxp xp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 150 ua in 8u/2u units, l = 2 um for about 140 kohm
 xcxpt xp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the x offset
 xcyp yp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 150 ua
 xcypt1 yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
 xcypt2 yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
+xcypt3 yp pcf vdd vdd sg13_lv_pmos w=4u l=2u  $ about 5 ua, fine step of the y offset
 
 * local pmos reference of the cancellation sources
 xcpn pcd nbf vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 40 ua by the bias convention, four fingers for matching
