@@ -24,16 +24,16 @@ xregamp in ga nb_amp pb_amp vdd vss obl_regamp
 xwin in vss cparasitic c=100f
 xwgate gb vss cparasitic c=40f
 xmirror drain drain xp xn yp yn nb_in pb_mir vdd vss obl_mirror
-xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u
-xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u
-xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u
+xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
+xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
+xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
 xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
 xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
-xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=49u lload=1u nt=10
+xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=48.7u lload=1u nt=10
 xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb lsense=6u lref=6u
-xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb lsense=28u lref=8u lload=1u
+xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb lsense=24u lref=8u lload=1u
 xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
-xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.483p cfixed=0.21p w2=3.5
+xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5
 xbuffer yp yn outp outn nb_buf vdd vss obl_buffer
 xwdrain drain vss cparasitic c=60f
 xwxp xp vss cparasitic c=60f

@@ -3,24 +3,24 @@
 .subckt obl_biquad xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd vss
 
 * gm_f, y to x, negative feedback, three units
-xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=50u
-xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=50u
-xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=50u
+xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=44.5u
+xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=44.5u
+xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=44.5u
 
 * gm_2, x to y, two units
 xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=46u lload=1u
 xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=46u lload=1u
 
 * gm_q, y to y, damping, one unit
-xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=49u lload=1u nt=10
+xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=48.7u lload=1u nt=10
 
 * common-mode loops, one per node pair
 xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb lsense=6u lref=6u
-xcmy yp yn vcm cmcy nbty nb_cm vdd vss obl_cmfb lsense=28u lref=8u lload=1u
+xcmy yp yn vcm cmcy nbty nb_cm vdd vss obl_cmfb lsense=24u lref=8u lload=1u
 
 * integrating capacitors
 xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
-xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.483p cfixed=0.21p w2=3.5
+xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5
 
 * wire loads
 xwxp xp vss cparasitic c=20f
