@@ -10,16 +10,16 @@ biquad common-mode loops, gain opened at cmc between leaves, trim codes 0 and 7
 bsig sig 0 v = 0
 
 * biquad from its leaves as in the level deck, with a break in each cmc line
-xgf1 yn yp xp xn cmcxb nb_gm vdd 0 obl_gm
-xgf2 yn yp xp xn cmcxb nb_gm vdd 0 obl_gm
-xgf3 yn yp xp xn cmcxb nb_gm vdd 0 obl_gm
-xg2 xp xn yp yn cmcyb nb_gm vdd 0 obl_gm
-xgq1 yn yp yp yn cmcyb nb_gm vdd 0 obl_gm
-xgq2 yn yp yp yn cmcyb nb_gm vdd 0 obl_gm
-xcmx xp xn vcm cmcxa nb_cm vdd 0 obl_cmfb
-xcmy yp yn vcm cmcya nb_cm vdd 0 obl_cmfb
-xcapx xp xn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=1.28p cfixed=0.35p
-xcapy yp yn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=0.54p cfixed=0.15p
+xgf1 yn yp xp xn cmcxb nbtx vdd 0 obl_gm ldeg=44.5u
+xgf2 yn yp xp xn cmcxb nbtx vdd 0 obl_gm ldeg=44.5u
+xgf3 yn yp xp xn cmcxb nbtx vdd 0 obl_gm ldeg=44.5u
+xg2a xp xn yp yn cmcyb nbty vdd 0 obl_gm ldeg=46u lload=1u
+xg2b xp xn yp yn cmcyb nbty vdd 0 obl_gm ldeg=46u lload=1u
+xgq yn yp yp yn cmcyb nbty vdd 0 obl_gm ldeg=48.7u lload=1u nt=10
+xcmx xp xn vcm cmcxa nbtx nb_gm vdd 0 obl_cmfb lsense=6u lref=6u
+xcmy yp yn vcm cmcya nbty nb_cm vdd 0 obl_cmfb lsense=24u lref=8u lload=1u
+xcapx xp xn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
+xcapy yp yn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5
 xwxp xp 0 cparasitic c=20f
 xwxn xn 0 cparasitic c=20f
 xwyp yp 0 cparasitic c=20f
