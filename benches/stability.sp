@@ -29,7 +29,7 @@ xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
 xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
 xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
 xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
-xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=48.7u lload=1u nt=10
+xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=50.5u lload=1u nt=10
 xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb lsense=6u lref=6u
 xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb lsense=24u lref=8u lload=1u
 xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5

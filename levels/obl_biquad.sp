@@ -12,7 +12,7 @@ xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=46u lload=1u
 xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=46u lload=1u
 
 * gm_q, y to y, damping, one unit
-xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=48.7u lload=1u nt=10
+xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=50.5u lload=1u nt=10
 
 * common-mode loops, one per node pair
 xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb lsense=6u lref=6u
