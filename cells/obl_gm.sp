@@ -1,20 +1,20 @@
-* obl_gm: degenerated nmos pair with pmos loads, one unit of about 50 us
+* obl_gm: degenerated nmos pair with pmos loads, one transconductance unit
 
 .subckt obl_gm inp inn outp outn cmc nbt vdd vss ldeg=70u lload=0.5u nt=6
 
 * input pair, drains crossed so that inp raises the current into outp
-xm1 outn inp sp vss sg13_lv_nmos w={nt * 15u} l=0.5u ng={nt * 3} $ weak inversion, low vgs leaves the tail its headroom at the low side of y
+xm1 outn inp sp vss sg13_lv_nmos w={nt * 15u} l=0.5u ng={nt * 3} $ weak inversion, the low vgs leaves the tail its headroom under the low side of y
 xm2 outp inn sn vss sg13_lv_nmos w={nt * 15u} l=0.5u ng={nt * 3} $ matched to xm1
 
 * degeneration
-xrdeg sp sn vss rppd w=1u l={ldeg} b=0 $ about 18.5 kohm at 70 um, g near 1/(r + 2/gm)
+xrdeg sp sn vss rppd w=1u l={ldeg} b=0 $ 260 ohm per um, g near 1/(r + 2/gm)
 
 * tail sinks on the pair's own low-density line
-xt1 sp nbt vss vss sg13_lv_nmos w={nt * 16u} l=2u ng={nt} $ 30 ua, 5 ua per 16u/2u finger keeps vdsat near 0.14 v
+xt1 sp nbt vss vss sg13_lv_nmos w={nt * 16u} l=2u ng={nt} $ 5 ua per 16u/2u finger keeps vdsat near 0.14 v, 2 um for matching with the line
 xt2 sn nbt vss vss sg13_lv_nmos w={nt * 16u} l=2u ng={nt} $ as xt1
 
 * loads from the common-mode loop
-xl1 outp cmc vdd vdd sg13_lv_pmos w={nt * 2 * lload} l={lload} ng={nt / 2} $ three fingers of the cmfb diode
+xl1 outp cmc vdd vdd sg13_lv_pmos w={nt * 2 * lload} l={lload} ng={nt / 2} $ fingers of the cmfb diode at 10 ua each, so the loads carry the tails
 xl2 outn cmc vdd vdd sg13_lv_pmos w={nt * 2 * lload} l={lload} ng={nt / 2} $ as xl1
 
 .ends obl_gm

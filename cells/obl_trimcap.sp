@@ -6,10 +6,11 @@
 .param fixedside = {sqrt(cfixed / 1.5e-3)}
 
 * fixed part
-* About a quarter of a unit, with the node's own parasitics, makes up the 40% of code 0. It
-* also keeps enough common-mode capacitance on the pair for its cmfb at code 0.
-xfp p vss cap_cmim w={fixedside} l={fixedside} $ about a quarter of a unit
-xfn n vss cap_cmim w={fixedside} l={fixedside} $ about a quarter of a unit
+* With the node's own parasitics it sets code 0 near a third of code 3, for a
+* span a little over 35% each way. It also keeps common-mode capacitance on
+* the pair for its cmfb at code 0.
+xfp p vss cap_cmim w={fixedside} l={fixedside} $ cfixed
+xfn n vss cap_cmim w={fixedside} l={fixedside} $ cfixed
 
 * trim0, one unit per side
 xc0p p b0p cap_cmim w={side} l={side} $ one unit
@@ -27,7 +28,9 @@ xs1n1 b1n1 trim1 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
 xc1n2 n b1n2 cap_cmim w={side} l={side} $ one unit
 xs1n2 b1n2 trim1 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
 
-* trim2, four units per side
+* trim2, w2 units per side
+* A weight below four shortens the step from code 3 to 4, where the trim lands
+* at most corners.
 xc2p1 p b2p1 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight
 xs2p1 b2p1 trim2 vss vss sg13_lv_nmos w=5u l=0.13u $ as xs0p
 xc2p2 p b2p2 cap_cmim w={side2} l={side2} $ a quarter of the bit's weight

@@ -15,6 +15,8 @@ xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=46u lload=1u
 xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=50.5u lload=1u nt=10
 
 * common-mode loops, one per node pair
+* The y loop settles about 40 mV above vcm, so that the tails under the low
+* side of y stay in saturation while x stays low for the mirror's copies.
 xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb lsense=6u lref=6u
 xcmy yp yn vcm cmcy nbty nb_cm vdd vss obl_cmfb lsense=24u lref=8u lload=1u
 
