@@ -2,82 +2,91 @@
 
 ## Design
 
-The shaper is a two-integrator gm-C loop on the node pairs x and y. Every transconductor is built from one cell, obl_gm, a unit of about 50 uS that is repeated where more is needed. Here a transconductance G is the current into each output node for a differential input voltage, so a unit of G driven by v gives +G·v into outp and -G·v into outn. The mirror puts +k·i into xp and yp and -k·i into xn and yn, and with C the capacitance from each node to vss the loop gives
+The shaper is a two-integrator gm-C loop on the node pairs x and y, built from one transconductor cell, obl_gm. A transconductance G is the current into each output node for a differential input voltage. The mirror puts +k·i into xp and yp and -k·i into xn and yn. With C_1 and C_2 the capacitance from each node of x and y to vss, g_x and g_y the conductance that the mirror and the transconductor outputs leave at each node, and G_q' = G_q + g_y/2,
 
-    H(s) = (yp - yn) / i = (k / G_f) (1 + s·C_1/G_2) / (1 + s·C_1·G_q/(G_2·G_f) + s²·C_1·C_2/(G_2·G_f))
+    H(s) = (yp - yn) / i = k (C_1 s + 2 G_2 + g_x) / ((C_2 s / 2 + G_q')(C_1 s + g_x) + 2 G_2 G_f)
 
-| function | connection | units | G (uS) | output pair |
+so the zero is tau_z = C_1 / (2 G_2 + g_x). The zero and the damping together set the tail, and 100 ns after the event the output may keep at most 3% of its peak.
+
+| function | connection | instances | ldeg | tail per side (uA) |
 |---|---|---|---|---|
-| gm_f | y to x, inputs crossed | 3 | 150 | x |
-| gm_2 | x to y | 1 | 50 | y |
-| gm_q | y to y, inputs crossed | 2 | 100 | y |
+| gm_f | y to x, inputs crossed | 3 | 44.5 um | 30 |
+| gm_2 | x to y | 2 | 46 um | 30 |
+| gm_q | y to y, inputs crossed | 1, nt = 10 | 50.5 um | 50 |
 
-With C_1 = 4.5 pF and C_2 = 2.2 pF per side (code 3), the zero sits at C_1/G_2 = 45 ns, the poles near 18 ns with Q about 0.6, and an event peaks 20 ns after it starts. Because gm_2 is one unit, C_1 is half the value of the architecture plan and x swings twice as far, which the ±0.3 V input range of a unit absorbs.
+A fit of the small-signal transfer from the mirror's injection to y (channel operating point, code 3, schematic) gives G_f = 210 uS and G_q' = 88 uS at tt, g_x/(2 G_2) of 0.14 (ff_cold) to 0.25 (ss_hot_bcs), and a damping factor of 0.61 (ff_cold) to 0.79 (ss_hot_bcs). At the chosen codes tau_z is 37 to 41 ns, below 45 ns. The poles are placed a little underdamped to match, because a slightly low zero and a slightly low damping leave tails of opposite sign at 100 ns.
 
-Each pair has exactly one obl_cmfb, which drives the loads of the three units whose outputs land on that pair. The CMFB compares each node with vcm in its own degenerated NMOS pair, and the vcm halves of both pairs feed a PMOS diode on `cmc`. Every load is three fingers of that diode, so 10 uA in the diode gives 30 uA in each load and the loads exactly carry the unit tails at balance. The loop's dominant pole is the integrating node, and the second pole is `cmc`, which short loads (l = 0.5 um) keep well above the loop's crossover (20 to 36 MHz).
+G_2 is two full units, not one unit with a short resistor, so that it follows G_f over the corners and the zero follows the trimmed peaking time. C_1 is sized for the lossy integrator, with g_x included. gm_q has its own larger tails because the damping current at the peak of a full-scale event exceeded a 30 uA tail at ss_cold, where the bias lines carry about 60% of their current.
 
-obl_trimcap places one fixed cap_cmim unit and switched units of 1, 2 and 4 from each node to vss. Each switched unit has its own NMOS switch with its gate on a trim pin, so the switch always sees the full supply. The fixed part is one unit, not two, because the node's own capacitance (transconductor drains and gates, CMFB gates, follower, mirror output, wiring) makes up the rest of the 40% of code 0. The level deck sets cunit = 1.05 pF on x and 0.44 pF on y.
+Every unit's tails hang on a local line of the pair. obl_cmfb copies its input line (nb_gm for x, nb_cm for y) through a PMOS mirror into a diode of 16u/2u fingers at 5 uA each, which keeps the tails' Vdsat near 0.14 V where the 2u/1u fingers of the bias convention need 0.18 to 0.24 V. obl_buffer does the same for its sinks with 8u/1u fingers. The PMOS loads are fingers of the CMFB diode at 10 uA each, nt/2 fingers a side, so every load carries its own tail.
 
-obl_buffer holds two NMOS source followers (40u/1u, body on vss) with 100 uA sinks of the bias convention. The followers run in weak inversion so that the outputs stay near 0.2 V and leave the sinks in saturation.
+Each pair has one obl_cmfb, with two degenerated sense pairs against vcm, 20 uA tails and a two-finger diode on `cmc`. The y loop compares y through a larger resistor than vcm (`lsense` 24 um against `lref` 8 um), so y settles about 40 mV above vcm. The tails under the low side of y then stay in saturation, while x stays low and leaves the mirror's PMOS copies their headroom. The loads on y are 1 um long for output resistance, and those on x stay at 0.5 um for a fast `cmcx`.
+
+obl_trimcap places a fixed cap_cmim and switched units of weight 1, 2 and w2 from each node to vss. With w2 = 3.5 the step from code 3 to code 4, where most corners land, is about half a unit. The level sets cunit = 3.2 pF and cfixed = 0.92 pF on x, 0.443 pF and 0.193 pF on y. The nodes' own capacitance (transconductor drains and gates, followers, mirror outputs) is about 3 pF on x (fits of the small-signal transfer at codes 0, 3 and 7), so code 0 keeps about 30% of the capacitance of code 3.
+
+obl_buffer holds two NMOS followers (160u/1u, body on vss) with 100 uA sinks. Less sink current slewed the falling output at ss_cold and code 0, which lengthened the short code and cut the trim span there below 35%.
 
 ## Sizing
 
 | device | size | reason |
 |---|---|---|
-| pair, obl_gm | 10u/0.5u, 2 fingers | near weak inversion, so a unit stays within 0.5% of a line at ±0.23 V and 1.1% at ±0.3 V (DC sweep at tt) |
-| degeneration, obl_gm | rppd 1u × 60u, about 16 kOhm | G = 1/(R + 2/gm) near 50 uS |
-| tails, obl_gm | 2 × 30 uA, 2u fingers | at the baseline gm_f carries ±34.5 uA per side over three units |
-| loads, obl_gm | 6u/0.5u, 3 fingers | mirror the CMFB diode 3:1, short for a fast `cmc` |
-| sense pairs, obl_cmfb | 8u/1u, 2 × 20 kOhm, 10 uA tail | keep the loop below the `cmc` pole and sense ±0.12 V per side linearly |
+| pair, obl_gm | 15 um a tail finger, l = 0.5 um | weak inversion, Vgs low enough for the tail under the low side of y |
+| degeneration, obl_gm | rppd 1u × ldeg | sets G with the pair's 2/gm |
+| tails, obl_gm | nt fingers of 16u/2u, 5 uA each | Vdsat near 0.14 V, 2 um against the drain dependence of weak inversion |
+| loads, obl_gm | nt/2 fingers of 2·lload/lload | 10 uA a finger, matched to the CMFB diode |
+| tail line, obl_cmfb | 2u/1u copy, 4u/1u PMOS mirror, 2 × 16u/2u diode | 10 uA at the tails' density |
+| sense pairs, obl_cmfb | 8u/1u, 20 uA tails, 1 um wide rppd | loop gain against the `cmc` pole |
+| CMFB diode | 2 fingers of 2·lload/lload | 20 uA, pole of `cmc` above the loop's crossover |
 | switches, obl_trimcap | 5u/0.13u a unit | on-resistance puts a unit's corner above 300 MHz |
+| followers, obl_buffer | 160u/1u | weak inversion keeps the output above the sink's Vdsat |
+| sinks, obl_buffer | 20 fingers of 8u/1u | 100 uA, slew of 2 pF at ss_cold |
 
-## Static offsets from the mirror
-
-The baseline of y is set by a differential current into x, and a second one into y holds x near zero. Both are given as the current into p minus the current into n, at the typical corner.
-
-| pair | current | effect |
-|---|---|---|
-| x | -69 uA (34.5 uA out of xp, 34.5 uA into xn) | y rests at -237 mV |
-| y | -52 uA (26 uA out of yp, 26 uA into yn) | x rests at -19 mV |
-
-These are twice the numbers of the architecture plan, because the plan counts the current of one side.
+The cancellation in obl_mirror leaves y at -174 mV and x at +30 mV at tt (operating point with the sensor attached, schematic), so the outputs idle near -150 mV. vcm is about 0.56 V at tt (xr30 of obl_bias, 14 kOhm).
 
 ## Results
 
-All figures are from the schematic, with obl_bias supplying the lines and vcm. The testbench fixture (`benches/blocks/dev_biquad_fixture.sp`) drives each node with the mirror's 100 kOhm and 0.2 pF, the static offsets above, and k·i(t) with i(t) = (Q/45 ns)·exp(-t/45 ns) and a 1.5 ns rise. Each output carries 2 pF. Runs are `signoff sim benches/blocks/blocks.toml BENCH --corner CORNER` with the benches bq_event, bq_cmfb, bq_linearity and bq_trim, made with the first cut of the shaper (one fixed trim unit, cunit 1.05 pF and 0.44 pF). The trim bank has changed since, and the channel's own figures are in the README.
+All figures are from the schematic with the kit's corner models, at the locked corners, at ss_hot_bcs and at ff_cold with 85 C and 1.08 V (ff_hot_low). Trim figures come from `signoff sim signoff/obelune.toml trim --corner C --schematic`, the tail from its `trim_code{N}.txt` (output 100 ns after the event, against the peak). Loop figures come from the stability bench's `loop_cmfb_*` files (|T| at 1 kHz as the DC gain). The Vds margins come from an operating point of the channel with the sensor attached and trim code 3, read as the headroom bench reads the input sink.
 
-| figure | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|
-| peak at the pins, 4 pC, code 3 (mV) | 355 | 381 | 359 | 340 |
-| swing of y, differential (mV) | 415 | 446 | 426 | 392 |
-| swing of yp alone (mV) | 208 | 223 | 215 | 196 |
-| follower gain | 0.856 | 0.854 | 0.842 | 0.866 |
-| baseline of y (mV) | -237 | -269 | -261 | -211 |
-| peaking time of y, code 3 (ns) | 19.3 | 22.0 | 21.5 | 16.9 |
-| peaking time at the pins, code 3 (ns) | 20.8 | 23.8 | 23.3 | 18.1 |
-| peaking time at the pins, code 0 to 7 (ns) | 11.5 to 29.6 | 13.5 to 33.6 | 13.0 to 32.8 | 10.1 to 26.0 |
-| span down and up (%) | 44.6, 42.6 | 43.3, 41.4 | 44.0, 41.1 | 44.5, 43.8 |
-| trimmed code and peaking time (ns) | 3, 20.8 | 2, 20.7 | 2, 20.3 | 4, 20.3 |
-| INL at the pins, 0.25 to 4 pC (% of full scale) | 0.04 | 0.06 | 0.18 | 0.04 |
-| CMFB phase margin, worst of x, y and codes 0, 7 (deg) | 71.6 | 72.3 | 78.1 | 67.8 |
-| common-mode error of x and y (mV) | -20, -22 | -16, -20 | -42, -48 | -8, -9 |
+| figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_hot_low |
+|---|---|---|---|---|---|---|
+| chosen code, peaking time (ns) | 3, 20.5 | 2, 20.7 | 2, 20.3 | 4, 19.2 | 4, 19.1 | 4, 19.3 |
+| tail at 100 ns, chosen code (%) | -1.8 | -0.9 | 1.9 | 1.1 | 2.8 | 2.9 |
+| full scale at the chosen code (mV) | 368 | 444 | 396 | 342 | 306 | 309 |
+| trim span down, up (%) | 41.9, 44.9 | 37.0, 44.9 | 40.6, 42.6 | 42.8, 45.3 | 36.4, 45.8 | 38.3, 45.0 |
+| x loop DC gain, margin at codes 0 and 7 (deg) | 26.0, 67, 90 | 25.2, 68, 91 | 15.7, 73, 92 | 36.3, 64, 89 | 11.2, 75, 94 | 12.8, 73, 93 |
+| y loop DC gain, margin at codes 0 and 7 (deg) | 8.6, 62, 80 | 8.5, 64, 82 | 5.7, 70, 88 | 10.1, 58, 76 | 3.5, 82, 97 | 5.4, 70, 86 |
+| common mode of x, y against vcm (mV) | -27, 11 | -22, 2 | -50, -17 | -11, 29 | -66, -36 | -52, -11 |
+| lowest Vds - Vdsat of a tail or sink (mV) | 44 | 29 | 38 | 49 | 42 | 46 |
+| INL, 0.25 to 4 pC (% of full scale) | | 0.49 | | | | 0.24 |
 
-The peaking time of every code at each corner is printed by `bq_trim`. At tt the shaper and buffer draw about 560 uA (six units of 58 uA, two CMFB of 19 uA, two followers of 89 uA).
+The lowest margin is the y CMFB's tail on the yp side at every corner. The gm tails keep at least 44 mV and the buffer sinks 59 mV.
+
+Peaking time of every code at tt: 11.9, 14.9, 17.5, 20.5, 22.1, 25.1, 27.6 and 29.7 ns.
+
+Channel figures at code 3 (event bench, `--samples 0`, schematic): full scale 370, 419, 376, 350 and 317 mV and baseline -154, -147, -183, -130 and -201 mV at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs. With 20 mismatch samples at tt the full scale spans 361 to 377 mV and the baseline -166 to -133 mV. The channel draws 3.32 mW at tt (power bench). The input noise at ss_hot is 17.08 pA/rtHz, of which the shaper gives 6.3 (noise bench). Linearity, trim, function and CMFB margin rows are met at every locked corner.
 
 ## Design failures and fixes
 
 | failure | cause | fix |
 |---|---|---|
-| common mode of x and y 100 mV below vcm | tail sinks of one wide finger and CMFB sinks of 1 um carried other currents than the 2u/1u line diode | every sink and load uses fingers of the bias convention, tails of 30 uA |
-| common mode still 70 mV low | a 40 kOhm degeneration dropped 0.2 V, leaving the CMFB tail in triode | 20 kOhm a side and wider sense devices |
-| CMFB phase margin 54 deg on x at code 0 | `cmc` pole near 25 MHz from six 1 um loads | loads and diode at l = 0.5 um |
-| trim code 0 at 53% of code 3 on y | two fixed units plus 0.58 pF of node capacitance | one fixed unit |
-| peaking-time measure failed | an exact match with the sampled maximum is never crossed | the time is the midpoint of the two crossings 10 uV below the peak |
+| tails under the low side of y 26 to 108 mV in triode, buffer sink 26 to 118 mV | 2u/1u tail fingers need 0.18 to 0.24 V of Vdsat, y rests 90 to 150 mV below its common mode, and vcm reached 0.76 V at ss_hot_bcs | tails and sinks on local lines at a quarter of the density, wider pairs and followers, vcm lowered by 0.1 V, y reference raised about 40 mV by the sense resistors |
+| PMOS loads and copies on yn at the edge of saturation at ss_hot_bcs | high y common mode at 1.08 V | lower vcm, a y baseline near -180 mV instead of -230 mV |
+| CMFB DC gain 3.5 (y) and 10 (x) at tt, common mode 40 to 100 mV low | 20 kOhm sense degeneration, ref devices in triode under a high vcm, weak-inversion tails carrying 12% more at their larger Vds | 20 uA sense tails with 2 to 6 kOhm, a two-finger diode, 2 um tails, lower vcm |
+| CMFB margin 40 to 48 deg with 1 um loads on both pairs | `cmc` pole four times lower | 1 um loads on y only |
+| tail at 100 ns 6 to 11% | g_x adds to 2 G_2, and losses at y overdamp the poles at the hot corners | C_1 sized for the lossy integrator, G_2 in two units, gm_q weaker |
+| trim moved tau_z by 25% a code | the peaking time grows with about the square root of the capacitance while tau_z follows C_1 | fixed part near a third of code 3, bit 2 at 3.5 units |
+| INL 1.35% at ss_cold | one gm_q unit with 18 uA tails at ss_cold carried the damping current of the full-scale peak | gm_q with 50 uA tails |
+| trim span down 28 to 33% at ss_cold | 60 uA sinks slewed the falling output at code 0 | 100 uA sinks |
+| neutralization capacitors across the pairs lowered the damping at code 0 | the excess phase at the short codes does not come from the pairs' overlap | not used |
 
 ## Open points
 
-The unit tails draw 360 uA against the plan's three tails of 70 uA. With a full split injection of ±k·i a side, gm_f must carry ±34.5 uA per side at the baseline, which a 35 uA side cannot. The total stays within the power row.
+The y common-mode loop has a DC gain of 3.5 to 10 over the corners, below 10 everywhere except ff_cold. Its resistance at the node is set by the mirror's PMOS copy on yn and the fold's cascode on yp, which approach Vdsat when hot. More sense gain cost the loop's phase margin at ff_cold (55 deg), and longer loads slowed `cmcy`. The x loop holds 11 or more at every corner. x sits 50 to 66 mV below vcm at the hot corners.
 
-The common mode sits 20 mV below vcm at tt and 48 mV below at ss_hot, where vcm is 708 mV at 1.08 V and the loads have little headroom. At ss_cold the bias lines carry 6.7 uA, so the tails and followers run at two thirds of their current. Linearity and margin still hold there.
+The full scale after trim spans 306 to 444 mV, near both limits. The degeneration resistance gives ±10%, and the rest comes from 2/gm of the weak-inversion pairs, which grows at ss_cold where the lines carry about 60% of their current.
 
-Codes 6 and 7 lower the full-scale peak at the pins to 309 and 297 mV at tt, because the zero follows C_1. The CMFB was checked with the node capacitance of codes 0 and 7 only. Mismatch and noise of the shaper were not simulated.
+The tail at 100 ns is within 3% at every chosen code, but one code step changes it by 5 to 9%, so a corner that lands half a step away from its best code can reach 4 to 5%. ss_hot_bcs keeps 36.4% of span down.
+
+The shaper and buffer draw about 760 uA at tt against 560 uA before. The supply current reaches 4.46 mA at ff, 85 C and 1.32 V (headroom bench), where that bench's operating-point check stops at 4 mA and prints no sink margin.
+
+Not run: mismatch of the shaper alone, the block benches at the crossing corners, the extracted layout.
