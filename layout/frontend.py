@@ -423,7 +423,7 @@ def mirror():
 
     # cancellation sinks, interdigitated
     sinks = [("nmos", 4, 1, 2, "vss", "vss", "vss")]
-    for letter, fingers in zip("xyxyyxyx", (4, 4, 4, 5, 4, 4, 4, 4)):
+    for letter, fingers in zip("xyxyyxyx", (4, 5, 4, 4, 4, 4, 5, 4)):
         sinks.append(("nmos", 2 * fingers, 1, fingers, "c" + letter + "n", "nbf", "vss"))
     sinks.append(sinks[0])
     y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.4}, ["nbf"]) + 2.5
@@ -491,7 +491,7 @@ def mirror():
     sources.append(("pmos", 32, 2, 4, "pcd", "pcd", "vdd"))
     for letter in "yx":
         sources.append(("pmos", 56, 2, 7, letter + "p", "pcf", "vdd"))
-    sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"), sources[0]]
+    sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"), sources[0]]
     row(b, trunks, left + 1.5, y, "vdd", sources, {"xp": 0.6, "yp": 1.4, "pcd": 2.2, "vcs": 3.0}, ["pcf", "pcd", "pbf"])
 
     top = unit_y + 29.0
