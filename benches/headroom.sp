@@ -39,7 +39,7 @@ ecxn_d rcxn_d 0 xdut.xmirror.cxn 0 1
 enbf_g rnbf_g 0 xdut.xmirror.nbf 0 1
 xr_cxn rcxn_d rnbf_g 0 0 sg13_lv_nmos w=32u l=1u ng=16  $ as xmirror.xcxn
 ecyn_d rcyn_d 0 xdut.xmirror.cyn 0 1
-xr_cyn rcyn_d rnbf_g 0 0 sg13_lv_nmos w=34u l=1u ng=17  $ as xmirror.xcyn
+xr_cyn rcyn_d rnbf_g 0 0 sg13_lv_nmos w=36u l=1u ng=18  $ as xmirror.xcyn
 
 .control
 op
@@ -63,7 +63,7 @@ let idd_ua = -i(vsupply) * 1e6
 * nmos tails and sinks of the undrawn blocks, by path below xdut, and the
 * mirror's folds and sinks by their replicas
 set devices = ( xshaper.xgf1.xt1 xshaper.xgf1.xt2 xshaper.xgf2.xt1 xshaper.xgf2.xt2 xshaper.xgf3.xt1 xshaper.xgf3.xt2 )
-set devices = ( $devices xshaper.xg2.xt1 xshaper.xg2.xt2 xshaper.xgq1.xt1 xshaper.xgq1.xt2 xshaper.xgq2.xt1 xshaper.xgq2.xt2 )
+set devices = ( $devices xshaper.xg2a.xt1 xshaper.xg2a.xt2 xshaper.xg2b.xt1 xshaper.xg2b.xt2 xshaper.xgq.xt1 xshaper.xgq.xt2 )
 set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xshaper.xcmy.xtn )
 set devices = ( $devices xbuffer.xsp xbuffer.xsn )
 set mirror_devices = ( fxd fxo fyd fyo cxn cyn )

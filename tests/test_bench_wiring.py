@@ -1,5 +1,6 @@
 """The stability bench wires the channel leaf by leaf; it must keep the levels' leaves."""
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -49,12 +50,12 @@ def subcircuits():
     for path in list((ROOT / "cells").glob("*.sp")) + list((ROOT / "levels").glob("*.sp")):
         name = None
         for line in path.read_text().splitlines():
-            words = line.split("$")[0].split()
+            words = re.sub(r"\{[^}]*\}", "{}", line.split("$")[0]).split()
             if not words or words[0].startswith("*"):
                 continue
             if words[0].lower() == ".subckt":
                 name = words[1]
-                bodies[name] = {"ports": words[2:], "instances": {}}
+                bodies[name] = {"ports": [word for word in words[2:] if "=" not in word], "instances": {}}
             elif words[0].lower() == ".ends":
                 name = None
             elif name and words[0].lower().startswith("x"):
