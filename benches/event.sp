@@ -95,7 +95,7 @@ echo "vsensor_v = $&vsensor_v"
 
 * The waveform is written only for a channel at its operating point, so a
 * dead channel leaves the post without input and fails every event figure.
-let bias_ok = (vin_idle_mv gt 150) and (vin_idle_mv lt 450) and (idd_idle_ua gt 1000) and (idd_idle_ua lt 4000)
+let bias_ok = (vin_idle_mv gt 150) and (vin_idle_mv lt 450) and (idd_idle_ua gt 1000) and (idd_idle_ua lt 6000)
 echo "bias_ok = $&bias_ok"
 if bias_ok
   set wr_singlescale

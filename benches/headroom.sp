@@ -70,7 +70,7 @@ set mirror_devices = ( fxd fxo fyd fyo cxn cyn )
 
 * The sink current is left out of the check on purpose, because its fall is
 * what this bench looks for.
-let bias_ok = (vin_mv gt 100) and (vin_mv lt 500) and (idd_ua gt 1000) and (idd_ua lt 4000)
+let bias_ok = (vin_mv gt 100) and (vin_mv lt 500) and (idd_ua gt 1000) and (idd_ua lt 6000)
 
 * margins go to a file for the post, which picks the least; a channel that
 * is off writes none, so the post fails

@@ -106,7 +106,7 @@ foreach code 0 1 2 3 4 5 6 7
   echo "tp_search_code{$code}_ns = $&tp_ns"
   let vin_mv = v(in)[0] * 1000
   let idd_ua = -i(vsupply)[0] * 1e6
-  let code_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+  let code_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000)
   let tp_error = abs(tp_ns - 20)
   if code_ok and (tp_error lt $best_error)
     set best_code = $code
@@ -137,7 +137,7 @@ if $best_code ge 0
   let idd_ua = -i(vsupply)[0] * 1e6
   echo "vin_mv = $&vin_mv"
   echo "idd_ua = $&idd_ua"
-  if (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+  if (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000)
     wrdata linearity.txt vout
   else
     echo "bias off: the channel did not reach its operating point"

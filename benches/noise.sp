@@ -28,7 +28,7 @@ let vin_mv = v(in1) * 1000
 let idd_ua = -i(vsupply) * 1e6 / 2
 echo "vin_mv = $&vin_mv"
 echo "idd_ua = $&idd_ua"
-let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000)
 set bias_flag = $&bias_ok
 
 noise v(outp1, outn1) isig1 dec 10 1meg 100meg

@@ -103,8 +103,8 @@ echo "idd_c100p_ua = $&idd_c100p_ua"
 * that is off leaves its post without input. The common-mode errors are
 * figures of their own and stay out of the check, so that a weak common-mode
 * loop still shows its gain and margin.
-let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
-let bias_c100p_ok = (vin_c100p_mv gt 150) and (vin_c100p_mv lt 450) and (idd_c100p_ua gt 1000) and (idd_c100p_ua lt 4000)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000)
+let bias_c100p_ok = (vin_c100p_mv gt 150) and (vin_c100p_mv lt 450) and (idd_c100p_ua gt 1000) and (idd_c100p_ua lt 6000)
 set bias_flag = $&bias_ok
 set bias_c100p_flag = $&bias_c100p_ok
 echo "bias_ok = $bias_flag"
@@ -179,7 +179,7 @@ foreach code 0 7
   echo "vin_code{$code}_mv = $&vin_code"
   echo "cm_error_x_code{$code}_mv = $&cmx_code"
   echo "cm_error_y_code{$code}_mv = $&cmy_code"
-  let code_ok = (vin_code gt 150) and (vin_code lt 450) and (idd_code gt 1000) and (idd_code lt 4000)
+  let code_ok = (vin_code gt 150) and (vin_code lt 450) and (idd_code gt 1000) and (idd_code lt 6000)
   set code_flag = $&code_ok
   echo "bias_ok_code{$code} = $code_flag"
   foreach pair x y

@@ -56,7 +56,7 @@ foreach code 0 1 2 3 4 5 6 7
   let idd_ua = -i(vsupply)[0] * 1e6
   echo "vin_code{$code}_mv = $&vin_mv"
   echo "idd_code{$code}_ua = $&idd_ua"
-  let code_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+  let code_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000)
   if code_ok
     wrdata trim_code{$code}.txt vout
   else

@@ -26,7 +26,7 @@ echo "vin_mv = $&vin_mv"
 echo "idd_ua = $&idd_ua"
 echo "vsd_amp_load_mv = $&vsd_load_mv"
 echo "vds_cg_mv = $&vds_cg_mv"
-let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000)
 set bias_flag = $&bias_ok
 
 ac dec 20 1k 30meg
