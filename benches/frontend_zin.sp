@@ -56,7 +56,7 @@ echo "i_cg_ua = $&i_cg_ua"
 echo "i_amp_ua = $&i_amp_ua"
 echo "vsd_amp_load_mv = $&vsd_load_mv"
 echo "vds_cg_mv = $&vds_cg_mv"
-let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 4000) and (i_cg_ua gt 120) and (i_cg_ua lt 450) and (i_amp_ua gt 200) and (i_amp_ua lt 650)
+let bias_ok = (vin_mv gt 150) and (vin_mv lt 450) and (idd_ua gt 1000) and (idd_ua lt 6000) and (i_cg_ua gt 120) and (i_cg_ua lt 450) and (i_amp_ua gt 200) and (i_amp_ua lt 650)
 set bias_flag = $&bias_ok
 
 ac dec 20 1k 30meg

@@ -176,17 +176,23 @@ def trim(args):
         raise PostError("the pattern must contain {code}")
     times = {}
     amplitudes = {}
+    tails = {}
     for code in range(8):
         t, (vout,) = load(args.pattern.format(code=code), "vout")
-        _, amplitude, t_peak = pulse(t, vout, args.t_event, t[-1], args.window)
+        base, amplitude, t_peak = pulse(t, vout, args.t_event, t[-1], args.window)
         times[code] = (t_peak - args.t_event) * 1e9
         amplitudes[code] = amplitude * 1e3
+        t_tail = args.t_event + args.tail_delay
+        if not t_tail < t[-1]:
+            raise PostError(f"the tail at {t_tail:g} s falls after the end of the data")
+        tails[code] = 100 * (measure.value_at(t, vout, t_tail) - base) / amplitude
     code, tp, span_down, span_up = measure.choose_trim(times, args.target)
     figures = {
         "tp_untrimmed_ns": times[3],
         "tp_trimmed_ns": tp,
         "code": code,
         "vpk_trimmed_mv": amplitudes[code],
+        "tail_trimmed_pct": tails[code],
         "span_down_pct": span_down,
         "span_up_pct": span_up,
     }
@@ -497,6 +503,7 @@ def parser():
     search.add_argument("--t-event", type=number, required=True)
     search.add_argument("--target", type=number, required=True, help="ns")
     search.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
+    search.add_argument("--tail-delay", type=number, default=number("100n"))
     search.set_defaults(run=trim)
 
     several = kinds.add_parser("loops", help="worst phase margin of each group of loop gains")

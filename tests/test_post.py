@@ -209,6 +209,9 @@ def test_trim_known_answer(tmp_path, monkeypatch, capsys):
     assert printed["code"] == 3
     assert printed["tp_trimmed_ns"] == pytest.approx(19.9, abs=0.2)
     assert printed["vpk_trimmed_mv"] == pytest.approx(340, abs=0.5)
+    # x^2 exp(2 (1 - x)) at x = 100 / 19.9
+    x = 100 / 19.9
+    assert printed["tail_trimmed_pct"] == pytest.approx(100 * x * x * np.exp(2 * (1 - x)), abs=0.01)
     assert printed["tp_untrimmed_ns"] == pytest.approx(19.9, abs=0.2)
     assert printed["span_down_pct"] == pytest.approx((19.9 - 12) / 19.9 * 100, abs=1.5)
     assert printed["span_up_pct"] == pytest.approx((30 - 19.9) / 19.9 * 100, abs=1.5)
@@ -229,6 +232,8 @@ def test_trim_full_scale_follows_the_chosen_code(tmp_path, monkeypatch, capsys, 
     printed = figures(capsys, argv)
     assert printed["code"] == chosen
     assert printed["vpk_trimmed_mv"] == pytest.approx(AMPLITUDES_MV[chosen], abs=0.5)
+    x = 100 / 20.3
+    assert printed["tail_trimmed_pct"] == pytest.approx(100 * x * x * np.exp(2 * (1 - x)), abs=0.01)
 
 
 def test_trim_missing_code_fails(tmp_path, monkeypatch, capsys):
