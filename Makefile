@@ -32,12 +32,14 @@ signoff:
 test: unit layout signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
-crossings:
-	signoff sim signoff/obelune.toml headroom --corner ff_cold --at temp=85 --at vdd=1.08,1.32
-	signoff sim signoff/obelune.toml zin --corner ff_cold --at temp=85 --at vdd=1.08,1.32
-	signoff sim signoff/obelune.toml stability --corner ff_cold --at temp=85 --at vdd=1.08,1.32
-	signoff sim signoff/obelune.toml stability --corner ss_cold --at vdd=1.32
-	signoff sim benches/blocks/blocks.toml bias_op --corner ss_cold --at vdd=1.32
+CROSSINGS := ss_cold_bcs ff_cold_wcs ff_hot_wcs ff_hot_low ss_cold_high
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	  for bench in zin stability headroom trim; do \
+	    signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	  signoff sim benches/blocks/blocks.toml bias_op --corner $$corner || exit 1; \
+	done
 
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:

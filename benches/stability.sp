@@ -25,9 +25,9 @@ xregamp in ga nb_amp pb_amp vdd vss obl_regamp
 xwin in vss cparasitic c=100f
 xwgate gb vss cparasitic c=40f
 xmirror drain sense xp xn yp yn nb_in pb_mir vdd vss obl_mirror
-xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
-xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
-xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=44.5u
+xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u nt=8
+xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u nt=8
+xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u nt=8
 xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
 xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
 xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=50.5u lload=1u nt=10

@@ -3,9 +3,9 @@
 .subckt obl_biquad xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd vss
 
 * gm_f, y to x, negative feedback, three units
-xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=44.5u
-xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=44.5u
-xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=44.5u
+xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=50u nt=8
+xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=50u nt=8
+xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=50u nt=8
 
 * gm_2, x to y, two units
 xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=46u lload=1u
