@@ -137,3 +137,121 @@ Second review
        mode, and the peak is measured from the baseline before the event.
      - Project rows ``output_baseline`` at every corner and ``output_baseline_mismatch`` over 20
        mismatch samples (event bench, ``baseline_mv``).
+
+Review of the first-cut channel
+-------------------------------
+
+The first-cut channel was simulated at crossings of the specification's ranges, with mismatch, and
+with cases that its testbenches did not hold. The fixes below were taken into the cells and benches.
+Figures are from ``signoff run signoff/obelune.toml`` with the drawn front end extracted and the
+other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs, unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The event bench fired at 6 us and read its idle figures while the output still drifted by
+       -28 to -40 mV/us behind the input sink's bias filter. power.sp averaged over the same window.
+     - serious
+     - The channel settles within 7 to 8 us of power-up at every corner, so the event fires at 15 us
+       and the idle figures are read from 14.5 us. The event post fails when the baseline's slope
+       exceeds 1 mV/us. The power bench averages from 14 to 15 us.
+     - ``output_baseline``, ``output_baseline_mismatch``, ``output_baseline_sigma`` (6.0 mV) and
+       ``power`` (3.47 mW); pytest cases of the slope guard.
+   * - C2
+     - The zero sat near 34 ns instead of 45 ns, because the conductance at x adds to 2 G_2, and a
+       pulse kept 7 to 9% of its peak 100 ns after the event.
+     - serious
+     - C_1 is sized for the lossy integrator, G_2 is two units, and the mirror's fold is cascoded
+       under a bias that keeps it saturated. tau_z is still 37 to 41 ns at the chosen codes, and the
+       poles sit slightly underdamped so that the two tails cancel at 100 ns.
+     - ``pulse_tail`` at the chosen code at every corner: -2.5, -1.7, 1.4, 0.3, 2.7%. The event bench
+       also prints ``tail_pct`` at code 3 and ``vpk_second_mv`` for a pair 100 ns apart.
+   * - C3
+     - The y common-mode loop had a DC gain of 0.88 at ss_hot_bcs, where y sat 144 mV below vcm.
+     - serious
+     - CMFB sense pairs with 20 uA tails and 2 to 6 kOhm, a two-finger diode, 1 um loads on y, vcm
+       lowered to 0.56 V, and a cancellation that injects no common-mode current. The y loop's gain
+       is 8.6, 8.5, 5.7, 10.1 and 3.5, still below 10 except at ff_cold, because the mirror's PMOS
+       copy and fold cascode set the node's resistance when hot. Listed in ``signoff/pending``
+       after four attempts.
+     - ``cm_loop_gain`` (unmet), ``cm_error`` (27, 22, 48, 29, 61 mV against 60; unmet at
+       ss_hot_bcs) and ``cm_error_mismatch`` (at most 34 mV over 20 samples).
+   * - C4
+     - A trim step was as wide as the 4 ns window, so at ff_cold_wcs with mismatch no code met the
+       peaking-time row.
+     - serious
+     - The fixed capacitance is near 30% of code 3 and the third bit weighs 3.5 units, so the span is
+       36 to 43% each way. Three codes below code 3 cannot give 35% in steps of 2 ns, and the steps
+       near 20 ns remain 1.6 to 3 ns.
+     - ``peaking_time`` (21.4, 21.3, 21.1, 20.0, 19.9 ns), both span rows and
+       ``peaking_time_mismatch`` (18.5 to 21.5 ns over 20 samples, each choosing its code).
+   * - C5
+     - At ss_hot_bcs the full-scale output fell to 245 mV at the chosen code, and at ss_cold it
+       reached 450 mV.
+     - serious
+     - The gain is centred and the dependence on the common-mode error and the zero removed. The
+       remaining spread follows the degeneration resistance (±10%).
+     - ``full_scale_trimmed`` (363, 442, 391, 337, 305 mV) and ``full_scale_trimmed_hot`` at ff,
+       85 C, 1.08 V (300.5 mV).
+   * - C6
+     - Tails under the low side of y, the outp buffer sink and the y CMFB tail sat 22 to 78 mV below
+       Vdsat at idle. INL reached 1.08% at ff, 85 C, 1.08 V.
+     - serious
+     - Tails and sinks on local lines at a quarter of the density (Vdsat near 0.14 V), wider pairs,
+       vcm lowered, gm_f tails of 40 uA so that the feedback stays linear at ss_cold.
+     - ``idle_headroom`` (least 20.8 mV at ss_cold) and ``idle_headroom_hot``; ``linearity``
+       (0.80%) and ``linearity_hot`` (0.18%).
+   * - C7
+     - The sink hung on one bias diode and the cancellation on another, so the y baseline had a
+       sigma of 59 mV over 20 samples.
+     - serious
+     - The mirror hangs on nb_in, the input sink's own line, whose diode has four fingers.
+     - ``output_baseline_sigma``: 6.0 mV at the outputs over 20 samples.
+   * - C8
+     - The fold and cancellation sinks sat up to 25 mV below Vdsat under a fixed 0.2 V cascode bias.
+     - moderate
+     - Wide fold devices, ``vcn`` lowered, the cancellation sinks' cascodes on ``vcs`` above it.
+     - ``idle_headroom`` lists the fold and cancellation sinks through replicas of the extracted
+       devices.
+   * - C9
+     - The mirror's input loop had no testbench.
+     - moderate
+     - The follower's gate and bypass sit on the port ``sense``, and the stability bench opens the
+       loop between ``drain`` and ``sense``. The margin is 58 to 62 deg, not the 45 deg estimated.
+     - ``mirror_phase_margin`` (58.8, 58.3, 62.3, 57.8, 59.1 deg).
+   * - C10
+     - ``phase_margin`` accepted a loop gain of the wrong sign.
+     - moderate
+     - The measurement fails when the phase at the lowest frequency is beyond ±90 deg or the margin
+       above 180 deg.
+     - pytest cases with both signs.
+   * - C11
+     - power.sp and trim.sp checked no bias, and a negative input pulse passed the 150 uA row.
+     - moderate
+     - Every channel deck checks the input voltage and supply current, at every code, and the event
+       post requires the input current to rise into the pin.
+     - pytest cases for the guards and one that every channel deck has a bias check.
+   * - C12
+     - The linearity figure was divided by the fitted 4 pC output and ran at code 3.
+     - minor
+     - Divided by the specification's 300 mV; the deck runs the trim search and measures at the
+       chosen code.
+     - ``linearity`` (0.80% at code 2).
+   * - C13
+     - The sensor delivered 4.08 pC for 4 pC because its cathode was fixed.
+     - minor
+     - The cathode is set from the settled input. The sensor still delivers 4.089 pC, because Rq
+       conducts during the 1.5 ns closure, which the charge formula leaves out.
+     - The event bench prints ``q_in_pc``.
+   * - C14
+     - The stability bench required its two copies' inputs to agree within 5 mV.
+     - minor
+     - Each copy is checked against its own window.
+     - ``cm_error_mismatch`` over 20 samples.

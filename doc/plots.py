@@ -19,6 +19,9 @@ RUNS = Path("build/signoff/obelune/spec")
 OUT = Path("doc/img")
 
 
+T_EVENT = 15e-6
+
+
 def load(path, *names):
     columns = wave.read(path)
     return wave.scale(columns), [wave.column(columns, name, path) for name in names]
@@ -26,15 +29,15 @@ def load(path, *names):
 
 def event():
     t, (vout, iin) = load(RUNS / "event/tt/event.txt", "vout", "iin")
-    window = (t > 5.95e-6) & (t < 6.3e-6)
+    window = (t > T_EVENT - 50e-9) & (t < T_EVENT + 300e-9)
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot((t[window] - 6e-6) * 1e9, vout[window] * 1e3, label="outp - outn")
+    axis.plot((t[window] - T_EVENT) * 1e9, vout[window] * 1e3, label="outp - outn")
     axis.set_xlabel("time after the event (ns)")
     axis.set_ylabel("output (mV)")
     current = axis.twinx()
-    current.plot((t[window] - 6e-6) * 1e9, iin[window] * 1e6, color="tab:orange", label="current into in")
+    current.plot((t[window] - T_EVENT) * 1e9, iin[window] * 1e6, color="tab:orange", label="current into in")
     current.set_ylabel("input current (uA)")
-    axis.set_title("4 pC SiPM event, tt, code 3 (schematic)")
+    axis.set_title("4 pC SiPM event, tt, code 3 (front end extracted)")
     figure.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "event_tt.png", dpi=90)
@@ -49,7 +52,7 @@ def trim():
         axis.plot((t[window] - 0.2e-6) * 1e9, (vout[window] - base) * 1e3, label=f"code {code}")
     axis.set_xlabel("time after the event (ns)")
     axis.set_ylabel("output above baseline (mV)")
-    axis.set_title("peaking-time trim, tt (schematic)")
+    axis.set_title("peaking-time trim, tt (front end extracted)")
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(OUT / "trim_tt.png", dpi=90)
@@ -65,7 +68,7 @@ def loop():
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
-    gain.set_title("input regulation loop, tt (schematic)")
+    gain.set_title("input regulation loop, tt (front end extracted)")
     gain.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "loop_tt.png", dpi=90)

@@ -4,49 +4,37 @@
 
 The mirror takes the drain current of the input stage, I_B - i, in a PMOS diode of four units and delivers k(I_B - i) with k = 0.75 from three-unit copies. The x and y pairs each get one direct copy into the n side and one copy folded by an NMOS mirror out of the p side, so an event drives +k·i into xp and yp and -k·i into xn and yn. The diode's gate is held one NMOS Vgs below `drain` by the follower xsf, which leaves the common-gate device of the input stage about 0.4 V of Vds at 1.08 V. The capacitor xcb bypasses the follower at high frequency.
 
-DC cancellation sinks and sources of the bias convention remove most of k·I_B at each node. They are sized to leave the static offsets that the shaper needs (y near -230 mV differential, x near 0).
+DC cancellation sinks and sources remove most of k·I_B at each node and leave the static offsets that the shaper needs (y near -180 mV differential, x near 0). The shortfall is the same on the p and n side of each pair, so the cancellation puts no common-mode current into the CMFB loops. Every NMOS device of the mirror, the cancellation sinks and the local reference of the PMOS sources among them, hangs on nb_in, the input sink's own line. An error of that line's diode then moves I_B and the cancellation in the same proportion.
 
-The integrating nodes must see a high resistance, because the conductance at x adds to G_2 and moves the shaper's zero. Each node was loaded by about 14 kOhm in the first version. The second version raises this as follows:
+The integrating nodes must see a high resistance, because the conductance at x adds to G_2 and moves the shaper's zero. The NMOS fold and the NMOS cancellation sinks are cascoded. The fold devices are wide (96u/1u, about 2 uA/um), so their Vdsat stays near 0.15 V, and their cascodes are 96u/0.5u on `vcn`, one diode Vgs plus 10 uA in 12 kOhm. The cancellation sinks keep the line's density, so their cascodes sit on `vcs`, 10 uA in 18 kOhm above `vcn`. The bias current rises when hot and at the low resistor corner, as the devices' Vdsat does. The diode half of each fold takes its gate above its own cascode, and that cascode runs in triode, which only shifts the diode half's Vds.
 
-- The NMOS fold and the NMOS cancellation sinks have cascodes. Their gate `vcn` sits one diode Vgs plus 10 uA times 20 kOhm above vss, which leaves the lower devices about 0.2 V of Vds. The diode half of each fold takes its gate above its own cascode, so both halves of a fold run at the same Vds.
-- The PMOS input and copy units are 20u/1u instead of 10u/0.5u. The W/L and so Vsg and Vdsat are unchanged.
-- The PMOS cancellation sources are 8u/2u units of 10 uA, mirrored from a local diode of two units fed by 20 uA from the nb_mir line. Their gate is filtered by 100 kOhm and 2.4 pF.
+PMOS cascodes are left out. The n side of y rests about 100 mV above its common mode, and at 1.08 V and 85 C that leaves the copy only its Vdsat.
 
-PMOS cascodes were left out. The n side of y rests 115 mV above vcm, and at ss_hot (vcm 0.71 V at 1.08 V) that leaves 0.26 V for the copy, whose Vdsat is 0.25 to 0.28 V.
+The follower's gate and the bypass xcb sit on the port `sense`, which the channel joins to `drain`, so that the stability bench opens the mirror's input loop between the two ports.
 
 ## Sizing
 
 | device | size | reason |
 |---|---|---|
-| input and copy units | 20u/1u, 4 fingers, 280 Ohm degeneration | 60 uA at gm/Id near 7, twice the output resistance of 0.5 um |
-| fold, both halves | 36u/1u, 4 fingers, cascode of the same size | 1:1, about 190 uA |
-| NMOS cancellation sinks | 16 and 17 fingers of 2u/1u, cascodes of 5 uA/um | offsets of x and y |
-| PMOS cancellation sources | 14 units of 8u/2u on each of xp and yp | l = 2 um for output resistance |
-| xcb | 1.1 pF | balances the regulation loop's margin with the sensor and with 100 pF; the mirror's transfer peaks 29% near 100 MHz |
-| vcn reference | 10 uA, 20 kOhm, 2u/1u diode | about 0.2 V of Vds under the cascodes |
+| input and copy units | 20u/1u, 4 fingers, 280 Ohm degeneration | 60 uA at gm/Id near 7, output resistance of 1 um |
+| fold, both halves | 96u/1u, 12 fingers, cascode 96u/0.5u | 1:1, about 190 uA at a low Vdsat |
+| NMOS cancellation sinks | 16 and 18 fingers of 2u/1u, cascodes on `vcs` | offsets of x and y, at the input sink's density |
+| PMOS cancellation sources | 14 units of 8u/2u on each of xp and yp, 1 and 3 fine units | l = 2 um for output resistance |
+| local PMOS reference | 40 uA from four 2u/1u fingers into four 8u/2u units | matching of the sources' common gate |
+| xcb | 1.1 pF | balances the regulation loop's margin with the sensor and with 100 pF |
+| vcn and vcs | 10 uA, 12 kOhm and 18 kOhm, 2u/1u diode | Vds of the fold and of the cancellation sinks |
 
 ## Results
 
-Schematic. Mirror figures come from `signoff sim benches/blocks/blocks.toml mirror_ac` (obl_bias, obl_rcg_stage and the sensor, with the four outputs held at vcm), channel figures from `benches/event.sp` and `benches/noise.sp` without mismatch samples, except where noted. They were taken with a 4.5 pF bypass xcb, before it was reduced to 1.1 pF (see doc/notes/channel.md).
+Schematic of the mirror inside the whole channel, from an operating point with the sensor attached and trim code 3 (a scratch deck run with `signoff sim` at each corner, not kept in the project), before the shaper's last change. Margins are Vds less the model's vdss.
 
-| figure | bench | tt | ss_cold | ss_hot | ff_cold |
+| figure | tt | ss_hot | ss_hot_bcs | ff_cold | ff, 85 C, 1.08 V |
 |---|---|---|---|---|---|
-| output resistance at xp (kOhm) | mirror | 89 | 104 | 52 | 104 |
-| output resistance at xn (kOhm) | mirror | 62 | 70 | 27 | 77 |
-| output resistance at yp (kOhm) | mirror | 85 | 102 | 50 | 101 |
-| output resistance at yn (kOhm) | mirror | 61 | 69 | 27 | 76 |
-| differential current gain at 1 kHz | mirror | 1.50 | | | |
-| peaking of the transfer (%) | mirror | 6.9 | 5.5 | 4.8 | 9.3 |
-| -3 dB bandwidth (MHz) | mirror | 100 | 88 | 86 | 116 |
-| full-scale peak at the pins (mV) | event | 381 | 410 | 360 | 375 |
-| peaking time (ns) | event | 21.7 | 25.7 | 24.8 | 18.6 |
-| baseline of y (mV) | event | -231 | -156 | -221 | -221 |
-| baseline of x (mV) | event | -5.5 | -1.6 | -37.8 | 7.5 |
-| idle supply current (uA) | event | 2375 | 1454 | 2266 | 2535 |
-| input noise at 10 MHz, 100 pF (pA/rtHz) | noise | 16.3 | | | |
-| power (mW) | power | 2.85 | | | |
+| fold, output half, margin (mV) | 59 | 51 | 53 | 67 | 71 |
+| fold cascode on yp, margin (mV) | 142 | 112 | 107 | 157 | 39 |
+| PMOS copy on yn, margin (mV) | 280 | 85 | 14 | 461 | 81 |
 
-The first version measured 13 to 15 kOhm at every node at tt. With 20 mismatch samples at tt (`signoff sim signoff/obelune.toml event --corner tt`) the full-scale peak spans 359 to 392 mV, the baseline of y -325 to -146 mV (sigma 58 mV) and that of x -81 to 61 mV.
+Over 20 mismatch samples at tt the operating point gave a y baseline of -274 to -233 mV (sigma 10.9 mV), against a sigma of 58 mV with the first cut, before the shaper moved the baseline. The channel's present figures, on the extracted mirror, are in the README. The mirror's input loop has 58.8 deg of margin at tt (stability bench, extracted).
 
 ## Design failures and fixes
 
@@ -55,12 +43,11 @@ The first version measured 13 to 15 kOhm at every node at tt. With 20 mismatch s
 | copies 13% below the input units with PMOS cascodes at 0.2 V of Vsd | the 0.5 um units have a Vdsat near 0.25 V, and a cascode does not fit under vdd - vcm at ss_hot | PMOS cascodes removed, units lengthened to 1 um |
 | xp and yp at 65 kOhm with the NMOS fold cascoded | the PMOS cancellation sources of 1 um limit the node | sources of 2 um from a local diode |
 | 45% peaking of the input loop after lengthening the units | the gate node grew fourfold while xcb stayed at 0.6 pF | xcb raised to 4.5 pF, later set to 1.1 pF for the regulation loop (doc/notes/channel.md) |
+| baseline of y with a sigma of 58 mV over 20 samples | the input sink hung on one 2u/1u diode and the cancellation on another, so each line's error moved I_B against the cancellation | the mirror hangs on nb_in, whose diode has four fingers |
+| fold and cancellation sinks 12 to 34 mV below Vdsat at ss_hot and ss_hot_bcs, output cascode on yp 40 mV below at ff, 85 C, 1.08 V | `vcn` gave a fixed 0.2 V against a Vdsat of 0.23 to 0.25 V, and yp rests low | wide fold devices, `vcn` lowered, the cancellation sinks on `vcs` |
+| common mode of x and y 40 to 50 mV below vcm at tt | the cancellation sinks carried their full finger current once in saturation, so each pair took about 8 uA of common-mode current | fine steps moved from the NMOS sinks to the PMOS sources, equal shortfall on both sides |
 
 ## Open points
 
-- xn and yn stay near 62 kOhm at tt and 27 kOhm at ss_hot, where the 1 um PMOS copies run close to Vdsat. Only the x pair moves the zero, and the full-scale peak holds at every corner.
-- The NMOS devices under the cascodes have 0.2 V of Vds against a Vdsat of 0.18 to 0.22 V, so at ss_hot they sit at the edge of saturation.
-- The full-scale peak at tt is at the top of the 340 to 380 mV window.
+- xn and yn stay near 60 kOhm at tt and 28 kOhm at ss_hot, where the 1 um PMOS copies run close to Vdsat (mirror_ac block bench). They limit the y common-mode loop's gain when hot.
 - The mirror's noise was not reduced. Heavier degeneration of the units costs the headroom that the copies lack at ss_hot.
-- The spread of the y baseline over mismatch (sigma 58 mV) is larger than the plan's ±25 mV and was not analysed.
-- The baseline of y falls to -156 mV at ss_cold, where the bias lines carry about two thirds of their current.
