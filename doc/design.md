@@ -6,19 +6,19 @@ The SiPM's anode current i flows into `in`. The input sink of obl_rcg pulls I_B 
 
 obl_mirror takes I_B - i in a PMOS diode of four units and delivers k(I_B - i), with k = 0.75, from copies of three units. A source follower holds the diode's gate one NMOS Vgs below `drain`, so the common-gate device keeps about 0.4 V of Vds at 1.08 V. Each node pair of the shaper receives one copy directly on its n side and one through a cascoded NMOS fold on its p side, so an event puts +k·i into xp and yp and -k·i into xn and yn. Cascoded NMOS sinks and long PMOS sources cancel k·I_B at each node and leave the static offsets that place the baseline. They hang on nb_in, the input sink's own bias line, so an error of that line's diode moves I_B and the cancellation together and leaves the baseline where it was. The follower's gate sits on its own port, `sense`, which the channel joins to `drain`, so that the stability bench can open the mirror's input loop between the two.
 
-obl_biquad is a two-integrator gm-C loop on the node pairs x and y. With G the current into each output node per volt of differential input, C_1 and C_2 the capacitance from each node of x and y to vss, and the mirror's split injection,
+obl_biquad is a two-integrator gm-C loop on the node pairs x and y. With G the current into each output node per volt of differential input, C_1 and C_2 the capacitance from each node of x and y to vss, g_x and g_y the conductance that the mirror and the transconductor outputs leave at each node, G_q' = G_q + g_y/2, and the mirror's split injection,
 
-    H(s) = (yp - yn) / i = (k / G_f) (1 + s·C_1/G_2) / (1 + s·C_1·G_q/(G_2·G_f) + s²·C_1·C_2/(G_2·G_f))
+    H(s) = (yp - yn) / i = k (C_1 s + 2 G_2 + g_x) / ((C_2 s / 2 + G_q')(C_1 s + g_x) + 2 G_2 G_f)
 
-| transconductor | connection | units of obl_gm | G |
+| transconductor | connection | instances of obl_gm | tails |
 |---|---|---|---|
-| gm_f | y to x, inputs crossed | 3 | 150 uS |
-| gm_2 | x to y | 1 | 50 uS |
-| gm_q | y to y, inputs crossed | 2 | 100 uS |
+| gm_f | y to x, inputs crossed | 3, rppd of 50 um | 40 uA |
+| gm_2 | x to y | 2, rppd of 46 um | 30 uA |
+| gm_q | y to y, inputs crossed | 1, rppd of 50.5 um | 50 uA |
 
-The zero C_1/G_2 = 45 ns cancels the sensor's recovery pole, so each event gives the biquad's own response, which peaks near 20 ns. obl_gm is a degenerated NMOS pair (16 kOhm rppd between the sources, two 30 uA tails) with PMOS loads driven by the pair's obl_cmfb, one common-mode loop for each node pair. obl_trimcap switches binary-weighted cap_cmim units from each node to vss, so every switch sees the full supply on its gate and each node keeps grounded capacitance for its common-mode loop. obl_buffer holds two NMOS followers with their bodies on vss, with 100 uA sinks, loaded by 2 pF each.
+The zero tau_z = C_1/(2 G_2 + g_x) cancels the sensor's recovery pole, so each event gives the biquad's own response, which peaks near 20 ns. C_1 is sized with g_x included. g_x varies with the corner, so tau_z lies at 37 to 41 ns at the chosen codes, and the poles are set slightly underdamped, so that the tails of the two errors cancel near 100 ns after the event. obl_gm is a degenerated NMOS pair in weak inversion with its tails on a local low-density line and PMOS loads driven by the pair's obl_cmfb, one common-mode loop for each node pair. obl_trimcap switches cap_cmim units of weight 1, 2 and 3.5 from each node to vss, so every switch sees the full supply on its gate and each node keeps grounded capacitance for its common-mode loop. obl_buffer holds two NMOS followers with their bodies on vss and 100 uA sinks, loaded by 2 pF each.
 
-A static differential current into x sets the idle voltage of y (y = I_x/G_f at DC), and one into y holds x near zero. The y pair therefore rests near -230 mV, and the outputs near -200 mV, so that a full-scale pulse swings through both halves of each transconductor's range.
+A static differential current into x sets the idle voltage of y (y = I_x/G_f at DC), and one into y holds x near zero. The y pair rests near -180 mV and the outputs near -150 mV at tt, so that a full-scale pulse swings through both halves of each transconductor's range. The common mode vcm is about 0.56 V at tt, and the y loop settles about 40 mV above it, so that the tails under the low side of y keep their headroom. The shaper's design and figures are in `doc/notes/biquad.md`.
 
 ## Bias
 
@@ -33,33 +33,33 @@ obl_bias is a beta multiplier with a 20 kOhm rppd, so the currents that it sets 
 
 The fingers of a consumer must have the width of the line's diode, because narrow-width effects change the current per um by about 40% between a 2 um and a 10 um finger. The lines that feed high-gain copies (nb_in, nb_amp, pb_amp, pb_mir) are filtered to below 2 MHz, and the input sink and the mirror filter their own lines again.
 
-A constant-gm reference holds gm, not current. The line currents therefore fall to about two thirds at ss_cold and rise by up to 45% at ff and 85 C (block bench bias_op), and the input sink carries 160 uA at ss_cold and 361 uA at ff, 85 C and 1.32 V (headroom bench). All figures in this document are from the schematic.
+A constant-gm reference holds gm, not current. The line currents therefore fall to about two thirds at ss_cold and rise by up to 45% at ff and 85 C (block bench bias_op), and the input sink carries 160 uA at ss_cold and 361 uA at ff, 85 C and 1.32 V (headroom bench). Figures in this document name their run.
 
 ## Trim
 
-Code 3 is the untrimmed setting. The capacitance of each node is its parasitics, a fixed quarter unit and 0 to 7 switched units, so that code 0 leaves about 40% and code 7 about 180% of the capacitance of code 3. Because the zero moves with C_1 while the sensor's pole stays, the peaking time changes less than the capacitance, and the long codes lose amplitude. The trim bench runs all eight codes and chooses the one nearest 20 ns.
+Code 3 is the untrimmed setting. The capacitance of each node is its parasitics, a fixed part near 30% of code 3 and 0 to 6.5 switched units, so that the trim spans 36 to 43% of the peaking time each way. Because the zero moves with C_1 while the sensor's pole stays, the peaking time changes less than the capacitance, and the tail after the event changes from code to code. The trim bench runs all eight codes and chooses the one nearest 20 ns, and the rows on the gain, the tail and the peaking time are judged at that code.
 
 ## Power
 
-At tt and 1.2 V the channel draws 2.48 mA, 2.97 mW (power bench, idle, schematic). The mirror's six branches of about 190 uA and the regulation amplifier's 470 uA dominate.
+At tt and 1.2 V the channel draws 3.47 mW (power bench, idle, signoff run with the front end extracted). The mirror's six branches of about 190 uA and the regulation amplifier's 470 uA dominate.
 
 ## Verification
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the four locked corners. The decks write waveforms or loop gains into their run folders, and `python3 -m obelune.post` computes the figures from them.
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the four locked corners and at ss_hot_bcs. The decks write waveforms or loop gains into their run folders, and `python3 -m obelune.post` computes the figures from them. obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts, whose devices are renumbered, so the benches read those devices' operating points from replicas outside the channel whose terminals follow the drawn devices' nets.
 
 | bench | analysis | figures |
 |---|---|---|
 | zin | .ac with the SiPM attached, current read through the pin | zin_max_ohm, zin_dc_ohm, vsd_amp_load_mv, vds_cg_mv |
 | noise | .noise with a plain 100 pF and with the SiPM, resistors silent | in_10meg_pa, a figure for each block and the three largest devices |
-| stability | .ac loop gain by double injection between leaves, both sources, common-mode loops at codes 0 and 7 | pm_input_deg, pm_input_c100p_deg, pm_cmfb_deg |
-| event | transient from a supply ramp, a full-scale event and a pair 50 ns apart | vpk_fs_mv, baseline_mv, tp_ns, iin_pk_ua, vy_swing_mv, follower_gain, iin_pk_pair_ua |
-| linearity | one transient, seven events from 0.25 to 4 pC | inl_pct, vfs_mv, gain_mv_pc |
-| trim | transient at each code | tp_trimmed_ns, code, tp_untrimmed_ns, span_down_pct, span_up_pct, tp of every code |
-| power | transient after the ramp, idle | p_mw |
+| stability | .ac loop gain by double injection between leaves, both sources, the mirror's input loop, common-mode loops at codes 0 and 7 | pm_input_deg, pm_input_c100p_deg, pm_mirror_deg, pm_cmfb_deg, cm_gain_min, cm_error_mv |
+| event | power-up, a full-scale event at 15 us once settled, pairs 100 ns and 50 ns apart | vpk_fs_mv, baseline_mv, baseline_slope_mv_us, tp_ns, tail_pct, iin_pk_ua, q_in_pc, vpk_second_mv, iin_pk_pair_ua |
+| linearity | trim search, then seven events from 0.25 to 4 pC at the chosen code | code, inl_pct (of 300 mV), vfs_mv, gain_mv_pc |
+| trim | transient at each code | tp_trimmed_ns, code, vpk_trimmed_mv, tail_trimmed_pct, span_down_pct, span_up_pct, tp of every code |
+| power | power-up, idle average from 14 to 15 us | p_mw |
 | startup | bias alone, 1 us and 1 ms ramps against a forced-on operating point | iref_ratio |
-| headroom | operating point | sink_margin_mv, cg_margin_mv, baselines |
+| headroom | operating point | sink_margin_mv, cg_margin_mv, idle_margin_mv over 24 named devices |
 | event_spike | two channels, the stated sensor and one with Cq = 2 fF | charge_ratio, iin_pk_spike_ua |
 
-Each .ac and .noise bench prints the bias it ran at and gives a failing figure when the channel missed its operating point. The stability bench writes no loop gain in that case, so its measurement fails.
+Every channel bench checks the input voltage and the supply current, at every trim code it runs, and gives a failing figure or no data when the channel missed its operating point.
 
-The event bench runs 20 fixed-seed mismatch samples at tt. The headroom bench also runs at ff with 85 C at both supply ends, a crossing that no locked corner covers. `benches/blocks/blocks.toml` holds the block benches used while designing, which the sign-off does not run.
+The event, trim and stability benches run 20 fixed-seed mismatch samples at tt. The headroom, trim and linearity benches also run at ff with 85 C, a crossing that no locked corner covers. `benches/blocks/blocks.toml` holds the block benches used while designing and the crossing corners that `make crossings` runs, which the sign-off does not run.
