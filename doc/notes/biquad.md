@@ -10,7 +10,7 @@ so the zero is tau_z = C_1 / (2 G_2 + g_x). The zero and the damping together se
 
 | function | connection | instances | ldeg | tail per side (uA) |
 |---|---|---|---|---|
-| gm_f | y to x, inputs crossed | 3 | 44.5 um | 30 |
+| gm_f | y to x, inputs crossed | 3, nt = 8 | 50 um | 40 |
 | gm_2 | x to y | 2 | 46 um | 30 |
 | gm_q | y to y, inputs crossed | 1, nt = 10 | 50.5 um | 50 |
 
@@ -78,6 +78,10 @@ Channel figures at code 3 (event bench, `--samples 0`, schematic): full scale 37
 | INL 1.35% at ss_cold | one gm_q unit with 18 uA tails at ss_cold carried the damping current of the full-scale peak | gm_q with 50 uA tails |
 | trim span down 28 to 33% at ss_cold | 60 uA sinks slewed the falling output at code 0 | 100 uA sinks |
 | neutralization capacitors across the pairs lowered the damping at code 0 | the excess phase at the short codes does not come from the pairs' overlap | not used |
+
+## Later change: gm_f tails
+
+With the linearity figure divided by the specification's 300 mV and measured at the chosen code (code 2 at ss_cold), the first `signoff run` on these cells gave 1.03% at ss_cold and a full scale of 450.3 mV at the chosen code there. The output grew faster than the charge above 3 pC (10.8 mV above the line through the small events at 4 pC), because y swings about 0.53 V at ss_cold and each gm_f unit's 30 uA tails, about 18 uA there, ran out before the peak. gm_f now has tails of 40 uA (nt = 8) and 50 um of rppd, which keeps its G and gives 0.80% and 442 mV at ss_cold. Ten fingers (50 uA) gave 0.73% but a full scale of 297 mV at ss_hot_bcs. The figures in the table above are from before this change; those of the present cells are in the README.
 
 ## Open points
 

@@ -42,7 +42,7 @@ The 16 PMOS units and 3 dummies form one row of 19 slots at a 6.6 um pitch, and 
 
 Every group has its centroid on the middle slot. A group of three units can only share a centroid with the others if the row has a middle slot, so that slot holds a dummy (x) like the two ends. The groups a and b are mirror images of each other about the middle, as are c and d, so the two halves of each node pair also have equal second moments.
 
-Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of six fingers. The halves are placed in the order a c b d d b c a, with a to d for xfxd, xfxo, xfyd and xfyo, and the cascode row above follows the same order. Dummies close both rows. The cancellation sinks are interleaved as x y x y y x y x, where xcxn is drawn as four pieces of four fingers and xcyn as pieces of four, four, five and four fingers. Their cascodes follow the order x y y x. In the well, the PMOS cancellation sources are drawn as halves in the order x y, the reference xcpd, then y x, with the trim devices, xvcnp and dummies at the ends.
+Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of six fingers. The halves are placed in the order a c b d d b c a, with a to d for xfxd, xfxo, xfyd and xfyo, and the cascode row above follows the same order. Dummies close both rows. The cancellation sinks are interleaved as x y x y y x y x, where xcxn is drawn as four pieces of four fingers and xcyn as pieces of five, four, four and five fingers. Their cascodes follow the order x y y x. In the well, the PMOS cancellation sources are drawn as halves in the order x y, the reference xcpd, then y x, with the trim devices, xvcnp and dummies at the ends.
 
 ## Results
 
