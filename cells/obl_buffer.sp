@@ -1,5 +1,3 @@
-* obl_buffer: two nmos source followers with their sinks
-
 .subckt obl_buffer yp yn outp outn nb_buf vdd vss
 
 * followers, body on vss

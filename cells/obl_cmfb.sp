@@ -1,5 +1,3 @@
-* obl_cmfb: degenerated sense pairs against vcm, diode output on cmc, tail line of the pair
-
 .subckt obl_cmfb outp outn vcm cmc nbt nb vdd vss lsense=20u lref=20u lload=0.5u
 
 * sense pair on outp

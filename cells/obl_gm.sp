@@ -1,5 +1,3 @@
-* obl_gm: degenerated nmos pair with pmos loads, one transconductance unit
-
 .subckt obl_gm inp inn outp outn cmc nbt vdd vss ldeg=70u lload=0.5u nt=6
 
 * input pair, drains crossed so that inp raises the current into outp

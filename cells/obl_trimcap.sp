@@ -1,5 +1,3 @@
-* obl_trimcap: binary cap_cmim bank from each node to vss, code 3 untrimmed
-
 .subckt obl_trimcap p n trim0 trim1 trim2 vdd vss cunit=0.5p cfixed=0.25p w2=4
 .param side = {sqrt(cunit / 1.5e-3)}
 .param side2 = {sqrt(cunit * w2 / 4 / 1.5e-3)}
