@@ -131,12 +131,7 @@ def phase_margin(freq, loop_gain):
     either way is positive feedback, or was taken with the wrong sign, and is
     refused, as is a margin above 180 degrees.
     """
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(loop_gain, dtype=complex)
-    if freq.shape != gain.shape or freq.ndim != 1 or freq.size < 2:
-        raise MeasureError("frequency and loop gain must be equal-length vectors")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency must be positive and increasing")
+    freq, gain = _loop_vectors(freq, loop_gain)
     magnitude = np.abs(gain)
     if magnitude[0] < 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
@@ -167,12 +162,7 @@ def phase_margin(freq, loop_gain):
 
 def dc_gain(freq, loop_gain):
     """Magnitude of a loop gain at its lowest frequency."""
-    freq = np.asarray(freq, dtype=float)
-    gain = np.asarray(loop_gain, dtype=complex)
-    if freq.shape != gain.shape or freq.ndim != 1 or freq.size < 2:
-        raise MeasureError("frequency and loop gain must be equal-length vectors")
-    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("frequency must be positive and increasing")
+    freq, gain = _loop_vectors(freq, loop_gain)
     return float(np.abs(gain[0]))
 
 
@@ -256,3 +246,13 @@ def _vertex(times, values, t_peak, v_peak):
     if not span[0] <= offset <= span[2]:
         return t_peak, v_peak
     return t_peak + offset * unit, c - b * b / (4 * a)
+
+
+def _loop_vectors(freq, loop_gain):
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if freq.shape != gain.shape or freq.ndim != 1 or freq.size < 2:
+        raise MeasureError("frequency and loop gain must be equal-length vectors")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must be positive and increasing")
+    return freq, gain

@@ -141,14 +141,14 @@ def test_phase_margin_refuses_a_loop_gain_of_the_wrong_sign(sign):
             measure.phase_margin(freq, gain)
 
 
-@pytest.mark.parametrize("lead", [30.0, -30.0])
-def test_phase_margin_above_180_fails(lead):
+@pytest.mark.parametrize("step", [30.0, -30.0])
+def test_phase_margin_above_180_fails(step):
     freq = np.logspace(3, 9, 601)
-    # phase starts at zero and moves by the lead before the crossing at 1 MHz
+    # phase starts at zero and steps by 30 deg either way before the crossing at 1 MHz
     magnitude = 10 / np.sqrt(1 + (freq / 1e5) ** 2)
-    phase = np.where(freq < 1e4, 0.0, lead)
+    phase = np.where(freq < 1e4, 0.0, step)
     gain = magnitude * np.exp(1j * np.radians(phase))
-    if lead > 0:
+    if step > 0:
         with pytest.raises(measure.MeasureError, match="above 180"):
             measure.phase_margin(freq, gain)
     else:
