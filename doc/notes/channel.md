@@ -29,3 +29,13 @@ The largest |Zin| up to 30 MHz reaches 31.7 Ohm at ss_hot (zin bench, schematic)
 | mirror bypass 4.5 pF | 29.0 | 49.9 | 70.0 |
 
 Each lever that lowers Zin at 30 MHz also raises the loop's crossover with the sensor, where the phase margin row binds. The row stays in `signoff/pending` until a compensation with more phase at the crossover is found.
+
+## Testbench failures met with the extracted front end
+
+| failure | cause | fix |
+|---|---|---|
+| headroom and event_spike stopped with "no such device" | the extracted netlist of a drawn block numbers its devices afresh (one a finger) | those devices are read from replicas outside the channel whose terminals follow the drawn devices' nets; a pytest checks each replica's size and nets against its cell |
+| noise post stopped on two total noise vectors for one block | the extraction adds bare resistors (rfloat) directly in the block | bare elements are kept apart, and the common-gate fingers are told from the sink's by their gate net in the run's netlist |
+| event bench without a result for mismatch sample 18 | an operating point from scratch did not converge on the extracted mirror | the cathode is set from a first power-up, and the event runs from a second |
+| event bench at 74 s a run | fine steps over the whole 15 us of settling | a breakpoint source outside the channel keeps fine steps over the pulses only (within 0.03% of a fixed 0.2 ns step at tt) |
+

@@ -46,7 +46,7 @@ The common-gate device stays on at every corner. Its current falls lowest at ss_
 
 The output peak is 5 to 10% higher with the spiking sensor. The charge is the same, but more of it arrives well inside the 20 ns peaking time, so the shaper loses less of it to the 45 ns tail. The input current peaks well below the 340 uA that an ideal low-impedance load would see, because the 1.25 mA from the quench capacitors divides between the anode's own capacitance, Cs + N(Cd||Cq) of about 16.6 pF, and the input impedance. It still exceeds the 150 uA peak input current row at every corner, so that row holds only with the stated sensor's small Cq.
 
-The table is from `signoff sim signoff/obelune.toml event_spike` at each corner with the present cells (schematic). A time step five times finer changed every figure by less than 0.3% at tt and ss_cold, in a run with the earlier regulation amplifier.
+The table is from `signoff sim signoff/obelune.toml event_spike` at each corner with the cells of the first-cut channel (schematic). The present figures of the spike_charge row, with the front end extracted, are in the README. A time step five times finer changed every figure by less than 0.3% at tt and ss_cold, in a run with the earlier regulation amplifier.
 
 ## Fast and hot input node
 
@@ -79,6 +79,6 @@ The fast and hot crossing is run as `signoff sim signoff/obelune.toml headroom -
 | ff, 85 C, 1.08 V | 20.8 | 333.8 | 332.0 | 259.1 | -295.7 | -61.0 | 3478 |
 | ff, 85 C, 1.32 V | 25.3 | 576.6 | 361.2 | 269.8 | -325.0 | -29.6 | 3884 |
 
-The table is from `signoff sim signoff/obelune.toml headroom` at each corner and at the crossing, with the present cells (schematic).
+The table is from `signoff sim signoff/obelune.toml headroom` at each corner and at the crossing, with the cells of the first-cut channel (schematic). The present figures of the sink_headroom rows are in the README.
 
 The input sink stays in saturation at the fast and hot crossing, with 21 mV to spare at 1.08 V. Its current there rises to 330 to 360 uA, because the bias currents grow with temperature, and `in` falls to 259 mV. The baseline of y moves to -296 and -325 mV, as it does at ss_hot (-297 mV). Because the sink is still saturated, this shift follows the bias and cancellation currents over temperature and is not a loss of headroom.
