@@ -65,6 +65,7 @@ let idd_ua = -i(vsupply) * 1e6
 set devices = ( xshaper.xgf1.xt1 xshaper.xgf1.xt2 xshaper.xgf2.xt1 xshaper.xgf2.xt2 xshaper.xgf3.xt1 xshaper.xgf3.xt2 )
 set devices = ( $devices xshaper.xg2a.xt1 xshaper.xg2a.xt2 xshaper.xg2b.xt1 xshaper.xg2b.xt2 xshaper.xgq.xt1 xshaper.xgq.xt2 )
 set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xshaper.xcmy.xtn )
+set devices = ( $devices xshaper.xcmx.xta1 xshaper.xcmx.xta2 xshaper.xcmy.xta1 xshaper.xcmy.xta2 )
 set devices = ( $devices xbuffer.xsp xbuffer.xsn )
 set mirror_devices = ( fxd fxo fyd fyo cxn cyn )
 

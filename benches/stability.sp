@@ -25,14 +25,14 @@ xregamp in ga nb_amp pb_amp vdd vss obl_regamp
 xwin in vss cparasitic c=100f
 xwgate gb vss cparasitic c=40f
 xmirror drain sense xp xn yp yn nb_in pb_mir vdd vss obl_mirror
-xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u nt=8
-xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u nt=8
-xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=50u nt=8
-xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
-xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=46u lload=1u
-xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=50.5u lload=1u nt=10
-xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb lsense=6u lref=6u
-xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb lsense=24u lref=8u lload=1u
+xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9
+xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9
+xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9
+xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=7.5u
+xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=7.5u
+xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=49.2u lload=1u nt=10
+xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=16u
+xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb wsense=24u wref=24u lload=1u
 xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
 xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5
 xbuffer yp yn outp outn nb_buf vdd vss obl_buffer

@@ -43,10 +43,26 @@ xr10 nb_in_d nb_in vss rppd w=0.5u l=96u b=0  $ 50 kohm, the input sink adds its
 xc10 nb_in vss cap_cmim w=26u l=26u  $ 1 pf
 
 * common-mode reference
-xp30 vcm pcore vdd vdd sg13_lv_pmos w=8u l=2u ng=2  $ twice the core unit gives 10 uA
-xr30 vcm vcmd vss rppd w=0.5u l=27u b=0  $ 14 kohm, about 0.14 V above the diode, so the shaper's pmos loads and copies keep their vdsat at 1.08 V and 85 C
-xn30 vcmd vcmd vss vss sg13_lv_nmos w=2u l=1u  $ follows the nmos threshold of the shaper
-xc30 vcm vss cap_cmim w=26u l=26u  $ 1 pf, holds vcm against cmfb kickback
+* A divider of vdd places vcm at 0.52 vdd. At 1.08 v and 85 c the idle y pair
+* fits between the fold's cascode below and the mirror's pmos copy above with
+* about 50 mv to spare on each side near 0.56 v, and the upper limit moves with
+* the supply rather than with the bias current.
+xr30 vdd vt1 vss rppd w=0.5u l=48u b=0  $ unit of 25 kohm, seven units above vcm
+xr31 vt1 vt2 vss rppd w=0.5u l=48u b=0  $ unit
+xr32 vt2 vt3 vss rppd w=0.5u l=48u b=0  $ unit
+xr33 vt3 vt4 vss rppd w=0.5u l=48u b=0  $ unit
+xr34 vt4 vt5 vss rppd w=0.5u l=48u b=0  $ unit
+xr35 vt5 vt6 vss rppd w=0.5u l=48u b=0  $ unit
+xr36 vt6 vcm vss rppd w=0.5u l=48u b=0  $ unit
+xr37 vcm vb1 vss rppd w=0.5u l=48u b=0  $ unit, eight units below vcm
+xr38 vb1 vb2 vss rppd w=0.5u l=48u b=0  $ unit
+xr39 vb2 vb3 vss rppd w=0.5u l=48u b=0  $ unit
+xr40 vb3 vb4 vss rppd w=0.5u l=48u b=0  $ unit
+xr41 vb4 vb5 vss rppd w=0.5u l=48u b=0  $ unit
+xr42 vb5 vb6 vss rppd w=0.5u l=48u b=0  $ unit
+xr43 vb6 vb7 vss rppd w=0.5u l=48u b=0  $ unit
+xr44 vb7 vss vss rppd w=0.5u l=28u b=0  $ 14.6 kohm, a shorter last unit sets the ratio to 0.52
+xc30 vcm vss cap_cmim w=26u l=26u  $ 1 pf, holds vcm against cmfb kickback and filters the divider near 2 mhz
 
 * wire loads of the lines across the channel
 xw1 nb_in vss cparasitic c=50f

@@ -22,7 +22,7 @@ xrin4 vdd pdeg4 vss rppd w=2u l=2u b=0  $ unit
 * between the two ports.
 xsf vdd sense gm vss sg13_lv_nmos w=40u l=2u ng=4  $ weak inversion, vgs near 0.29 v is the shift
 xcb sense gm cap_cmim w=27u l=27u  $ 1.1 pf bypass, sets the drain impedance that both regulation-loop sources see
-xsfsink gm nbf vss vss sg13_lv_nmos w=8u l=1u ng=4  $ 40 ua by the bias convention, follower pole above the mirror's
+xsfsink gm nbf vss vss sg13_lv_nmos w=6u l=1u ng=3  $ 30 ua, three fingers of the bias convention; four raised the input loop's crossover and cost it 2 to 4 deg
 
 * copies of k(ib - i), three units of four for k = 0.75
 xpa1 xn gm ddeg_a1 vdd sg13_lv_pmos w=20u l=1u ng=4  $ direct copy into xn

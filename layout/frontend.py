@@ -416,7 +416,7 @@ def mirror():
 
     # level shift and bias devices
     y = 57.0
-    y = row(b, trunks, left, y, "vss", [("nmos", 8, 1, 4, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
+    y = row(b, trunks, left, y, "vss", [("nmos", 6, 1, 3, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
             {"gm": 0.6, "pcd": 1.4}, ["nbf"]) + 2.5
     y = row(b, trunks, left, y, "vss", [("nmos", 40, 2, 4, "vdd", "sense", "gm"), ("nmos", 2, 1, 1, "vcnd", "vcnd", "vss")],
             {"vcnd": 0.6, "gm": 1.4, "vdd": 2.2}, ["sense", "vcnd"]) + 2.5

@@ -16,8 +16,8 @@ xgf3 yn yp xp xn cmcxb nbtx vdd 0 obl_gm ldeg=44.5u
 xg2a xp xn yp yn cmcyb nbty vdd 0 obl_gm ldeg=46u lload=1u
 xg2b xp xn yp yn cmcyb nbty vdd 0 obl_gm ldeg=46u lload=1u
 xgq yn yp yp yn cmcyb nbty vdd 0 obl_gm ldeg=50.5u lload=1u nt=10
-xcmx xp xn vcm cmcxa nbtx nb_gm vdd 0 obl_cmfb lsense=6u lref=6u
-xcmy yp yn vcm cmcya nbty nb_cm vdd 0 obl_cmfb lsense=24u lref=8u lload=1u
+xcmx xp xn vcm cmcxa nbtx nb_gm vdd 0 obl_cmfb wsense=24u wref=16u
+xcmy yp yn vcm cmcya nbty nb_cm vdd 0 obl_cmfb wsense=24u wref=24u lload=1u
 xcapx xp xn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
 xcapy yp yn trim0 trim1 trim2 vdd 0 obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5
 xwxp xp 0 cparasitic c=20f

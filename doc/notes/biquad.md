@@ -11,8 +11,8 @@ so the zero is tau_z = C_1 / (2 G_2 + g_x). The zero and the damping together se
 | function | connection | instances | ldeg | tail per side (uA) |
 |---|---|---|---|---|
 | gm_f | y to x, inputs crossed | 3, nt = 8 | 50 um | 40 |
-| gm_2 | x to y | 2 | 46 um | 30 |
-| gm_q | y to y, inputs crossed | 1, nt = 10 | 50.5 um | 50 |
+| gm_2 | x to y | 2, 5 um of pair per tail finger | 45.5 um | 30 |
+| gm_q | y to y, inputs crossed | 1, nt = 10 | 48.5 um | 50 |
 
 A fit of the small-signal transfer from the mirror's injection to y (channel operating point, code 3, schematic) gives G_f = 210 uS and G_q' = 88 uS at tt, g_x/(2 G_2) of 0.14 (ff_cold) to 0.25 (ss_hot_bcs), and a damping factor of 0.61 (ff_cold) to 0.79 (ss_hot_bcs). At the chosen codes tau_z is 37 to 41 ns, below 45 ns. The poles are placed a little underdamped to match, because a slightly low zero and a slightly low damping leave tails of opposite sign at 100 ns.
 
@@ -20,7 +20,7 @@ G_2 is two full units, not one unit with a short resistor, so that it follows G_
 
 Every unit's tails hang on a local line of the pair. obl_cmfb copies its input line (nb_gm for x, nb_cm for y) through a PMOS mirror into a diode of 16u/2u fingers at 5 uA each, which keeps the tails' Vdsat near 0.14 V where the 2u/1u fingers of the bias convention need 0.18 to 0.24 V. obl_buffer does the same for its sinks with 8u/1u fingers. The PMOS loads are fingers of the CMFB diode at 10 uA each, nt/2 fingers a side, so every load carries its own tail.
 
-Each pair has one obl_cmfb, with two degenerated sense pairs against vcm, 20 uA tails and a two-finger diode on `cmc`. The y loop compares y through a larger resistor than vcm (`lsense` 24 um against `lref` 8 um), so y settles about 40 mV above vcm. The tails under the low side of y then stay in saturation, while x stays low and leaves the mirror's PMOS copies their headroom. The loads on y are 1 um long for output resistance, and those on x stay at 0.5 um for a fast `cmcx`.
+Each pair has one obl_cmfb with two sense pairs against vcm, 20 uA tails and a diode on `cmc` that the loads copy. The inner halves, on vcm, drain into the diode and form the fast path. The outer halves, on the nodes, drain into `cs` against a PMOS source of their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A pair with split 15 uA tails and 10 kOhm between its sources compares `cs` with vcm and steers up to 30 uA more into the diode. This slow path meets the fast one near 2 MHz and carries the DC gain, so the fast path keeps light degeneration (0.8 kOhm a side) and its margin. vcm is 0.533·vdd from a divider in obl_bias. The y loop settles on vcm. The x loop's inner halves are 12 um wide against 16 um outside, so x settles about 20 mV below vcm and gm_2's pair keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 5 um per tail finger, against 15 um in the other units, for the same reason. The loads on y are 1 um long for output resistance, and those on x stay at 0.5 um for a fast `cmcx`.
 
 obl_trimcap places a fixed cap_cmim and switched units of weight 1, 2 and w2 from each node to vss. With w2 = 3.5 the step from code 3 to code 4, where most corners land, is about half a unit. The level sets cunit = 3.2 pF and cfixed = 0.92 pF on x, 0.443 pF and 0.193 pF on y. The nodes' own capacitance (transconductor drains and gates, followers, mirror outputs) is about 3 pF on x (fits of the small-signal transfer at codes 0, 3 and 7), so code 0 keeps about 30% of the capacitance of code 3.
 
@@ -35,8 +35,9 @@ obl_buffer holds two NMOS followers (160u/1u, body on vss) with 100 uA sinks. Le
 | tails, obl_gm | nt fingers of 16u/2u, 5 uA each | Vdsat near 0.14 V, 2 um against the drain dependence of weak inversion |
 | loads, obl_gm | nt/2 fingers of 2·lload/lload | 10 uA a finger, matched to the CMFB diode |
 | tail line, obl_cmfb | 2u/1u copy, 4u/1u PMOS mirror, 2 × 16u/2u diode | 10 uA at the tails' density |
-| sense pairs, obl_cmfb | 8u/1u, 20 uA tails, 1 um wide rppd | loop gain against the `cmc` pole |
-| CMFB diode | 2 fingers of 2·lload/lload | 20 uA, pole of `cmc` above the loop's crossover |
+| sense pairs, obl_cmfb | 16u/1u in four fingers (x inner halves 12u), 20 uA tails, 0.8 kOhm | low Vgs for the tails under the low side of y |
+| CMFB diode | 2 fingers of 6.25·lload/lload | about 38 uA, 10 uA in each load finger, pole of `cmc` above the loop's crossover |
+| slow path, obl_cmfb | 4.9 pF on `cs`, 16u/1u pair, 2 × 15 uA, 10 kOhm | meets the fast path near 2 MHz, 30 uA of range |
 | switches, obl_trimcap | 5u/0.13u a unit | on-resistance puts a unit's corner above 300 MHz |
 | followers, obl_buffer | 160u/1u | weak inversion keeps the output above the sink's Vdsat |
 | sinks, obl_buffer | 20 fingers of 8u/1u | 100 uA, slew of 2 pF at ss_cold |
@@ -78,6 +79,13 @@ Channel figures at code 3 (event bench, `--samples 0`, schematic): full scale 37
 | INL 1.35% at ss_cold | one gm_q unit with 18 uA tails at ss_cold carried the damping current of the full-scale peak | gm_q with 50 uA tails |
 | trim span down 28 to 33% at ss_cold | 60 uA sinks slewed the falling output at code 0 | 100 uA sinks |
 | neutralization capacitors across the pairs lowered the damping at code 0 | the excess phase at the short codes does not come from the pairs' overlap | not used |
+| y common-mode loop's DC gain 3.5 to 10 over the corners, x loop's error 61 mV at ss_hot_bcs (signoff run) | a one-pole loop trades DC gain for margin, and the node resistance at yn falls fourfold when hot, where the mirror's PMOS copy nears Vdsat | slow integrating path in obl_cmfb, which carries the DC gain below 2 MHz |
+| with the accurate loop, yn's copy 14 mV from triode and the loop's range exhausted at ss_hot_bcs | vcm, an NMOS diode plus 10 uA in 14 kOhm, rose by 100 mV from tt to ss_hot_bcs | vcm from a divider of vdd, which follows the PMOS limit |
+| vcm from two stacked weak-inversion diodes left yp's cascode 104 mV in triode at ff, 85 C, 1.08 V | the stack fell by 130 mV from tt to that corner, while the fold's `vcn` rises there | divider of vdd |
+| slow path stuck at a rail at ff_cold (y 0.2 V high) and at ss_hot_bcs | one NMOS device on `cs` set the extra current through its threshold, which the narrow range of `cs` could not cover | a pair that compares `cs` with vcm |
+| CMFB tails 2 mV below Vdsat at ss_hot_bcs | 8u sense devices, and offsets made by unequal resistors with a DC drop | 16u sense devices, offsets by the inner halves' width, 0.8 kOhm |
+| full scale 283 mV at ff, 85 C, 1.08 V at the chosen code (trim bench) | gm_2's pair, gates on x and drains on y, near triode under the low side of y | x 20 mV below vcm, gm_2's pair at 5 um a tail finger |
+| full scale 450.0 mV at ss_cold after that fix | the gain's spread over the corners is 1.47 against the window's 1.5 | gm_q's rppd 48.5 um, 3% more damping |
 
 ## Later change: gm_f tails
 
