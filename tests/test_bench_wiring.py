@@ -123,7 +123,7 @@ def replicas(deck, top="xdut"):
 def test_headroom_devices_are_nmos_of_the_channel():
     bodies = subcircuits()
     devices = headroom_devices()
-    assert len(devices) == 18
+    assert len(devices) == 22
     for device in devices:
         assert resolve(bodies, device) == "sg13_lv_nmos", device
 
