@@ -162,8 +162,8 @@ other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs
      - The channel settles within 7 to 8 us of power-up at every corner, so the event fires at 15 us
        and the idle figures are read from 14.5 us. The event post fails when the baseline's slope
        exceeds 1 mV/us. The power bench averages from 14 to 15 us.
-     - ``output_baseline``, ``output_baseline_mismatch``, ``output_baseline_sigma`` (6.0 mV) and
-       ``power`` (3.47 mW); pytest cases of the slope guard.
+     - ``output_baseline``, ``output_baseline_mismatch``, ``output_baseline_sigma`` (10.3 mV) and
+       ``power`` (3.60 mW); pytest cases of the slope guard.
    * - C2
      - The zero sat near 34 ns instead of 45 ns, because the conductance at x adds to 2 G_2, and a
        pulse kept 7 to 9% of its peak 100 ns after the event.
@@ -171,18 +171,18 @@ other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs
      - C_1 is sized for the lossy integrator, G_2 is two units, and the mirror's fold is cascoded
        under a bias that keeps it saturated. tau_z is still 37 to 41 ns at the chosen codes, and the
        poles sit slightly underdamped so that the two tails cancel at 100 ns.
-     - ``pulse_tail`` at the chosen code at every corner: -2.5, -1.7, 1.4, 0.3, 2.7%. The event bench
+     - ``pulse_tail`` at the chosen code at every corner: -2.0, -1.4, 0.8, 0.8, 1.0%. The event bench
        also prints ``tail_pct`` at code 3 and ``vpk_second_mv`` for a pair 100 ns apart.
    * - C3
      - The y common-mode loop had a DC gain of 0.88 at ss_hot_bcs, where y sat 144 mV below vcm.
      - serious
-     - CMFB sense pairs with 20 uA tails and 2 to 6 kOhm, a two-finger diode, 1 um loads on y, vcm
-       lowered to 0.56 V, and a cancellation that injects no common-mode current. The y loop's gain
-       is 8.6, 8.5, 5.7, 10.1 and 3.5, still below 10 except at ff_cold, because the mirror's PMOS
-       copy and fold cascode set the node's resistance when hot. Listed in ``signoff/pending``
-       after four attempts.
-     - ``cm_loop_gain`` (unmet), ``cm_error`` (27, 22, 48, 29, 61 mV against 60; unmet at
-       ss_hot_bcs) and ``cm_error_mismatch`` (at most 34 mV over 20 samples).
+     - Each common-mode loop has a slow integrating path beside its fast one, which carries the DC
+       gain below 2 MHz, and vcm is a divider of vdd, which follows the PMOS copy's limit on yn.
+       The fast path alone had reached 3.5 to 10 after four attempts (sense degeneration, raised y
+       common mode, longer loads, equal sense resistors). The change was reviewed before sign-off
+       (below).
+     - ``cm_loop_gain`` (54, 66, 38, 68, 28), ``cm_error`` (28, 16, 32, 26, 33 mV) and
+       ``cm_error_mismatch`` (24 to 32 mV over 20 samples).
    * - C4
      - A trim step was as wide as the 4 ns window, so at ff_cold_wcs with mismatch no code met the
        peaking-time row.
@@ -190,30 +190,30 @@ other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs
      - The fixed capacitance is near 30% of code 3 and the third bit weighs 3.5 units, so the span is
        36 to 43% each way. Three codes below code 3 cannot give 35% in steps of 2 ns, and the steps
        near 20 ns remain 1.6 to 3 ns.
-     - ``peaking_time`` (21.4, 21.3, 21.1, 20.0, 19.9 ns), both span rows and
-       ``peaking_time_mismatch`` (18.5 to 21.5 ns over 20 samples, each choosing its code).
+     - ``peaking_time`` (20.8, 21.3, 21.3, 19.2, 20.0 ns), both span rows and
+       ``peaking_time_mismatch`` (20.6 to 21.2 ns over 20 samples, each choosing its code).
    * - C5
      - At ss_hot_bcs the full-scale output fell to 245 mV at the chosen code, and at ss_cold it
        reached 450 mV.
      - serious
      - The gain is centred and the dependence on the common-mode error and the zero removed. The
        remaining spread follows the degeneration resistance (±10%).
-     - ``full_scale_trimmed`` (363, 442, 391, 337, 305 mV) and ``full_scale_trimmed_hot`` at ff,
-       85 C, 1.08 V (300.5 mV).
+     - ``full_scale_trimmed`` (361, 440, 393, 334, 316 mV) and ``full_scale_trimmed_hot`` at ff,
+       85 C, 1.08 V (301.4 mV).
    * - C6
      - Tails under the low side of y, the outp buffer sink and the y CMFB tail sat 22 to 78 mV below
        Vdsat at idle. INL reached 1.08% at ff, 85 C, 1.08 V.
      - serious
      - Tails and sinks on local lines at a quarter of the density (Vdsat near 0.14 V), wider pairs,
        vcm lowered, gm_f tails of 40 uA so that the feedback stays linear at ss_cold.
-     - ``idle_headroom`` (least 20.8 mV at ss_cold) and ``idle_headroom_hot``; ``linearity``
-       (0.80%) and ``linearity_hot`` (0.18%).
+     - ``idle_headroom`` (least 21.0 mV at ss_cold) and ``idle_headroom_hot``; ``linearity``
+       (0.94%) and ``linearity_hot`` (0.21%).
    * - C7
      - The sink hung on one bias diode and the cancellation on another, so the y baseline had a
        sigma of 59 mV over 20 samples.
      - serious
      - The mirror hangs on nb_in, the input sink's own line, whose diode has four fingers.
-     - ``output_baseline_sigma``: 6.0 mV at the outputs over 20 samples.
+     - ``output_baseline_sigma``: 10.3 mV at the outputs over 20 samples.
    * - C8
      - The fold and cancellation sinks sat up to 25 mV below Vdsat under a fixed 0.2 V cascode bias.
      - moderate
@@ -225,7 +225,8 @@ other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs
      - moderate
      - The follower's gate and bypass sit on the port ``sense``, and the stability bench opens the
        loop between ``drain`` and ``sense``. The margin is 58 to 62 deg, not the 45 deg estimated.
-     - ``mirror_phase_margin`` (58.8, 58.3, 62.3, 57.8, 59.1 deg).
+     - ``mirror_phase_margin`` (60.3, 60.8, 64.0, 58.4, 60.3 deg), and 56.8 to 67.1 deg at the
+       crossings of ``make crossings`` with a follower sink of 30 uA.
    * - C10
      - ``phase_margin`` accepted a loop gain of the wrong sign.
      - moderate
@@ -243,7 +244,7 @@ other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs
      - minor
      - Divided by the specification's 300 mV; the deck runs the trim search and measures at the
        chosen code.
-     - ``linearity`` (0.80% at code 2).
+     - ``linearity`` (0.94% at code 2).
    * - C13
      - The sensor delivered 4.08 pC for 4 pC because its cathode was fixed.
      - minor
@@ -255,3 +256,82 @@ other blocks as schematic, in the order tt, ss_cold, ss_hot, ff_cold, ss_hot_bcs
      - minor
      - Each copy is checked against its own window.
      - ``cm_error_mismatch`` over 20 samples.
+
+Review of the common-mode loop change
+-------------------------------------
+
+The slow path in obl_cmfb, the divider that sets vcm and the x loop's offset (``doc/design.md``,
+section "Common-mode loops") changed a block's structure, so they were reviewed before sign-off by a
+reviewer who had no part in them and read only the specification and the changed design. The review
+found the architecture sound and no latch state with the sign as built. Its findings and what was
+done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 51
+
+   * - id
+     - finding
+     - severity
+     - disposition
+   * - M1
+     - The low-side headroom at slow, -20 C and 1.08 V was not argued, and the linearity row is
+       judged there.
+     - blocking
+     - The divider holds vcm at 0.56 V there, about 15 mV above the earlier reference, so the low side
+       gained. The CMFB tails sit on the local low-density line and the slow pair has split tails
+       with no DC drop. The headroom bench reads 28 devices, the slow pair's tails included
+       (``idle_headroom`` at every corner, ``idle_headroom_hot``), and ``linearity`` is judged at
+       ss_cold.
+   * - M2
+     - The slow path's zero costs phase, most at code 7.
+     - serious
+     - The stability bench's margins at codes 0 and 7 include it (``cmfb_phase_margin``).
+   * - M3
+     - The loop must be opened where both paths pass.
+     - serious
+     - Both paths act through ``cmc``, where the bench opens the loop.
+   * - M4
+     - The slow path's sign and its windup at power-up.
+     - serious
+     - The sign is stated in ``doc/design.md``. The event and power benches power the channel up
+       and read it after 14.5 us, and the event post fails on a baseline that still moves by more
+       than 1 mV/us. Operating points started with ``cs`` near vss and near vdd (``.nodeset``,
+       schematic, scratch deck at ss_cold and ff_cold) reached the same point. A transient from a
+       forced rail was not run.
+   * - M5
+     - The slow path's 30 uA may run out at a corner.
+     - serious
+     - An operating-point run at the locked corners, ss_hot_bcs and ff, 85 C, 1.08 V (schematic,
+       scratch deck) gave 8 to 21 uA into the diode. The DC gain rows would fall towards the fast
+       path's 3.5 to 10 if it ran out. Mismatch samples of ``cm_loop_gain`` were not run.
+   * - M6
+     - A width ratio gives an offset that follows the inversion level.
+     - serious
+     - Accepted. x settles 10 to 30 mV below vcm over the corners (``cm_error``). A divider tap
+       would need a second reference port.
+   * - M7
+     - A common-mode upset leaves a remnant that decays in 50 to 100 ns, near the tail's instant.
+     - serious
+     - ``pulse_tail`` at every corner, ``tail_pct`` and the pulse pairs of the event bench, with 20
+       mismatch samples at tt. A common-mode current step was not run.
+   * - M8
+     - Supply ripple reaches the common mode through the divider.
+     - minor
+     - Not run. The specification has no supply-rejection row. Listed under what was not verified.
+   * - M9
+     - The divider was not specified.
+     - minor
+     - 370 kOhm, 3.2 uA at 1.2 V, 92 kOhm seen from vcm with 1 pF (``doc/design.md``).
+   * - M10
+     - gm_2's narrower pair moves G_2 and the zero.
+     - minor
+     - Trim, tail and full-scale rows rerun at every corner.
+   * - M11
+     - Noise of the common-mode path appears only through mismatch.
+     - minor
+     - Not run on mismatch samples. ``input_noise`` is judged on the nominal netlist.
+   * - M12
+     - Power and area grow.
+     - minor
+     - ``power`` row. About 8000 um^2 of cap_cmim more.

@@ -22,7 +22,7 @@ The supply runs from 1.08 to 1.32 V and the temperature from -20 to 85 C. Every 
 | trim0, trim1, trim2 | input | peaking-time code, 1.2 V CMOS levels, code 3 untrimmed |
 | vdd, vss | supply | 1.08 V to 1.32 V, ground |
 
-The outputs idle at a negative differential voltage, outp - outn within -200 mV ± 120 mV over corners and mismatch (-129 to -200 mV at the corners), because the shaper's y pair rests at a set offset so that the unipolar pulse swings through both halves of each transconductor's range. A full-scale 4 pC event rises from that baseline, so thresholds and converter ranges must be set from the baseline and not from zero. The baseline's value at each corner is printed by the event bench as `baseline_mv`.
+The outputs idle at a negative differential voltage, outp - outn within -200 mV ± 120 mV over corners and mismatch (-122 to -194 mV at the corners), because the shaper's y pair rests at a set offset so that the unipolar pulse swings through both halves of each transconductor's range. A full-scale 4 pC event rises from that baseline, so thresholds and converter ranges must be set from the baseline and not from zero. The baseline's value at each corner is printed by the event bench as `baseline_mv`.
 
 ## Results
 
@@ -30,42 +30,42 @@ Figures from one `signoff run signoff/obelune.toml` (the run of `make test`) on 
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| input impedance, largest to 30 MHz (Ohm) | at most 30 | 18.1 | 24.7 | 27.7 | 12.1 | 21.5 |
-| input noise at 10 MHz, 100 pF (pA/rtHz) | at most 20 (stretch 12) | | | 17.1 | | |
-| peaking time after trim (ns), chosen code | 18 to 22 | 21.4 (3) | 21.3 (2) | 21.1 (2) | 20.0 (4) | 19.9 (4) |
-| trim span down, code 0 (%) | at least 35 | 41.9 | 38.3 | 40.1 | 43.1 | 36.5 |
-| trim span up, code 7 (%) | at least 35 | 41.9 | 43.2 | 40.2 | 41.7 | 42.8 |
-| linearity, 0.25 to 4 pC, chosen code (% of 300 mV) | at most 1 | | 0.80 | | | |
-| full-scale output for linearity (mV) | at least 300 | | 443 | | | |
-| regulation loop phase margin, SiPM source (deg) | at least 55 | 63.9 | 66.1 | 69.2 | 59.9 | 71.9 |
-| common-mode loops' phase margin, worst (deg) | at least 55 | 61.4 | 61.8 | 66.4 | 57.7 | 68.6 |
-| power (mW) | at most 4 | 3.47 | | | | |
+| input impedance, largest to 30 MHz (Ohm) | at most 30 | 18.8 | 25.6 | 29.1 | 12.3 | 22.6 |
+| input noise at 10 MHz, 100 pF (pA/rtHz) | at most 20 (stretch 12) | | | 16.9 | | |
+| peaking time after trim (ns), chosen code | 18 to 22 | 20.8 (3) | 21.3 (2) | 21.3 (2) | 19.2 (4) | 20.0 (4) |
+| trim span down, code 0 (%) | at least 35 | 40.2 | 37.3 | 39.1 | 41.0 | 36.2 |
+| trim span up, code 7 (%) | at least 35 | 43.7 | 43.3 | 40.0 | 45.0 | 41.9 |
+| linearity, 0.25 to 4 pC, chosen code (% of 300 mV) | at most 1 | | 0.94 | | | |
+| full-scale output for linearity (mV) | at least 300 | | 441 | | | |
+| regulation loop phase margin, SiPM source (deg) | at least 55 | 64.1 | 66.3 | 69.6 | 60.1 | 72.4 |
+| common-mode loops' phase margin, worst (deg) | at least 55 | 64.4 | 67.0 | 69.7 | 59.2 | 68.0 |
+| power (mW) | at most 4 | 3.60 | | | | |
 | bias start-up, current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| peak input current, 4 pC (uA) | at most 150 | 92.8 | 89.0 | 89.7 | 94.8 | 90.5 |
-| full-scale output, 4 pC, code 3 (mV) | 300 to 450 | 364 | 411 | 367 | 344 | 313 |
-| full-scale output, 20 mismatch samples at tt, code 3 (mV) | 300 to 450 | 358 to 373 | | | | |
-| full-scale output at the chosen code (mV) | 300 to 450 | 363 | 442 | 391 | 337 | 305 |
-| full-scale output at the chosen code, ff_hot_low (mV) | 300 to 450 | | | | 300.5 | |
-| linearity at ff_hot_low (% of 300 mV) | at most 1 | | | | 0.18 | |
-| output 100 ns after the event, chosen code (% of peak) | -3 to 3 | -2.5 | -1.7 | 1.4 | 0.3 | 2.7 |
-| settled idle output, outp - outn (mV) | -320 to -80 | -151 | -145 | -180 | -129 | -200 |
-| settled idle output, 20 mismatch samples at tt (mV) | -320 to -80 | -164 to -141 | | | | |
-| settled idle output, sigma of 20 samples at tt (mV) | at most 40 | 6.0 | | | | |
-| peaking time after trim, 20 mismatch samples at tt (ns) | 18 to 22 | 18.5 to 21.5 | | | | |
-| common-mode loops' DC gain, least (ratio) | at least 10 | 8.6 | 8.5 | 5.7 | 10.1 | 3.5 |
-| common-mode error of x and y, largest (mV) | at most 60 | 27 | 22 | 48 | 29 | 61 |
-| common-mode error, 20 mismatch samples at tt (mV) | at most 60 | 18 to 34 | | | | |
-| mirror input loop phase margin (deg) | at least 55 | 58.8 | 58.3 | 62.3 | 57.8 | 59.1 |
-| least idle Vds above Vdsat, shaper, buffer, mirror (mV) | at least 20 | 44.0 | 20.8 | 37.4 | 48.9 | 39.1 |
-| least idle Vds above Vdsat at ff, 85 C, 1.08 V and 1.32 V (mV) | at least 20 | | | | 34.2, 47.3 | |
+| peak input current, 4 pC (uA) | at most 150 | 92.6 | 88.9 | 89.5 | 94.6 | 90.2 |
+| full-scale output, 4 pC, code 3 (mV) | 300 to 450 | 362 | 409 | 369 | 342 | 324 |
+| full-scale output, 20 mismatch samples at tt, code 3 (mV) | 300 to 450 | 356 to 371 | | | | |
+| full-scale output at the chosen code (mV) | 300 to 450 | 361 | 440 | 393 | 334 | 316 |
+| full-scale output at the chosen code, ff_hot_low (mV) | 300 to 450 | | | | 301.4 | |
+| linearity at ff_hot_low (% of 300 mV) | at most 1 | | | | 0.21 | |
+| output 100 ns after the event, chosen code (% of peak) | -3 to 3 | -2.0 | -1.4 | 0.8 | 0.8 | 1.0 |
+| settled idle output, outp - outn (mV) | -320 to -80 | -144 | -140 | -173 | -122 | -194 |
+| settled idle output, 20 mismatch samples at tt (mV) | -320 to -80 | -164 to -130 | | | | |
+| settled idle output, sigma of 20 samples at tt (mV) | at most 40 | 10.3 | | | | |
+| peaking time after trim, 20 mismatch samples at tt (ns) | 18 to 22 | 20.6 to 21.2 | | | | |
+| common-mode loops' DC gain, least (ratio) | at least 10 | 54 | 66 | 38 | 68 | 28 |
+| common-mode error of x and y, largest (mV) | at most 60 | 28 | 16 | 32 | 26 | 33 |
+| common-mode error, 20 mismatch samples at tt (mV) | at most 60 | 24 to 32 | | | | |
+| mirror input loop phase margin (deg) | at least 55 | 60.3 | 60.8 | 64.0 | 58.4 | 60.3 |
+| least idle Vds above Vdsat, shaper, buffer, mirror (mV) | at least 20 | 48.8 | 21.0 | 37.8 | 58.3 | 24.2 |
+| least idle Vds above Vdsat at ff, 85 C, 1.08 V and 1.32 V (mV) | at least 20 | | | | 34.5, 47.6 | |
 | input sink above its Vdsat (mV) | at least 15 | 125 | 212 | 102 | 134 | 101 |
 | input sink above its Vdsat at ff, 85 C, 1.08 V and 1.32 V (mV) | at least 15 | | | | 20.8, 25.3 | |
-| output with a spiking sensor over the stated one | 0.95 to 1.15 | 1.04 | 1.07 | 1.03 | 1.05 | 1.07 |
+| output with a spiking sensor over the stated one | 0.95 to 1.15 | 1.05 | 1.08 | 1.04 | 1.07 | 1.08 |
 | model against transistors (%) | at most 3 | not built | | | | |
 
-The drawn front end alone (`signoff run signoff/frontend.toml`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.1, 24.7, 27.7 and 12.1 Ohm at tt, ss_cold, ss_hot and ff_cold against 30.
+The drawn front end alone (`signoff run signoff/frontend.toml`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.8, 25.6, 29.1 and 12.3 Ohm at tt, ss_cold, ss_hot and ff_cold against 30.
 
-Every row of the specification is met. Unmet, and listed in `signoff/pending` with their attempts, are two rows of the project's own: the y common-mode loop's DC gain (3.5 to 10.1 against 10) and the common-mode error of x at ss_hot_bcs (61.1 mV against 60). The stretch noise row (17.1 against 12 pA/rtHz) gates nothing, and the model row waits for the model.
+Every row of the specification and of the project is met, except the model row, which waits for the model. The stretch noise row (16.9 against 12 pA/rtHz) gates nothing. The closest margins are the input impedance at ss_hot (29.1 Ohm against 30), the full scale at the chosen code at ff, 85 C and 1.08 V (301.4 mV against 300), the least idle Vds at ss_cold (21.0 mV against 20) and the linearity at ss_cold (0.94% against 1%).
 
 At the chosen code the idle output is the baseline that a threshold must be set from. It is printed by the event bench as `baseline_mv`, at code 3. At ss_hot the largest noise contributions at 10 MHz are listed by the noise bench (`noise_*_pa`).
 

@@ -14,7 +14,7 @@ obl_biquad is a two-integrator gm-C loop on the node pairs x and y. With G the c
 |---|---|---|---|
 | gm_f | y to x, inputs crossed | 3, rppd of 51 um | 45 uA |
 | gm_2 | x to y | 2, rppd of 45.5 um, 7.5 um of pair per tail finger | 30 uA |
-| gm_q | y to y, inputs crossed | 1, rppd of 48.5 um | 50 uA |
+| gm_q | y to y, inputs crossed | 1, rppd of 49.2 um | 50 uA |
 
 The zero tau_z = C_1/(2 G_2 + g_x) cancels the sensor's recovery pole, so each event gives the biquad's own response, which peaks near 20 ns. C_1 is sized with g_x included. g_x varies with the corner, so tau_z lies at 37 to 41 ns at the chosen codes, and the poles are set slightly underdamped, so that the tails of the two errors cancel near 100 ns after the event. obl_gm is a degenerated NMOS pair in weak inversion with its tails on a local low-density line and PMOS loads driven by the pair's obl_cmfb, one common-mode loop for each node pair. obl_trimcap switches cap_cmim units of weight 1, 2 and 3.5 from each node to vss, so every switch sees the full supply on its gate and each node keeps grounded capacitance for its common-mode loop. obl_buffer holds two NMOS followers with their bodies on vss and 100 uA sinks, loaded by 2 pF each.
 
@@ -22,7 +22,7 @@ A static differential current into x sets the idle voltage of y (y = I_x/G_f at 
 
 ## Common-mode loops
 
-Each node pair has one obl_cmfb. Two sense pairs compare the nodes with vcm. Their inner halves, on vcm, drain into a PMOS diode on `cmc`, which the transconductors' loads copy: this is the fast path, whose crossover and margin are those of a one-pole loop with the node pair's capacitance. Their outer halves, on the nodes, drain into a node `cs` against a PMOS source equal to their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A degenerated pair compares `cs` with vcm and steers up to 30 uA of extra current into the diode. This slow path meets the fast one near 2 MHz, a decade below the loop's crossover, and raises the DC loop gain from 3.5 to 10 (fast path alone) to 24 or more at every corner without moving the margin.
+Each node pair has one obl_cmfb. Two sense pairs compare the nodes with vcm. Their inner halves, on vcm, drain into a PMOS diode on `cmc`, which the transconductors' loads copy: this is the fast path, whose crossover and margin are those of a one-pole loop with the node pair's capacitance. Their outer halves, on the nodes, drain into a node `cs` against a PMOS source equal to their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A degenerated pair compares `cs` with vcm and steers up to 30 uA of extra current into the diode. This slow path meets the fast one near 2 MHz, a decade below the loop's crossover, and raises the least DC loop gain of the two loops from 3.5 to 10 (fast path alone) to 28 to 68 over the corners (stability bench, signoff run), at a margin of 59 deg or more.
 
 vcm is a divider of vdd, 0.52·vdd, from fifteen rppd units of 25 kOhm with a shorter last unit (370 kOhm, 3.2 uA at 1.2 V, 92 kOhm seen from vcm, which with 1 pF filters it near 1.7 MHz). At 1.08 V and 85 C the idle y pair must fit between the fold's cascode below yp and the mirror's PMOS copy above yn with about 50 mV on each side, at a common mode near 0.56 V within about 20 mV. The PMOS limit moves with the supply, and the divider follows it, where the earlier reference (an NMOS diode plus 10 uA in 14 kOhm) rose by 100 mV from tt to ss_hot_bcs and pushed yn's copy into triode once the loop was accurate. The y loop settles on vcm. The x loop's inner halves are 18 um wide against the outer 24 um, so x settles 10 to 30 mV below vcm (the difference of two gate voltages, which follows the inversion level), and gm_2's pair, whose gates are on x and drains on y, keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 7.5 um per tail finger against 15 um in the other units, so its higher Vgs leaves it more Vds there. The slow path's pair drains its vcm side into vdd and its `cs` side into the diode, so a high common mode pulls `cs` down, takes current out of the diode and raises `cmc`. The stability bench opens both paths together at `cmc`, between the diode and the loads.
 
@@ -47,7 +47,7 @@ Code 3 is the untrimmed setting. The capacitance of each node is its parasitics,
 
 ## Power
 
-At tt and 1.2 V the channel draws 3.47 mW (power bench, idle, signoff run with the front end extracted). The mirror's six branches of about 190 uA and the regulation amplifier's 470 uA dominate.
+At tt and 1.2 V the channel draws 3.60 mW (power bench, idle, signoff run with the front end extracted). The mirror's six branches of about 190 uA and the regulation amplifier's 470 uA dominate.
 
 ## Verification
 

@@ -5,16 +5,18 @@
 The reference is a beta multiplier. The NMOS diode xn1 (2u/2u) and the four-finger xn2 (8u/2u) carry equal currents set by the PMOS mirror xp1, xp2 (4u/2u), and the rppd resistor xr1 (w = 1u, l = 75u, about 20 kOhm at typical) in the source of xn2 absorbs the difference of their gate voltages. This sets the transconductance of xn1 near 1/R, so every gm derived from the lines follows the resistor. Each core branch carries 5 uA at typical.
 
 ```
- vdd --+---------------+------------------+--------- ... --+
-       |               |                  |                |
-      xp1 <--pcore--> xp2 (diode)     xp10..xp15 (x2)     xp30 (x2)
-       |               |                  |                |
- ncore +--xs3--pcore   +                nb_* diodes       vcm -- xr30 -- xn30 (diode)
+ vdd --+---------------+------------------+--- ...
+       |               |                  |
+      xp1 <--pcore--> xp2 (diode)     xp10..xp15 (x2)
+       |               |                  |
+ ncore +--xs3--pcore   +                nb_* diodes
        |               |                (2u/1u, 10 uA)
       xn1 (diode)     xn2 (x4) -- nres -- xr1 -- vss
+
+ vdd -- xr30..xr36 -- vcm -- xr37..xr44 -- vss   (divider, 0.52 vdd)
 ```
 
-Copies of the PMOS gate at twice the unit width feed 10 uA into each NMOS line diode (w = 2u, l = 1u) and into the common-mode reference. Copies of the NMOS gate at twice the unit width pull 10 uA from each PMOS line diode (w = 4u, l = 1u).
+Copies of the PMOS gate at twice the unit width feed 10 uA into each NMOS line diode (w = 2u, l = 1u). Copies of the NMOS gate at twice the unit width pull 10 uA from each PMOS line diode (w = 4u, l = 1u).
 
 | port | made by | note |
 |---|---|---|
@@ -22,7 +24,7 @@ Copies of the PMOS gate at twice the unit width feed 10 uA into each NMOS line d
 | nb_amp, nb_mir | diode, 50 kOhm and 2 pF to vss | filter corner near 1.6 MHz |
 | pb_amp, pb_mir | diode, 50 kOhm and 2 pF to vdd | filter corner near 1.6 MHz |
 | nb_gm, nb_cm, nb_buf | diode gate directly | |
-| vcm | 10 uA into 23 kOhm over an NMOS diode (2u/1u), 1 pF | follows the NMOS threshold |
+| vcm | divider of vdd, fifteen rppd units of 25 kOhm with a shorter last unit, 1 pF | 0.52·vdd, 3.2 uA at 1.2 V |
 
 The filtered lines carry the diode's gate voltage exactly at DC, because no current flows in the filter resistors. Every line and vcm has a 50 fF wire load. The block draws 102 uA at typical.
 
@@ -54,7 +56,7 @@ Each corner runs in about 2 s.
 
 The line current falls by a third at ss_cold. A constant-gm reference holds gm, not current, so its current rises with temperature (-17% at -20 C and +24% at 85 C, typical process), falls with the resistor (-12% at wcs) and falls by about 5% from 1.2 V to 1.08 V. Longer core devices (4 um for the NMOS pair or the PMOS mirror) did not reduce the supply dependence, so its cause is still open.
 
-vcm rises with temperature because the resistor drop is proportional to the core's IR. Its closest approach to the vdd - 0.35 V limit is at ss_hot, with 22 mV to spare.
+vcm is a fixed fraction of vdd. The earlier reference, 10 uA in 14 kOhm over an NMOS diode, rose by 100 mV from tt to ss_hot_bcs with the core's IR, which left the mirror's PMOS copy on yn no headroom once the common-mode loops were accurate (doc/notes/biquad.md).
 
 ## Planted fault
 

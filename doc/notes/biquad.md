@@ -10,9 +10,9 @@ so the zero is tau_z = C_1 / (2 G_2 + g_x). The zero and the damping together se
 
 | function | connection | instances | ldeg | tail per side (uA) |
 |---|---|---|---|---|
-| gm_f | y to x, inputs crossed | 3, nt = 8 | 50 um | 40 |
+| gm_f | y to x, inputs crossed | 3, nt = 9 | 51 um | 45 |
 | gm_2 | x to y | 2, 5 um of pair per tail finger | 45.5 um | 30 |
-| gm_q | y to y, inputs crossed | 1, nt = 10 | 48.5 um | 50 |
+| gm_q | y to y, inputs crossed | 1, nt = 10 | 49.2 um | 50 |
 
 A fit of the small-signal transfer from the mirror's injection to y (channel operating point, code 3, schematic) gives G_f = 210 uS and G_q' = 88 uS at tt, g_x/(2 G_2) of 0.14 (ff_cold) to 0.25 (ss_hot_bcs), and a damping factor of 0.61 (ff_cold) to 0.79 (ss_hot_bcs). At the chosen codes tau_z is 37 to 41 ns, below 45 ns. The poles are placed a little underdamped to match, because a slightly low zero and a slightly low damping leave tails of opposite sign at 100 ns.
 
@@ -46,25 +46,23 @@ The cancellation in obl_mirror leaves y at -174 mV and x at +30 mV at tt (operat
 
 ## Results
 
-All figures are from the schematic with the kit's corner models, at the locked corners, at ss_hot_bcs and at ff_cold with 85 C and 1.08 V (ff_hot_low). Trim figures come from `signoff sim signoff/obelune.toml trim --corner C --schematic`, the tail from its `trim_code{N}.txt` (output 100 ns after the event, against the peak). Loop figures come from the stability bench's `loop_cmfb_*` files (|T| at 1 kHz as the DC gain). The Vds margins come from an operating point of the channel with the sensor attached and trim code 3, read as the headroom bench reads the input sink.
+Figures from the `signoff run signoff/obelune.toml` of `.ci/run` on the present cells (obl_rcg, obl_regamp and obl_mirror extracted, the shaper and buffer as schematic), at the locked corners and ss_hot_bcs, and ff_hot_low (ff_cold at 85 C and 1.08 V) where a row has `at`. Trim figures come from the trim bench at the chosen code, loop figures from the stability bench (|T| at 1 kHz as the DC gain), margins from the headroom bench.
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff_hot_low |
 |---|---|---|---|---|---|---|
-| chosen code, peaking time (ns) | 3, 20.5 | 2, 20.7 | 2, 20.3 | 4, 19.2 | 4, 19.1 | 4, 19.3 |
-| tail at 100 ns, chosen code (%) | -1.8 | -0.9 | 1.9 | 1.1 | 2.8 | 2.9 |
-| full scale at the chosen code (mV) | 368 | 444 | 396 | 342 | 306 | 309 |
-| trim span down, up (%) | 41.9, 44.9 | 37.0, 44.9 | 40.6, 42.6 | 42.8, 45.3 | 36.4, 45.8 | 38.3, 45.0 |
-| x loop DC gain, margin at codes 0 and 7 (deg) | 26.0, 67, 90 | 25.2, 68, 91 | 15.7, 73, 92 | 36.3, 64, 89 | 11.2, 75, 94 | 12.8, 73, 93 |
-| y loop DC gain, margin at codes 0 and 7 (deg) | 8.6, 62, 80 | 8.5, 64, 82 | 5.7, 70, 88 | 10.1, 58, 76 | 3.5, 82, 97 | 5.4, 70, 86 |
-| common mode of x, y against vcm (mV) | -27, 11 | -22, 2 | -50, -17 | -11, 29 | -66, -36 | -52, -11 |
-| lowest Vds - Vdsat of a tail or sink (mV) | 44 | 29 | 38 | 49 | 42 | 46 |
-| INL, 0.25 to 4 pC (% of full scale) | | 0.49 | | | | 0.24 |
+| chosen code, peaking time (ns) | 3, 20.8 | 2, 21.3 | 2, 21.3 | 4, 19.2 | 4, 20.0 | 4, 19.7 |
+| tail at 100 ns, chosen code (%) | -2.0 | -1.4 | 0.8 | 0.8 | 1.0 | |
+| full scale at the chosen code (mV) | 361 | 440 | 393 | 334 | 316 | 301.4 |
+| trim span down, up (%) | 40.2, 43.7 | 37.3, 43.3 | 39.1, 40.0 | 41.0, 45.0 | 36.2, 41.9 | |
+| common-mode loops' DC gain, least | 54 | 66 | 38 | 68 | 28 | |
+| common-mode loops' margin, worst at codes 0 and 7 (deg) | 64.4 | 67.0 | 69.7 | 59.2 | 68.0 | |
+| common-mode error, largest of x and y (mV) | 28 | 16 | 32 | 26 | 33 | |
+| lowest Vds - Vdsat of a tail or sink (mV) | 48.8 | 21.0 | 37.8 | 58.3 | 24.2 | 34.5 |
+| INL, 0.25 to 4 pC (% of 300 mV) | | 0.94 | | | | 0.21 |
 
-The lowest margin is the y CMFB's tail on the yp side at every corner. The gm tails keep at least 44 mV and the buffer sinks 59 mV.
+The lowest margin at ss_cold is the mirror's fold under `vcn`, and at ss_hot_bcs gm_q's tail under the low side of y. An operating point of the channel (scratch deck, schematic) put 8 to 21 uA of the slow path's 30 uA into the diode over the locked corners, ss_hot_bcs and ff_hot_low, with x 10 to 30 mV below vcm and y within 20 mV of it.
 
-Peaking time of every code at tt: 11.9, 14.9, 17.5, 20.5, 22.1, 25.1, 27.6 and 29.7 ns.
-
-Channel figures at code 3 (event bench, `--samples 0`, schematic): full scale 370, 419, 376, 350 and 317 mV and baseline -154, -147, -183, -130 and -201 mV at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs. With 20 mismatch samples at tt the full scale spans 361 to 377 mV and the baseline -166 to -133 mV. The channel draws 3.32 mW at tt (power bench). The input noise at ss_hot is 17.08 pA/rtHz, of which the shaper gives 6.3 (noise bench). Linearity, trim, function and CMFB margin rows are met at every locked corner.
+Channel figures at code 3 (event bench): full scale 362, 409, 369, 342 and 324 mV and baseline -144, -140, -173, -122 and -194 mV at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs. With 20 mismatch samples at tt the full scale spans 356 to 371 mV and the baseline -164 to -130 mV (sigma 10.3 mV). The channel draws 3.60 mW at tt (power bench).
 
 ## Design failures and fixes
 
@@ -85,20 +83,16 @@ Channel figures at code 3 (event bench, `--samples 0`, schematic): full scale 37
 | slow path stuck at a rail at ff_cold (y 0.2 V high) and at ss_hot_bcs | one NMOS device on `cs` set the extra current through its threshold, which the narrow range of `cs` could not cover | a pair that compares `cs` with vcm |
 | CMFB tails 2 mV below Vdsat at ss_hot_bcs | 8u sense devices, and offsets made by unequal resistors with a DC drop | 16u sense devices, offsets by the inner halves' width, 0.8 kOhm |
 | full scale 283 mV at ff, 85 C, 1.08 V at the chosen code (trim bench) | gm_2's pair, gates on x and drains on y, near triode under the low side of y | x 20 mV below vcm, gm_2's pair at 5 um a tail finger |
-| full scale 450.0 mV at ss_cold after that fix | the gain's spread over the corners is 1.47 against the window's 1.5 | gm_q's rppd 48.5 um, 3% more damping |
+| full scale 450.0 mV at ss_cold after that fix | the gain's spread over the corners is 1.47 against the window's 1.5 | gm_q's rppd 49.2 um, 2.5% more damping |
 
 ## Later change: gm_f tails
 
-With the linearity figure divided by the specification's 300 mV and measured at the chosen code (code 2 at ss_cold), the first `signoff run` on these cells gave 1.03% at ss_cold and a full scale of 450.3 mV at the chosen code there. The output grew faster than the charge above 3 pC (10.8 mV above the line through the small events at 4 pC), because y swings about 0.53 V at ss_cold and each gm_f unit's 30 uA tails, about 18 uA there, ran out before the peak. gm_f now has tails of 40 uA (nt = 8) and 50 um of rppd, which keeps its G and gives 0.80% and 442 mV at ss_cold. Ten fingers (50 uA) gave 0.73% but a full scale of 297 mV at ss_hot_bcs. The figures in the table above are from before this change; those of the present cells are in the README.
+With the linearity figure divided by the specification's 300 mV and measured at the chosen code (code 2 at ss_cold), the first `signoff run` on these cells gave 1.03% at ss_cold and a full scale of 450.3 mV at the chosen code there. The output grew faster than the charge above 3 pC, because y swings about 0.53 V at ss_cold and each gm_f unit's 30 uA tails, about 18 uA there, ran out before the peak. gm_f then had tails of 40 uA (nt = 8), which gave 0.80%. After the common-mode loops' change the same bench gave 1.03% again (linearity bench, ss_cold, schematic shaper), with the output 3 mV above the line at 4 pC. gm_f now has tails of 45 uA (nt = 9) with 51 um of rppd, which keeps its G, and gm_q has 49.2 um, which together give 0.94% (same bench). Ten fingers would give more margin on linearity but less on the full scale at ff, 85 C and 1.08 V.
 
 ## Open points
 
-The y common-mode loop has a DC gain of 3.5 to 10 over the corners, below 10 everywhere except ff_cold. Its resistance at the node is set by the mirror's PMOS copy on yn and the fold's cascode on yp, which approach Vdsat when hot. More sense gain cost the loop's phase margin at ff_cold (55 deg), and longer loads slowed `cmcy`. The x loop holds 11 or more at every corner. x sits 50 to 66 mV below vcm at the hot corners.
+The full scale after trim spans 301 to 440 mV over the corners and ff_hot_low, near both limits of 300 and 450 mV. The degeneration resistance gives ±10%, and the rest comes from 2/gm of the weak-inversion pairs, which grows at ss_cold where the lines carry about 60% of their current.
 
-The full scale after trim spans 306 to 444 mV, near both limits. The degeneration resistance gives ±10%, and the rest comes from 2/gm of the weak-inversion pairs, which grows at ss_cold where the lines carry about 60% of their current.
+The tail at 100 ns is within 3% at every chosen code, but one code step changes it by 5 to 9%, so a corner that lands half a step away from its best code can reach 4 to 5%. ss_hot_bcs keeps 36.2% of span down.
 
-The tail at 100 ns is within 3% at every chosen code, but one code step changes it by 5 to 9%, so a corner that lands half a step away from its best code can reach 4 to 5%. ss_hot_bcs keeps 36.4% of span down.
-
-The shaper and buffer draw about 760 uA at tt against 560 uA before. The supply current reaches 4.46 mA at ff, 85 C and 1.32 V (headroom bench), where that bench's operating-point check stops at 4 mA and prints no sink margin.
-
-Not run: mismatch of the shaper alone, the block benches at the crossing corners, the extracted layout.
+Not run: a common-mode current step, a power-up with `cs` forced to a rail, supply rejection, and the slow path's range over mismatch samples.

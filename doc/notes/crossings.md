@@ -14,20 +14,20 @@ The figures below are from one run of `make crossings` on the present cells (obl
 
 | figure | ss_cold_bcs | ff_cold_wcs | ff_hot_wcs | ff_hot_low | ss_cold_high |
 |---|---|---|---|---|---|
-| largest \|Zin\| to 30 MHz (Ohm) | 18.5 | 16.2 | 18.4 | 17.7 | 17.7 |
-| regulation loop margin, SiPM source (deg) | 68.0 | 59.0 | 61.8 | 67.6 | 60.1 |
-| regulation loop margin, 100 pF source (deg) | 53.3 | 59.8 | 63.9 | 58.6 | 58.5 |
-| mirror input loop margin (deg) | 54.6 | 60.9 | 68.1 | 61.1 | 58.8 |
-| common-mode loops' margin, worst (deg) | 60.2 | 59.4 | 65.1 | 67.4 | 59.8 |
-| common-mode loops' DC gain, least | 7.9 | 10.4 | 8.4 | 5.4 | 10.0 |
-| common-mode error, largest (mV) | 27.9 | 34.3 | 30.6 | 48.5 | 21.9 |
-| chosen code, peaking time (ns) | 4, 20.3 | 2, 20.3 | 2, 20.8 | 4, 20.2 | 2, 20.4 |
-| full scale at the chosen code (mV) | 351 | 411 | 367 | 300.5 | 431 |
-| output 100 ns after the event, chosen code (%) | -1.4 | 0.7 | 2.0 | 2.6 | -0.1 |
-| trim span down, up (%) | 37.1, 47.2 | 45.5, 39.9 | 43.7, 38.8 | 38.6, 41.6 | 43.2, 41.2 |
+| largest \|Zin\| to 30 MHz (Ohm) | 19.2 | 16.6 | 19.1 | 18.4 | 18.2 |
+| regulation loop margin, SiPM source (deg) | 68.2 | 59.1 | 62.2 | 68.0 | 60.2 |
+| regulation loop margin, 100 pF source (deg) | 54.3 | 61.1 | 65.0 | 59.4 | 59.9 |
+| mirror input loop margin (deg) | 56.8 | 61.8 | 67.1 | 61.3 | 60.8 |
+| common-mode loops' margin, worst (deg) | 64.4 | 61.4 | 68.0 | 69.2 | 65.1 |
+| common-mode loops' DC gain, least | 62 | 69 | 21 | 28 | 73 |
+| common-mode error, largest (mV) | 16.1 | 25.2 | 40.4 | 39.7 | 19.6 |
+| chosen code, peaking time (ns) | 4, 19.8 | 2, 19.8 | 2, 20.4 | 4, 19.7 | 2, 20.0 |
+| full scale at the chosen code (mV) | 350 | 411 | 371 | 301.4 | 428 |
+| output 100 ns after the event, chosen code (%) | -1.5 | 1.5 | 2.1 | 2.2 | 0.5 |
+| trim span down, up (%) | 36.1, 46.7 | 43.6, 42.5 | 42.9, 40.2 | 37.0, 42.4 | 41.6, 43.9 |
 | input sink above Vdsat (mV) | 212 | 134 | 26.6 | 20.8 | 217 |
-| least idle Vds above Vdsat, shaper and mirror (mV) | 24.6 | 42.3 | 41.5 | 34.2 | 41.6 |
-| supply current (uA) | 2368 | 2412 | 3533 | 4056 | 2160 |
-| vcm (mV, bias block alone) | 575 | 484 | 553 | 575 | 567 |
+| least idle Vds above Vdsat, shaper and mirror (mV) | 24.8 | 54.1 | 41.7 | 34.5 | 41.8 |
+| supply current (uA) | 2425 | 2573 | 3696 | 4159 | 2268 |
+| vcm (mV, bias block alone) | 562 | 687 | 687 | 562 | 687 |
 
-Every crossing keeps the channel working and meets the specification's rows. Two figures break the project's bounds there. The mirror's input loop has 54.6 deg of margin at ss_cold_bcs, against the 55 deg of the row `mirror_phase_margin`, and the common-mode loops' DC gain is below 10 at four of the five crossings, as at the locked corners. Both are listed in `signoff/pending`. The regulation loop with a plain 100 pF source keeps 53.3 deg at ss_cold_bcs; that figure is printed and holds no row.
+Every crossing keeps the channel working and meets the specification's rows and the project's bounds. The mirror's input loop, which kept 54.6 deg at ss_cold_bcs with a 40 uA follower sink, keeps 56.8 deg there with 30 uA. The regulation loop with a plain 100 pF source keeps 54.3 deg at ss_cold_bcs; that figure is printed and holds no row. The full scale at ff_hot_low is 1.4 mV above its bound.

@@ -22,6 +22,7 @@ The follower's gate and the bypass xcb sit on the port `sense`, which the channe
 | PMOS cancellation sources | 14 units of 8u/2u on each of xp and yp, 1 and 3 fine units | l = 2 um for output resistance |
 | local PMOS reference | 40 uA from four 2u/1u fingers into four 8u/2u units | matching of the sources' common gate |
 | xcb | 1.1 pF | balances the regulation loop's margin with the sensor and with 100 pF |
+| follower sink | three fingers of 2u/1u, 30 uA | a faster follower raised the input loop's crossover and cost margin |
 | vcn and vcs | 10 uA, 12 kOhm and 18 kOhm, 2u/1u diode | Vds of the fold and of the cancellation sinks |
 
 ## Results
@@ -46,8 +47,9 @@ Over 20 mismatch samples at tt the operating point gave a y baseline of -274 to 
 | baseline of y with a sigma of 58 mV over 20 samples | the input sink hung on one 2u/1u diode and the cancellation on another, so each line's error moved I_B against the cancellation | the mirror hangs on nb_in, whose diode has four fingers |
 | fold and cancellation sinks 12 to 34 mV below Vdsat at ss_hot and ss_hot_bcs, output cascode on yp 40 mV below at ff, 85 C, 1.08 V | `vcn` gave a fixed 0.2 V against a Vdsat of 0.23 to 0.25 V, and yp rests low | wide fold devices, `vcn` lowered, the cancellation sinks on `vcs` |
 | common mode of x and y 40 to 50 mV below vcm at tt | the cancellation sinks carried their full finger current once in saturation, so each pair took about 8 uA of common-mode current | fine steps moved from the NMOS sinks to the PMOS sources, equal shortfall on both sides |
+| input loop margin 54.6 deg at ss_cold_bcs (make crossings, extracted) | the follower's 40 uA sink put its pole high and raised the loop's crossover | follower sink of three fingers, 30 uA, which gave 57.4 deg there on the schematic |
 
 ## Open points
 
-- xn and yn stay near 60 kOhm at tt and 28 kOhm at ss_hot, where the 1 um PMOS copies run close to Vdsat (mirror_ac block bench). They limit the y common-mode loop's gain when hot.
+- xn and yn stay near 60 kOhm at tt and 28 kOhm at ss_hot, where the 1 um PMOS copies run close to Vdsat (mirror_ac block bench). The common-mode loops' slow path in obl_cmfb carries their DC gain, so this no longer limits it.
 - The mirror's noise was not reduced. Heavier degeneration of the units costs the headroom that the copies lack at ss_hot.
