@@ -54,7 +54,7 @@ xr33 vt3 vt4 vss rppd w=0.5u l=48u b=0  $ unit
 xr34 vt4 vt5 vss rppd w=0.5u l=48u b=0  $ unit
 xr35 vt5 vt6 vss rppd w=0.5u l=48u b=0  $ unit
 xr36 vt6 vcm vss rppd w=0.5u l=48u b=0  $ unit
-xr37 vcm vb1 vss rppd w=0.5u l=48u b=0  $ unit, eight units below vcm
+xr37 vcm vb1 vss rppd w=0.5u l=48u b=0  $ unit, seven units and a short one below vcm
 xr38 vb1 vb2 vss rppd w=0.5u l=48u b=0  $ unit
 xr39 vb2 vb3 vss rppd w=0.5u l=48u b=0  $ unit
 xr40 vb3 vb4 vss rppd w=0.5u l=48u b=0  $ unit

@@ -322,7 +322,7 @@ done:
    * - M9
      - The divider was not specified.
      - minor
-     - 370 kOhm, 3.2 uA at 1.2 V, 92 kOhm seen from vcm with 1 pF (``doc/design.md``).
+     - 365 kOhm, 3.3 uA at 1.2 V, 91 kOhm seen from vcm with 1 pF (``doc/design.md``).
    * - M10
      - gm_2's narrower pair moves G_2 and the zero.
      - minor

@@ -22,9 +22,9 @@ A static differential current into x sets the idle voltage of y (y = I_x/G_f at 
 
 ## Common-mode loops
 
-Each node pair has one obl_cmfb. Two sense pairs compare the nodes with vcm. Their inner halves, on vcm, drain into a PMOS diode on `cmc`, which the transconductors' loads copy: this is the fast path, whose crossover and margin are those of a one-pole loop with the node pair's capacitance. Their outer halves, on the nodes, drain into a node `cs` against a PMOS source equal to their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A degenerated pair compares `cs` with vcm and steers up to 30 uA of extra current into the diode. This slow path meets the fast one near 2 MHz, a decade below the loop's crossover, and raises the least DC loop gain of the two loops from 3.5 to 10 (fast path alone) to 28 to 68 over the corners (stability bench, signoff run), at a margin of 59 deg or more.
+Each node pair has one obl_cmfb. Two sense pairs compare the nodes with vcm. Their inner halves, on vcm, drain into a PMOS diode on `cmc`, which the transconductors' loads copy: this is the fast path, whose crossover and margin are those of a one-pole loop with the node pair's capacitance. Their outer halves, on the nodes, drain into a node `cs` against a PMOS source equal to their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A degenerated pair compares `cs` with vcm and steers up to 30 uA of extra current into the diode. This slow path meets the fast one near 2 MHz, a decade below the loop's crossover, and raises the least DC loop gain of the two loops from 3.5 to 10 (fast path alone, the sign-off run before this change) to 28 to 68 over the corners (stability bench, signoff run), at a margin of 59 deg or more.
 
-vcm is a divider of vdd, 0.52·vdd, from fifteen rppd units of 25 kOhm with a shorter last unit (370 kOhm, 3.2 uA at 1.2 V, 92 kOhm seen from vcm, which with 1 pF filters it near 1.7 MHz). At 1.08 V and 85 C the idle y pair must fit between the fold's cascode below yp and the mirror's PMOS copy above yn with about 50 mV on each side, at a common mode near 0.56 V within about 20 mV. The PMOS limit moves with the supply, and the divider follows it, where the earlier reference (an NMOS diode plus 10 uA in 14 kOhm) rose by 100 mV from tt to ss_hot_bcs and pushed yn's copy into triode once the loop was accurate. The y loop settles on vcm. The x loop's inner halves are 18 um wide against the outer 24 um, so x settles 10 to 30 mV below vcm (the difference of two gate voltages, which follows the inversion level), and gm_2's pair, whose gates are on x and drains on y, keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 7.5 um per tail finger against 15 um in the other units, so its higher Vgs leaves it more Vds there. The slow path's pair drains its vcm side into vdd and its `cs` side into the diode, so a high common mode pulls `cs` down, takes current out of the diode and raises `cmc`. The stability bench opens both paths together at `cmc`, between the diode and the loads.
+vcm is a divider of vdd, 0.52·vdd, from fifteen rppd units of 25 kOhm with a shorter last unit (365 kOhm, 3.3 uA at 1.2 V, 91 kOhm seen from vcm, which with 1 pF filters it near 1.7 MHz). At 1.08 V and 85 C the idle y pair must fit between the fold's cascode below yp and the mirror's PMOS copy above yn with about 50 mV on each side, at a common mode near 0.56 V within about 20 mV (operating points of the channel, scratch deck, schematic shaper with the front end extracted). The PMOS limit moves with the supply, and the divider follows it, where the earlier reference (an NMOS diode plus 10 uA in 14 kOhm) rose by 100 mV from tt to ss_hot_bcs and pushed yn's copy into triode once the loop was accurate. The y loop settles on vcm. The x loop's inner halves are 18 um wide against the outer 24 um, so x settles 10 to 30 mV below vcm (the difference of two gate voltages, which follows the inversion level), and gm_2's pair, whose gates are on x and drains on y, keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 7.5 um per tail finger against 15 um in the other units, so its higher Vgs leaves it more Vds there. The slow path's pair drains its vcm side into vdd and its `cs` side into the diode, so a high common mode pulls `cs` down, takes current out of the diode and raises `cmc`. The stability bench opens both paths together at `cmc`, between the diode and the loads.
 
 ## Bias
 

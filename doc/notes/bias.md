@@ -32,7 +32,7 @@ Start-up uses a weak PMOS pull-up xs1 (0.3u/20u, gate on vss) on the node kick. 
 
 ## Results
 
-Schematic, from `signoff sim benches/blocks/blocks.toml bias_op` and `signoff sim signoff/obelune.toml startup` at each corner, run while the block was designed, before nb_in's diode became four fingers at 40 uA, the nb_mir line was removed and vcm was lowered to about 0.56 V (the op deck is `benches/blocks/dev_bias_op.sp`; line currents are read by unit copies held at the line's own voltage).
+Schematic, from `signoff sim benches/blocks/blocks.toml bias_op` and `signoff sim signoff/obelune.toml startup` at each corner, run while the block was designed, before nb_in's diode became four fingers at 40 uA, the nb_mir line was removed and vcm became a divider of vdd, so its column is the earlier reference (the op deck is `benches/blocks/dev_bias_op.sp`; line currents are read by unit copies held at the line's own voltage).
 
 | corner | core branch (uA) | nb line (uA) | pb line (uA) | vcm (mV) | vdd - vcm (mV) | block (uA) |
 |---|---|---|---|---|---|---|

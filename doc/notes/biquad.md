@@ -11,7 +11,7 @@ so the zero is tau_z = C_1 / (2 G_2 + g_x). The zero and the damping together se
 | function | connection | instances | ldeg | tail per side (uA) |
 |---|---|---|---|---|
 | gm_f | y to x, inputs crossed | 3, nt = 9 | 51 um | 45 |
-| gm_2 | x to y | 2, 5 um of pair per tail finger | 45.5 um | 30 |
+| gm_2 | x to y | 2, 7.5 um of pair per tail finger | 45.5 um | 30 |
 | gm_q | y to y, inputs crossed | 1, nt = 10 | 49.2 um | 50 |
 
 A fit of the small-signal transfer from the mirror's injection to y (channel operating point, code 3, schematic) gives G_f = 210 uS and G_q' = 88 uS at tt, g_x/(2 G_2) of 0.14 (ff_cold) to 0.25 (ss_hot_bcs), and a damping factor of 0.61 (ff_cold) to 0.79 (ss_hot_bcs). At the chosen codes tau_z is 37 to 41 ns, below 45 ns. The poles are placed a little underdamped to match, because a slightly low zero and a slightly low damping leave tails of opposite sign at 100 ns.
@@ -20,7 +20,7 @@ G_2 is two full units, not one unit with a short resistor, so that it follows G_
 
 Every unit's tails hang on a local line of the pair. obl_cmfb copies its input line (nb_gm for x, nb_cm for y) through a PMOS mirror into a diode of 16u/2u fingers at 5 uA each, which keeps the tails' Vdsat near 0.14 V where the 2u/1u fingers of the bias convention need 0.18 to 0.24 V. obl_buffer does the same for its sinks with 8u/1u fingers. The PMOS loads are fingers of the CMFB diode at 10 uA each, nt/2 fingers a side, so every load carries its own tail.
 
-Each pair has one obl_cmfb with two sense pairs against vcm, 20 uA tails and a diode on `cmc` that the loads copy. The inner halves, on vcm, drain into the diode and form the fast path. The outer halves, on the nodes, drain into `cs` against a PMOS source of their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A pair with split 15 uA tails and 10 kOhm between its sources compares `cs` with vcm and steers up to 30 uA more into the diode. This slow path meets the fast one near 2 MHz and carries the DC gain, so the fast path keeps light degeneration (0.8 kOhm a side) and its margin. vcm is 0.533·vdd from a divider in obl_bias. The y loop settles on vcm. The x loop's inner halves are 12 um wide against 16 um outside, so x settles about 20 mV below vcm and gm_2's pair keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 5 um per tail finger, against 15 um in the other units, for the same reason. The loads on y are 1 um long for output resistance, and those on x stay at 0.5 um for a fast `cmcx`.
+Each pair has one obl_cmfb with two sense pairs against vcm, 20 uA tails and a diode on `cmc` that the loads copy. The inner halves, on vcm, drain into the diode and form the fast path. The outer halves, on the nodes, drain into `cs` against a PMOS source of their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A pair with split 15 uA tails and 10 kOhm between its sources compares `cs` with vcm and steers up to 30 uA more into the diode. This slow path meets the fast one near 2 MHz and carries the DC gain, so the fast path needs only 2.1 kOhm a side, for its range at full-scale swings. vcm is 0.52·vdd from a divider in obl_bias. The y loop settles on vcm. The x loop's inner halves are 16 um wide against 24 um outside, so x settles 10 to 30 mV below vcm and gm_2's pair keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 7.5 um per tail finger, against 15 um in the other units, for the same reason. The loads on y are 1 um long for output resistance, and those on x stay at 0.5 um for a fast `cmcx`.
 
 obl_trimcap places a fixed cap_cmim and switched units of weight 1, 2 and w2 from each node to vss. With w2 = 3.5 the step from code 3 to code 4, where most corners land, is about half a unit. The level sets cunit = 3.2 pF and cfixed = 0.92 pF on x, 0.443 pF and 0.193 pF on y. The nodes' own capacitance (transconductor drains and gates, followers, mirror outputs) is about 3 pF on x (fits of the small-signal transfer at codes 0, 3 and 7), so code 0 keeps about 30% of the capacitance of code 3.
 
@@ -35,7 +35,7 @@ obl_buffer holds two NMOS followers (160u/1u, body on vss) with 100 uA sinks. Le
 | tails, obl_gm | nt fingers of 16u/2u, 5 uA each | Vdsat near 0.14 V, 2 um against the drain dependence of weak inversion |
 | loads, obl_gm | nt/2 fingers of 2·lload/lload | 10 uA a finger, matched to the CMFB diode |
 | tail line, obl_cmfb | 2u/1u copy, 4u/1u PMOS mirror, 2 × 16u/2u diode | 10 uA at the tails' density |
-| sense pairs, obl_cmfb | 16u/1u in four fingers (x inner halves 12u), 20 uA tails, 0.8 kOhm | low Vgs for the tails under the low side of y |
+| sense pairs, obl_cmfb | 24u/1u in four fingers (x inner halves 16u), 20 uA tails, 2.1 kOhm | low Vgs for the tails under the low side of y |
 | CMFB diode | 2 fingers of 6.25·lload/lload | about 38 uA, 10 uA in each load finger, pole of `cmc` above the loop's crossover |
 | slow path, obl_cmfb | 4.9 pF on `cs`, 16u/1u pair, 2 × 15 uA, 10 kOhm | meets the fast path near 2 MHz, 30 uA of range |
 | switches, obl_trimcap | 5u/0.13u a unit | on-resistance puts a unit's corner above 300 MHz |
@@ -66,6 +66,8 @@ Channel figures at code 3 (event bench): full scale 362, 409, 369, 342 and 324 m
 
 ## Design failures and fixes
 
+Figures in this table come from single-bench runs (`signoff sim`) and scratch operating points, with the front end extracted and the shaper as schematic, unless the row names another run.
+
 | failure | cause | fix |
 |---|---|---|
 | tails under the low side of y 26 to 108 mV in triode, buffer sink 26 to 118 mV | 2u/1u tail fingers need 0.18 to 0.24 V of Vdsat, y rests 90 to 150 mV below its common mode, and vcm reached 0.76 V at ss_hot_bcs | tails and sinks on local lines at a quarter of the density, wider pairs and followers, vcm lowered by 0.1 V, y reference raised about 40 mV by the sense resistors |
@@ -81,8 +83,10 @@ Channel figures at code 3 (event bench): full scale 362, 409, 369, 342 and 324 m
 | with the accurate loop, yn's copy 14 mV from triode and the loop's range exhausted at ss_hot_bcs | vcm, an NMOS diode plus 10 uA in 14 kOhm, rose by 100 mV from tt to ss_hot_bcs | vcm from a divider of vdd, which follows the PMOS limit |
 | vcm from two stacked weak-inversion diodes left yp's cascode 104 mV in triode at ff, 85 C, 1.08 V | the stack fell by 130 mV from tt to that corner, while the fold's `vcn` rises there | divider of vdd |
 | slow path stuck at a rail at ff_cold (y 0.2 V high) and at ss_hot_bcs | one NMOS device on `cs` set the extra current through its threshold, which the narrow range of `cs` could not cover | a pair that compares `cs` with vcm |
-| CMFB tails 2 mV below Vdsat at ss_hot_bcs | 8u sense devices, and offsets made by unequal resistors with a DC drop | 16u sense devices, offsets by the inner halves' width, 0.8 kOhm |
-| full scale 283 mV at ff, 85 C, 1.08 V at the chosen code (trim bench) | gm_2's pair, gates on x and drains on y, near triode under the low side of y | x 20 mV below vcm, gm_2's pair at 5 um a tail finger |
+| common modes 10 to 27 mV below their aim at the hot corners | the slow path's source matched the tails' diode, while the tails carry 2 to 7% more at their larger Vds | source 6% above two units of the diode |
+| CMFB margin 56.8 deg at ff_cold with 0.8 kOhm in the sense pairs | the fast path's crossover rose with the sense pairs' gm | 2.1 kOhm, 59.2 deg |
+| CMFB tails 2 mV below Vdsat at ss_hot_bcs | 8u sense devices, and offsets made by unequal resistors with a DC drop | wider sense devices (24u), offsets by the inner halves' width |
+| full scale 283 mV at ff, 85 C, 1.08 V at the chosen code (trim bench) | gm_2's pair, gates on x and drains on y, near triode under the low side of y | x 10 to 30 mV below vcm, gm_2's pair at 7.5 um a tail finger |
 | full scale 450.0 mV at ss_cold after that fix | the gain's spread over the corners is 1.47 against the window's 1.5 | gm_q's rppd 49.2 um, 2.5% more damping |
 
 ## Later change: gm_f tails
