@@ -1,0 +1,273 @@
+"""Parameters of the Verilog-A channel model from block simulations.
+
+Every function takes arrays from the block runs and returns numbers in SI
+units. Small-signal quantities follow the design description: per node of a
+differential pair, with G the current into each output node per volt of
+differential input.
+"""
+
+import numpy as np
+from scipy import optimize
+
+
+class FitError(ValueError):
+    """Data that a fit cannot use, or a fit that did not converge."""
+
+
+def _band(f, band):
+    low, high = band
+    mask = (f >= low) & (f <= high)
+    if np.count_nonzero(mask) < 3:
+        raise FitError(f"fewer than three points between {low:g} and {high:g} Hz")
+    return mask
+
+
+def _finite(*arrays):
+    for array in arrays:
+        if not np.all(np.isfinite(array)):
+            raise FitError("non-finite value in the data")
+
+
+def zin_model(f, r0, r1, l1):
+    s = 2j * np.pi * np.asarray(f)
+    return r0 + r1 * s * l1 / (r1 + s * l1)
+
+
+def fit_zin(f, z, band=(1e6, 100e6)):
+    """r0 in series with r1 parallel to l1, fitted to the complex impedance."""
+    f, z = np.asarray(f), np.asarray(z)
+    _finite(f, z)
+    mask = _band(f, band)
+    f, z = f[mask], z[mask]
+
+    def residual(p):
+        r0, r1, l1 = np.exp(p)
+        error = (zin_model(f, r0, r1, l1) - z) / np.abs(z)
+        return np.concatenate([error.real, error.imag])
+
+    guess = np.log([max(abs(z[0]), 0.1), max(abs(z[-1]) - abs(z[0]), 1.0), 1e-7])
+    result = optimize.least_squares(residual, guess, method="lm", max_nfev=2000)
+    if not result.success:
+        raise FitError(f"input impedance fit: {result.message}")
+    r0, r1, l1 = np.exp(result.x)
+    return {"r0": r0, "r1": r1, "l1": l1, "zin_err": float(np.max(np.abs(residual(result.x))))}
+
+
+def mirror_model(f, k, f0, q, tauz):
+    s = 2j * np.pi * np.asarray(f)
+    w0 = 2 * np.pi * f0
+    return k * (1 + s * tauz) / (1 + s / (q * w0) + (s / w0) ** 2)
+
+
+def fit_mirror(f, h, low=(1e5, 1e6), band=(1e6, 60e6)):
+    """k from the low band, then f0, q and tauz of the mirror's response in band."""
+    f, h = np.asarray(f), np.asarray(h)
+    _finite(f, h)
+    k = float(np.median(np.real(h[_band(f, low)])))
+    if not k > 0:
+        raise FitError(f"mirror gain {k:g} is not positive")
+    mask = _band(f, band)
+    f, h = f[mask], h[mask]
+
+    def residual(p):
+        f0, q, tauz = np.exp(p[0]), np.exp(p[1]), p[2] * 1e-9
+        error = (mirror_model(f, k, f0, q, tauz) - h) / np.abs(h)
+        return np.concatenate([error.real, error.imag])
+
+    result = optimize.least_squares(residual, [np.log(100e6), np.log(0.7), 0.5], method="lm", max_nfev=4000)
+    if not result.success:
+        raise FitError(f"mirror fit: {result.message}")
+    f0, q, tauz = np.exp(result.x[0]), np.exp(result.x[1]), result.x[2] * 1e-9
+    if tauz < 0:
+        raise FitError(f"mirror fit gives a zero in the right half-plane, tauz = {tauz:g}")
+    return {"k": k, "f0": f0, "q": q, "tauz": tauz, "mirror_err": float(np.max(np.abs(residual(result.x))))}
+
+
+def shaper_admittance(vx_ix, vy_ix, vx_iy, vy_iy):
+    """The shaper's 2x2 admittance matrix at each frequency.
+
+    The inputs are the differential voltages of x and y for a unit test
+    current into x and into y. Their matrix is the impedance matrix, and its
+    inverse holds [[C1 s/2 + gx/2, Gf], [-G2, C2 s/2 + Gq']].
+    """
+    z = np.empty((len(vx_ix), 2, 2), dtype=complex)
+    z[:, 0, 0], z[:, 1, 0] = vx_ix, vy_ix
+    z[:, 0, 1], z[:, 1, 1] = vx_iy, vy_iy
+    _finite(z)
+    try:
+        return np.linalg.inv(z)
+    except np.linalg.LinAlgError as error:
+        raise FitError(f"singular shaper impedance matrix: {error}") from None
+
+
+def bank(f, c, r):
+    """Admittance of a capacitor c behind a series resistance r."""
+    s = 2j * np.pi * np.asarray(f)
+    return s * c / (1 + s * r * c)
+
+
+def fit_shaper(f, y, gq, band=(1e6, 30e6)):
+    """Shaper parameters from its admittance matrix over the band.
+
+    M11 = gx/2 + Y(C1, r1)/2, with Y a capacitor behind its switches'
+    resistance; M22 = gy/2 + gq/(1 + s tq) + s C2/2, with gq the damping
+    transconductor's own (from its unit) and tq its pole; M12 = Gf + s cf and
+    M21 = -(G2 + s c2x), the couplings through the pairs' gate-drain
+    capacitance.
+    """
+    f = np.asarray(f)
+    mask = _band(f, band)
+    f = f[mask]
+    w = 2 * np.pi * f
+    s = 1j * w
+    y = y[mask]
+
+    def fitted(model, values, guess, bounds):
+        def residual(p):
+            error = (model(p) - values) / np.abs(values)
+            return np.concatenate([error.real, error.imag])
+
+        result = optimize.least_squares(residual, guess, bounds=bounds)
+        if not result.success:
+            raise FitError(f"shaper fit: {result.message}")
+        return result.x, float(np.max(np.abs(residual(result.x))))
+
+    m11 = y[:, 0, 0]
+    (half_gx, c1, r1), error_x = fitted(
+        lambda p: p[0] * 1e-6 + bank(f, p[1] * 1e-12, p[2]) / 2,
+        m11,
+        [np.median(m11.real) * 1e6, np.median(2 * m11.imag / w) * 1e12, 10.0],
+        ([-np.inf, 0, 0], [np.inf, np.inf, 1e4]),
+    )
+    m22 = y[:, 1, 1]
+    (half_gy, c2, tq), error_y = fitted(
+        lambda p: p[0] * 1e-6 + gq / (1 + s * p[2] * 1e-9) + s * p[1] * 1e-12 / 2,
+        m22,
+        [np.median(m22.real - gq) * 1e6, np.median(2 * m22.imag / w) * 1e12, 0.5],
+        ([-np.inf, 0, 0], [np.inf, np.inf, 20]),
+    )
+
+    def coupling(values):
+        basis = np.column_stack([np.ones_like(w), 1j * w])
+        solution, *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]), np.concatenate([values.real, values.imag]), rcond=None)
+        error = np.abs(basis @ solution - values) / np.abs(values)
+        return solution[0], solution[1], float(np.max(error))
+
+    gf, cf, error_f = coupling(y[:, 0, 1])
+    g2, c2x, error_2 = coupling(-y[:, 1, 0])
+    fit = {
+        "c1": c1 * 1e-12, "r1c": r1, "gx": 2 * half_gx * 1e-6, "gf": gf, "cf": cf, "g2": g2, "c2x": c2x,
+        "c2": c2 * 1e-12, "gy": 2 * half_gy * 1e-6, "tq": tq * 1e-9,
+    }
+    for name in ("c1", "c2", "gf", "g2"):
+        if fit[name] <= 0:
+            raise FitError(f"shaper fit gives {name} = {fit[name]:g}")
+    fit["shaper_spread"] = max(error_x, error_y, error_f, error_2)
+    return fit
+
+
+def limit(v, g, vlim):
+    """Per-node current of a transconductor, g v (1 + (v/vlim)^4)^(-1/4).
+
+    Flat near zero and bending sharply near vlim, as a degenerated pair does.
+    """
+    v = np.asarray(v)
+    return g * v * (1 + (v / vlim) ** 4) ** -0.25
+
+
+def slope_at(v0, vlim):
+    """Incremental conductance of limit() at v0, relative to g."""
+    return (1 + (v0 / vlim) ** 4) ** -1.25
+
+
+def fit_unit(v, i, span=0.45, bounds=(0.15, 5.0)):
+    """G and vlim of one transconductor, i = limit(v, G, vlim), over |v| < span."""
+    v, i = np.asarray(v), np.asarray(i)
+    _finite(v, i)
+    keep = np.abs(v) <= span
+    if np.count_nonzero(keep) < 5:
+        raise FitError("too few points for a transconductor")
+    v, i = v[keep], i[keep]
+    slope = np.polyfit(v[np.abs(v) < 0.1], i[np.abs(v) < 0.1], 1)[0]
+    if not slope > 0:
+        raise FitError(f"transconductor slope {slope:g} is not positive")
+
+    def residual(p):
+        return (limit(v, p[0] * 1e-6, np.exp(p[1])) - i) / np.max(np.abs(i))
+
+    low, high = np.log(bounds[0]), np.log(bounds[1])
+    result = optimize.least_squares(residual, [slope * 1e6, np.log(1.0)], bounds=([0, low], [np.inf, high]))
+    if not result.success:
+        raise FitError(f"transconductor fit: {result.message}")
+    return result.x[0] * 1e-6, float(np.exp(result.x[1])), float(np.max(np.abs(residual(result.x))))
+
+
+def knee(v, g0, a, b, vk):
+    """Conductance of a node whose devices near triode on either side."""
+    v = np.asarray(v)
+    return g0 + a * np.exp(v / vk) + b * np.exp(-v / vk)
+
+
+def knee_current(v, g0, a, b, vk):
+    """Current of knee(), zero at v = 0."""
+    v = np.asarray(v)
+    return g0 * v + a * vk * (np.exp(v / vk) - 1) - b * vk * (np.exp(-v / vk) - 1)
+
+
+def fit_knee(v, g, scales=(0.04, 0.06, 0.08, 0.1, 0.14, 0.2, 0.3)):
+    """g0, a, b and vk of knee() from conductances g at voltages v.
+
+    a and b are held non-negative, and the knee voltage is the best of a few
+    scales, so that a handful of points gives a well-behaved curve.
+    """
+    v, g = np.asarray(v, dtype=float), np.asarray(g, dtype=float)
+    _finite(v, g)
+    if len(v) < 4:
+        raise FitError("too few points for a node conductance")
+    best = None
+    for vk in scales:
+        basis = np.column_stack([np.ones_like(v), np.exp(v / vk), np.exp(-v / vk)])
+        shift = g.min()
+        coefficients, _ = optimize.nnls(basis, g - shift + 1e-12)
+        g0 = coefficients[0] + shift
+        error = float(np.max(np.abs(basis @ coefficients + shift - g)))
+        if best is None or error < best[-1]:
+            best = (g0, coefficients[1], coefficients[2], vk, error)
+    g0, a, b, vk, error = best
+    return {"g0": g0, "a": a, "b": b, "vk": vk, "knee_err": error}
+
+
+def idle_currents(p, vx0, vy0):
+    """Static currents ix0, iy0 that place the model's idle point at vx0, vy0."""
+    ix0 = knee_current(vx0, p["gx0"], p["gxa"], p["gxb"], p["vkx"]) / 2 + limit(vy0, p["gf"], p["vf"])
+    iy0 = (
+        knee_current(vy0, p["gy0"], p["gya"], p["gyb"], p["vky"]) / 2
+        + limit(vy0, p["gq"], p["vq"])
+        - limit(vx0, p["g2"], p["v2"])
+    )
+    return float(ix0), float(iy0)
+
+
+def fit_buffer(vd, vod):
+    """a1 and a3 of vod = a1 vd + a3 vd^3, least squares."""
+    vd, vod = np.asarray(vd), np.asarray(vod)
+    _finite(vd, vod)
+    if len(vd) < 3:
+        raise FitError("too few buffer points")
+    basis = np.column_stack([vd, vd ** 3])
+    (a1, a3), *_ = np.linalg.lstsq(basis, vod, rcond=None)
+    error = float(np.max(np.abs(basis @ [a1, a3] - vod)))
+    return {"a1": float(a1), "a3": float(a3), "buffer_err": error}
+
+
+def trim_weights(c_by_code):
+    """Base and bit weights from the capacitance at codes 0, 1, 2 and 4."""
+    for code in (0, 1, 2, 4):
+        if code not in c_by_code:
+            raise FitError(f"no capacitance for code {code}")
+    base = c_by_code[0]
+    return base, [c_by_code[1] - base, c_by_code[2] - base, c_by_code[4] - base]
+
+
+def code_capacitance(base, bits, code):
+    return base + sum(weight for index, weight in enumerate(bits) if code >> index & 1)
