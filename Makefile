@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png
+.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png model
 
 all: test
 
@@ -29,7 +29,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit layout signoff
+test: unit layout model signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 CROSSINGS := ss_cold_bcs ff_cold_wcs ff_hot_wcs ff_hot_low ss_cold_high
@@ -40,6 +40,13 @@ crossings: layout
 	  done; \
 	  signoff sim benches/blocks/blocks.toml bias_op --corner $$corner || exit 1; \
 	done
+
+# the channel's verilog-a model, compiled by openvaf for ngspice's osdi
+model: build/model/obl_channel.osdi
+
+build/model/obl_channel.osdi: model/obl_channel.va
+	mkdir -p build/model
+	openvaf model/obl_channel.va -o $@
 
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:

@@ -73,7 +73,15 @@ def model_setup(env, code, params):
     return "\n".join(lines) + "\n"
 
 
+def declared_parameters():
+    text = (ROOT / "model" / "obl_channel.va").read_text()
+    return {line.split()[2] for line in text.splitlines() if line.strip().startswith("parameter real")}
+
+
 def model_card(params):
+    unknown = set(params) - declared_parameters()
+    if unknown:
+        raise BenchError(f"not parameters of the model: {', '.join(sorted(unknown))}")
     fields = " ".join(f"{name}={value:.9g}" for name, value in params.items())
     return f".model obl_model obl_channel {fields}\n"
 
@@ -254,22 +262,24 @@ def channel_event(env, work, code):
     return event_figures(folder), seconds
 
 
+SCALES = {
+    "vin0": ("vin0_mv", 1e3), "r0": ("r0_ohm", 1), "r1": ("r1_ohm", 1), "l1": ("l1_nh", 1e9),
+    "kx": ("kx", 1), "ky": ("ky", 1), "f0": ("f0_mhz", 1e-6), "q": ("q", 1), "tauz": ("tauz_ns", 1e9),
+    "c1": ("c1_pf", 1e12), "c1b0": ("c1b0_pf", 1e12), "c1b1": ("c1b1_pf", 1e12), "c1b2": ("c1b2_pf", 1e12),
+    "c2": ("c2_pf", 1e12), "c2b0": ("c2b0_pf", 1e12), "c2b1": ("c2b1_pf", 1e12), "c2b2": ("c2b2_pf", 1e12),
+    "gf": ("gf_us", 1e6), "vf": ("vf_v", 1), "g2": ("g2_us", 1e6), "v2": ("v2_v", 1),
+    "gq": ("gq_us", 1e6), "vq": ("vq_v", 1),
+    "gx0": ("gx0_us", 1e6), "gxa": ("gxa_us", 1e6), "gxb": ("gxb_us", 1e6), "vkx": ("vkx_v", 1),
+    "gy0": ("gy0_us", 1e6), "gya": ("gya_us", 1e6), "gyb": ("gyb_us", 1e6), "vky": ("vky_v", 1),
+    "ax": ("ax_us_per_ua", 1), "ay": ("ay_us_per_ua", 1),
+    "r1c": ("r1c_ohm", 1), "tq": ("tq_ns", 1e9), "cf": ("cf_ff", 1e15), "c2x": ("c2x_ff", 1e15),
+    "ix0": ("ix0_ua", 1e6), "iy0": ("iy0_ua", 1e6), "a1": ("a1", 1), "vocm": ("vocm_mv", 1e3),
+    "rout": ("rout_ohm", 1), "idd": ("idd_ua", 1e6),
+}
+
+
 def printed(params, quality):
-    scales = {
-        "vin0": ("vin0_mv", 1e3), "r0": ("r0_ohm", 1), "r1": ("r1_ohm", 1), "l1": ("l1_nh", 1e9),
-        "kx": ("kx", 1), "ky": ("ky", 1), "f0": ("f0_mhz", 1e-6), "q": ("q", 1), "tauz": ("tauz_ns", 1e9),
-        "c1": ("c1_pf", 1e12), "c1b0": ("c1b0_pf", 1e12), "c1b1": ("c1b1_pf", 1e12), "c1b2": ("c1b2_pf", 1e12),
-        "c2": ("c2_pf", 1e12), "c2b0": ("c2b0_pf", 1e12), "c2b1": ("c2b1_pf", 1e12), "c2b2": ("c2b2_pf", 1e12),
-        "gf": ("gf_us", 1e6), "vf": ("vf_v", 1), "g2": ("g2_us", 1e6), "v2": ("v2_v", 1),
-        "gq": ("gq_us", 1e6), "vq": ("vq_v", 1),
-        "gx0": ("gx0_us", 1e6), "gxa": ("gxa_us", 1e6), "gxb": ("gxb_us", 1e6), "vkx": ("vkx_v", 1),
-        "gy0": ("gy0_us", 1e6), "gya": ("gya_us", 1e6), "gyb": ("gyb_us", 1e6), "vky": ("vky_v", 1),
-        "ax": ("ax_us_per_ua", 1), "ay": ("ay_us_per_ua", 1),
-        "r1c": ("r1c_ohm", 1), "tq": ("tq_ns", 1e9), "cf": ("cf_ff", 1e15), "c2x": ("c2x_ff", 1e15),
-        "ix0": ("ix0_ua", 1e6), "iy0": ("iy0_ua", 1e6), "a1": ("a1", 1), "vocm": ("vocm_mv", 1e3),
-        "rout": ("rout_ohm", 1), "idd": ("idd_ua", 1e6),
-    }
-    figures = {label: params[name] * scale for name, (label, scale) in scales.items()}
+    figures = {label: params[name] * scale for name, (label, scale) in SCALES.items()}
     figures["zin_fit_err_pct"] = quality["zin_fit_err"] * 100
     figures["mirror_fit_err_pct"] = quality["mirror_fit_err"] * 100
     figures["shaper_spread_pct"] = quality["shaper_spread"] * 100

@@ -227,12 +227,12 @@ def fit_knee(v, g, scales=(0.04, 0.06, 0.08, 0.1, 0.14, 0.2, 0.3)):
     best = None
     for vk in scales:
         basis = np.column_stack([np.ones_like(v), np.exp(v / vk), np.exp(-v / vk)])
-        shift = g.min()
-        coefficients, _ = optimize.nnls(basis, g - shift + 1e-12)
-        g0 = coefficients[0] + shift
-        error = float(np.max(np.abs(basis @ coefficients + shift - g)))
+        scale = np.max(np.abs(g))
+        result = optimize.lsq_linear(basis, g / scale, bounds=([-np.inf, 0, 0], [np.inf, np.inf, np.inf]), tol=1e-14)
+        coefficients = result.x * scale
+        error = float(np.max(np.abs(basis @ coefficients - g)))
         if best is None or error < best[-1]:
-            best = (g0, coefficients[1], coefficients[2], vk, error)
+            best = (coefficients[0], coefficients[1], coefficients[2], vk, error)
     g0, a, b, vk, error = best
     return {"g0": g0, "a": a, "b": b, "vk": vk, "knee_err": error}
 

@@ -171,3 +171,34 @@ def test_every_channel_bench_checks_its_bias():
         text = deck.read_text()
         if "obl_channel" in text or "probed_channel" in text:
             assert "bias_ok" in text or "code_ok" in text, f"{deck.name} has no bias check"
+
+
+def instance_parameters(text, start=None, end=None):
+    """(cell, sorted parameters) of every instance of a cell between two markers."""
+    if start is not None:
+        text = text.split(start, 1)[1]
+    if end is not None:
+        text = text.split(end, 1)[0]
+    found = Counter()
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x"):
+            cell = next((word for word in words[1:] if "=" not in word and (word.startswith("obl_") or word == "cparasitic")), None)
+            if cell:
+                found[(cell, tuple(sorted(word for word in words if "=" in word)))] += 1
+    return found
+
+
+def test_model_blocks_channel_is_the_channel_level():
+    bench = (ROOT / "benches" / "model" / "blocks.sp").read_text()
+    level = (ROOT / "levels" / "obl_channel.sp").read_text()
+    assert instance_parameters(bench, "* channel of levels", "* differential test currents") == instance_parameters(level)
+
+
+def test_model_blocks_units_and_capacitors_are_the_shapers():
+    bench = (ROOT / "benches" / "model" / "blocks.sp").read_text()
+    shaper = instance_parameters((ROOT / "levels" / "obl_biquad.sp").read_text())
+    units = instance_parameters(bench, "* one transconductor of each kind alone", "* trim capacitors alone")
+    capacitors = instance_parameters(bench, "* trim capacitors alone", ".control")
+    assert set(units) == {key for key in shaper if key[0] == "obl_gm"}
+    assert set(capacitors) == {key for key in shaper if key[0] == "obl_trimcap"}
