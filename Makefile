@@ -45,6 +45,15 @@ crossings: layout
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
+# noise spectrum and equivalent noise charge at ss_hot into doc/records, outside ci
+# The generator runs after a failed simulation too, so that the record says it failed.
+NOISE_RUN := build/signoff/records.sim.noise_spectrum/spec/noise_spectrum/ss_hot
+.PHONY: records-noise
+records-noise: layout
+	signoff sim benches/records/records.toml noise_spectrum --corner ss_hot --samples 0; \
+	$(PYTHON) -m obelune.record_noise write --run $(NOISE_RUN) --corner ss_hot \
+	  --image doc/img/noise_ss_hot.png --sim-status $$?
+
 # drawn front end into build/gds, with the kit's pcells
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/frontend.py
