@@ -18,8 +18,12 @@ from obelune import wave
 RUNS = Path("build/signoff/obelune/spec")
 OUT = Path("doc/img")
 
-
 T_EVENT = 15e-6
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_bcs")
+
+# 600 x 400 pixels
+SIZE = (6.67, 4.44)
+DPI = 90
 
 
 def load(path, *names):
@@ -30,36 +34,37 @@ def load(path, *names):
 def event():
     t, (vout, iin) = load(RUNS / "event/tt/event.txt", "vout", "iin")
     window = (t > T_EVENT - 50e-9) & (t < T_EVENT + 300e-9)
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot((t[window] - T_EVENT) * 1e9, vout[window] * 1e3, label="outp - outn")
+    figure, axis = plt.subplots(figsize=SIZE)
+    output = axis.plot((t[window] - T_EVENT) * 1e9, vout[window] * 1e3, label="outp - outn")
     axis.set_xlabel("time after the event (ns)")
     axis.set_ylabel("output (mV)")
     current = axis.twinx()
-    current.plot((t[window] - T_EVENT) * 1e9, iin[window] * 1e6, color="tab:orange", label="current into in")
+    pin = current.plot((t[window] - T_EVENT) * 1e9, iin[window] * 1e6, color="tab:orange", label="current into in")
     current.set_ylabel("input current (uA)")
     axis.set_title("4 pC SiPM event, tt, code 3 (front end extracted)")
-    figure.legend(loc="upper right", fontsize=8)
+    axis.legend(handles=output + pin, loc="upper right", fontsize=8)
     figure.tight_layout()
-    figure.savefig(OUT / "event_tt.png", dpi=90)
+    figure.savefig(OUT / "event_tt.png", dpi=DPI)
 
 
 def trim():
-    figure, axis = plt.subplots(figsize=(6, 3.2))
+    figure, axis = plt.subplots(figsize=SIZE)
     for code in range(8):
         t, (vout,) = load(RUNS / f"trim/tt/trim_code{code}.txt", "vout")
-        window = (t > 0.19e-6) & (t < 0.3e-6)
+        window = (t > 0.19e-6) & (t < 0.32e-6)
         base = np.mean(vout[(t > 0.15e-6) & (t < 0.2e-6)])
         axis.plot((t[window] - 0.2e-6) * 1e9, (vout[window] - base) * 1e3, label=f"code {code}")
     axis.set_xlabel("time after the event (ns)")
     axis.set_ylabel("output above baseline (mV)")
     axis.set_title("peaking-time trim, tt (front end extracted)")
+    axis.axvline(100, color="grey", linewidth=0.5)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(OUT / "trim_tt.png", dpi=90)
+    figure.savefig(OUT / "trim_tt.png", dpi=DPI)
 
 
 def loop():
-    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for name, label in (("loop_input", "SiPM source"), ("loop_input_c100p", "100 pF source")):
         f, (value,) = load(RUNS / f"stability/tt/{name}.txt", "t")
         gain.semilogx(f, 20 * np.log10(np.abs(value)), label=label)
@@ -71,12 +76,42 @@ def loop():
     gain.set_title("input regulation loop, tt (front end extracted)")
     gain.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(OUT / "loop_tt.png", dpi=90)
+    figure.savefig(OUT / "loop_tt.png", dpi=DPI)
+
+
+def loop_corners():
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for corner in CORNERS:
+        f, (value,) = load(RUNS / f"stability/{corner}/loop_input.txt", "t")
+        gain.semilogx(f, 20 * np.log10(np.abs(value)), label=corner)
+        phase.semilogx(f, np.degrees(np.unwrap(np.angle(value))), label=corner)
+    gain.axhline(0, color="grey", linewidth=0.5)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    gain.set_title("input regulation loop, SiPM source (front end extracted)")
+    gain.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(OUT / "loop_corners.png", dpi=DPI)
+
+
+def powerup():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        t, (vout,) = load(RUNS / f"event/{corner}/event.txt", "vout")
+        window = t < T_EVENT
+        axis.plot(t[window] * 1e6, vout[window] * 1e3, label=corner)
+    axis.set_xlabel("time after the start of the supply ramp (us)")
+    axis.set_ylabel("outp - outn (mV)")
+    axis.set_title("power-up, code 3 (front end extracted)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "powerup.png", dpi=DPI)
 
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    for plot in (event, trim, loop):
+    for plot in (event, trim, loop, loop_corners, powerup):
         plot()
     return 0
 
