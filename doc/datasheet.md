@@ -1,0 +1,377 @@
+# Obelune datasheet
+
+Obelune is a charge-readout channel for one SiPM of a PET detector, on IHP SG13G2 with 1.2 V sg13_lv devices, rppd resistors and cap_cmim capacitors only. The anode current enters a regulated common-gate (RCG) stage that holds the input near 0.31 V at a low impedance. A current mirror with k = 0.75 copies the stage's drain current into a fully differential gm-C biquad. The biquad's zero cancels the sensor's 45 ns recovery pole, so a SiPM event leaves the channel as a unipolar semi-Gaussian pulse that peaks about 20 ns after it starts. Two NMOS source followers drive the pulse off the block. A 3-bit code on static pins trims the peaking time, and a beta multiplier with a start-up circuit biases the blocks.
+
+```
+ SiPM   in    +-----------+ drain +------------+ x, y +--------------+ y  +------------+
+ anode --o----| obl_rcg + |------>| obl_mirror |----->|  obl_biquad  |--->| obl_buffer |--> outp, outn
+              | obl_regamp|       | k = 0.75   |      | gm-C, trim   |    | NMOS SF x2 |
+              +-----------+       +------------+      +--------------+    +------------+
+                    ^                   ^                    ^                  ^
+                    +-------------------+---- obl_bias ------+------------------+
+```
+
+The circuit is described in "Obelune design" (`doc/design.md`), and each block in a design note under `doc/notes/`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| in | input | SiPM anode, current into the pin, held near 0.31 V (296 to 355 mV over the sign-off corners) |
+| outp, outn | output | differential pulse from a negative idle level (baseline), NMOS source followers with 100 uA sinks, 2 pF load each |
+| trim0, trim1, trim2 | input | peaking-time code (trim2 is the most significant bit), static CMOS levels of vss and vdd, code 3 untrimmed |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+
+A trim pin drives only the gates of the capacitor switches in the two obl_trimcap banks, so it draws no static current. The channel has no logic. The trim pins are static levels that select capacitors, so there is no logic bench and no digital flow.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply vdd | 1.08 to 1.32 V |
+| temperature | -20 to 85 C |
+| load on outp and on outn | 2 pF to vss each |
+| trim pins | static levels at vss or vdd, set before the channel is used |
+| sensor | the SiPM equivalent circuit below, cathode held Vbd + Vov above the settled input |
+| full-scale event | 4 pC |
+
+The channel is specified with a SiPM model built as the equivalent circuit with Nf fired pixels of the thesis chapter on SiPM readout electronics (Section 3, Figure 3.4). The model is a testbench fixture with ideal elements and a switch that closes for 1.5 ns. It is no part of the IP.
+
+| sensor parameter | value |
+|---|---|
+| pixels N | 3600 |
+| diode capacitance Cd, per pixel | 25 fF |
+| quench capacitance Cq, per pixel | 0.1 fF |
+| grid, pad and trace capacitance Cs | 10 pF |
+| quench resistance Rq, per pixel | 1.79 MOhm |
+| diode series resistance Rd, per pixel | 10 kOhm |
+| breakdown Vbd, overvoltage Vov | 25 V, 3.0 V |
+| charge per fired pixel, Vov(Cd + Cq) | 75.3 fC |
+| fired pixels for 4 pC | 53.1 |
+
+## Electrical characteristics
+
+The corners are those of the sign-off. tt, ss_cold, ss_hot and ff_cold are the specification's corners, and ss_hot_bcs is added by the project.
+
+| corner | process | vdd (V) | temperature (C) | passives |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_cold | ss | 1.08 | -20 | wcs |
+| ss_hot | ss | 1.08 | 85 | wcs |
+| ff_cold | ff | 1.32 | -20 | bcs |
+| ss_hot_bcs | ss | 1.08 | 85 | bcs |
+
+The figures in this section come from the sign-off run of e8bb7e4 (`.ci/run` on a clean clone), unless the row says otherwise. In that run obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts with capacitance only, and obl_bias, the shaper and the buffer from their schematics with estimated wire loads. This view is written "extracted front end" below. The sign-off's table labels such runs "schematic". The bench column names the testbench whose run folder gives the figure. Limits without parentheses are the specification's rows, and limits in parentheses are rows that the project added. Figures at code 3 are untrimmed, and "chosen code" is the code that the trim search picks at that corner.
+
+### Input
+
+| parameter | bench | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| largest \|Zin\|, 1 kHz to 30 MHz, sensor attached (Ohm) | zin | | 30 | 18.8 | 25.6 | 29.1 | 12.3 | 22.6 |
+| \|Zin\| at 1 kHz (Ohm) | zin | | | 7.8 | 8.7 | 11.3 | 5.7 | 10.2 |
+| input voltage, idle (mV) | zin | | | 309.6 | 354.8 | 319.6 | 295.7 | 337.4 |
+| peak input current, 4 pC event (uA) | event | | 150 | 92.6 | 88.9 | 89.5 | 94.6 | 90.2 |
+| peak input current, two 4 pC events 50 ns apart (uA) | event | | | 120.4 | 114.6 | 117.4 | 123.0 | 118.8 |
+| charge into `in`, 4 pC event (pC) | event | | | 4.089 | 4.090 | 4.089 | 4.089 | 4.089 |
+
+The sensor delivers 4.089 pC for a nominal 4 pC because Rq conducts during the 1.5 ns closure, which the charge formula leaves out.
+
+### Transfer and output
+
+| parameter | bench | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| full-scale output, 4 pC, code 3 (mV) | event | 300 | 450 | 361.6 | 409.2 | 369.1 | 342.3 | 323.8 |
+| full-scale output, 4 pC, chosen code (mV) | trim | (300) | (450) | 361.1 | 439.9 | 393.2 | 334.3 | 315.6 |
+| linearity, 0.25 to 4 pC, chosen code (% of 300 mV) | linearity | | 1 | | 0.94 | | | |
+| full-scale output of the linearity run (mV) | linearity | 300 | | | 440.8 | | | |
+| gain of the line fit (mV/pC) | linearity | | | | 110.1 | | | |
+| output 100 ns after the event, chosen code (% of peak) | trim | (-3) | (3) | -1.96 | -1.38 | 0.78 | 0.84 | 0.97 |
+| output 100 ns after the event, code 3 (% of peak) | event | | | -1.93 | -8.31 | -4.20 | 3.63 | 3.26 |
+| second of two events 100 ns apart, from the first one's baseline, code 3 (mV) | event | | | 364.9 | 388.5 | 356.4 | 355.6 | 335.5 |
+| idle output outp - outn, the baseline (mV) | event | (-320) | (-80) | -143.8 | -140.2 | -172.7 | -122.3 | -193.9 |
+| idle output common mode (mV) | event | | | 342.0 | 249.7 | 283.1 | 405.3 | 270.0 |
+| swing of yp - yn, 4 pC, code 3 (mV) | event | | | 420.8 | 475.6 | 437.4 | 392.3 | 384.6 |
+| follower gain, output over y swing | event | | | 0.859 | 0.861 | 0.844 | 0.873 | 0.842 |
+
+Twenty fixed-seed mismatch samples at tt (event and trim benches, extracted front end) give the following. Every sample chose code 3.
+
+| parameter | bench | min | max | least | greatest | spread |
+|---|---|---|---|---|---|---|
+| full-scale output, 4 pC, code 3 (mV) | event | 300 | 450 | 356.3 | 370.9 | sigma 3.9 |
+| full-scale output, chosen code (mV) | trim | | | 355.8 | 370.3 | |
+| baseline (mV) | event | (-320) | (-80) | -163.7 | -129.6 | sigma 10.3, at most (40) |
+| output 100 ns after the event, chosen code (% of peak) | trim | | | -2.82 | -1.34 | |
+
+### Peaking time
+
+| parameter | bench | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| peaking time, chosen code (ns) | trim | 18 | 22 | 20.82 | 21.29 | 21.31 | 19.22 | 19.99 |
+| chosen code | trim | | | 3 | 2 | 2 | 4 | 4 |
+| peaking time, code 3, untrimmed (ns) | trim | | | 20.82 | 24.10 | 24.17 | 17.88 | 18.89 |
+| trim span down, code 0 against code 3 (%) | trim | 35 | | 40.2 | 37.3 | 39.1 | 41.0 | 36.2 |
+| trim span up, code 7 against code 3 (%) | trim | 35 | | 43.6 | 43.3 | 40.0 | 45.0 | 41.9 |
+
+The untrimmed peaking time spreads from 17.88 ns (ff_cold) to 24.17 ns (ss_hot) over the corners. Over 20 mismatch samples at tt the trimmed peaking time lies at 20.55 to 21.21 ns (sigma 0.15 ns) against the project's row of 18 to 22 ns.
+
+### Stability
+
+| parameter | bench | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| regulation loop phase margin, SiPM source (deg) | stability | 55 | | 64.1 | 66.3 | 69.6 | 60.1 | 72.4 |
+| its crossover (MHz) | stability | | | 324 | 266 | 261 | 398 | 298 |
+| regulation loop phase margin, 100 pF source (deg) | stability | | | 59.6 | 59.4 | 62.9 | 56.8 | 57.8 |
+| its crossover (MHz) | stability | | | 53.6 | 44.5 | 41.0 | 68.3 | 46.2 |
+| regulation loop gain at 10 kHz | stability | | | 21.7 | 23.7 | 18.0 | 24.3 | 16.6 |
+| mirror input loop phase margin (deg) | stability | (55) | | 60.3 | 60.8 | 64.0 | 58.4 | 60.3 |
+| common-mode loops' phase margin, worst at codes 0 and 7 (deg) | stability | 55 | | 64.4 | 67.0 | 69.7 | 59.2 | 68.0 |
+| common-mode loops' DC gain, least | stability | (10) | | 54.5 | 66.1 | 37.6 | 67.9 | 28.2 |
+| common-mode error of x and y against vcm, largest (mV) | stability | | (60) | 27.9 | 15.9 | 32.3 | 25.9 | 33.3 |
+
+The loop gains are taken by double injection between leaves. The mirror's input loop is opened between `drain` and `sense`, and each common-mode loop at `cmc`. Over 20 mismatch samples at tt the stability bench gives a regulation loop margin of 63.3 to 65.5 deg with the SiPM and 58.6 to 60.5 deg with 100 pF, a mirror loop margin of 60.0 to 60.6 deg, a common-mode margin of 62.7 to 66.2 deg, a least common-mode DC gain of 52.3 to 56.5 and a common-mode error of 24.1 to 32.0 mV (the last against the project's bound of 60 mV).
+
+### Noise
+
+| parameter | bench | min | max | ss_hot |
+|---|---|---|---|---|
+| input current noise at 10 MHz, 100 pF source (pA/rtHz) | noise | | 20 | 16.9 |
+| the same, stretch row (pA/rtHz) | noise | | 12 | 16.9, missed |
+| input current noise at 10 MHz, SiPM with noiseless resistors (pA/rtHz) | noise | | | 14.7 |
+
+The figure is from `.noise` at code 3 with the extracted front end. Referred to the input at 10 MHz with 100 pF, the mirror gives 10.3 pA/rtHz, obl_regamp 10.1, the input sink with its filter 6.2, the shaper 6.1, the buffer 0.8, the common-gate device 0.6 and the bias 0.5. The stretch row is printed and gates nothing. The noise is not given at the other corners, because the specification sets its row at ss_hot only.
+
+### Power and start-up
+
+| parameter | bench | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| power, idle, average over 14 to 15 us after power-up (mW) | power | | 4 | 3.60 | | | | |
+| supply current, operating point (uA) | zin | | | 3008 | 1872 | 2872 | 3285 | 3722 |
+| supply power from that current (mW) | zin | | | 3.61 | 2.02 | 3.10 | 4.34 | 4.02 |
+| bias start-up, worse of 1 us and 1 ms ramps over forced-on current (obl_bias alone, schematic) | startup | 0.95 | 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| bias reference current (obl_bias alone, schematic) (uA) | startup | | | 12.27 | 8.28 | 11.76 | 13.26 | 15.17 |
+| vcm (obl_bias alone, schematic) (mV) | startup | | | 623 | 561 | 560 | 685 | 560 |
+| output within 2 mV of idle and below 1 mV/us, after the start of a 1 us supply ramp (us) | event | | | 7.75 | 7.50 | 8.05 | 7.05 | 6.95 |
+
+The power row is set at tt only. At ff, 85 C the channel draws 4159 uA at 1.08 V and 4743 uA at 1.32 V (headroom bench), which is 4.49 and 6.26 mW. The start-up bench runs obl_bias alone from its schematic. The settling time is read from the event bench's waveform with the criterion in the row. The supply powers are the operating-point current times the corner's supply.
+
+### Headroom
+
+| parameter | bench | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|---|
+| input sink, Vds above Vdsat (mV) | headroom | (15) | | 125.1 | 211.6 | 102.3 | 134.3 | 100.8 |
+| input sink current (uA) | headroom | | | 239.8 | 160.3 | 240.9 | 247.2 | 318.9 |
+| common-gate device, Vds (mV) | zin | | | 574 | 441 | 393 | 755 | 337 |
+| common-gate device, Vds above Vdsat (mV) | headroom | | | 455.9 | 344.1 | 257.9 | 651.8 | 200.3 |
+| regulation amplifier load, Vsd (mV) | zin | | | 570 | 320 | 421 | 725 | 383 |
+| least idle Vds above Vdsat over shaper tails, CMFB tails, buffer sinks, mirror fold and cancellation sinks (mV) | headroom | (20) | | 48.8 | 21.0 | 37.8 | 58.3 | 24.2 |
+
+### Spiking sensor
+
+The event_spike bench fires one 4 pC event at code 3 into two channels in one transient, one with the stated sensor and one with Cq = 2 fF and Cd = 23.1 fF, which keeps the charge and tau_r but passes a fast spike through the quench capacitors.
+
+| parameter | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| peak output, spiking over stated sensor | (0.95) | (1.15) | 1.054 | 1.084 | 1.038 | 1.072 | 1.075 |
+| peak input current, spiking sensor (uA) | | | 221.8 | 172.6 | 203.0 | 245.7 | 244.9 |
+| least common-gate current during the spike (uA) | | | 19.6 | 4.0 | 33.7 | 11.5 | 65.6 |
+| rise of `in` during the spike (mV) | | | 12.4 | 13.4 | 13.0 | 11.7 | 12.3 |
+
+The 150 uA row on the peak input current holds for the stated sensor only. With the spiking sensor the common-gate device stays on and the charge into the input matches the stated sensor's within 0.04%.
+
+### Fast process, 85 C
+
+The sign-off runs these rows at ff_cold with the temperature at 85 C and the supply at both ends (extracted front end, passives bcs).
+
+| parameter | bench | min | max | 1.08 V | 1.32 V |
+|---|---|---|---|---|---|
+| full-scale output, chosen code 4 (mV) | trim | (300) | (450) | 301.4 | |
+| linearity, chosen code (% of 300 mV) | linearity | | (1) | 0.21 | |
+| gain of the line fit (mV/pC) | linearity | | | 75.6 | |
+| peaking time, chosen code (ns) | trim | | | 19.75 | |
+| output 100 ns after the event, chosen code (% of peak) | trim | | | 2.18 | |
+| input sink, Vds above Vdsat (mV) | headroom | (15) | | 20.8 | 25.3 |
+| least idle Vds above Vdsat (mV) | headroom | (20) | | 34.5 | 47.6 |
+| input voltage (mV) | headroom | | | 259.0 | 269.8 |
+| supply current (uA) | headroom | | | 4159 | 4743 |
+
+### Crossings
+
+The crossings of the specification's ranges that the locked corners leave out were run once with `make crossings`, outside the sign-off, on the present cells with the extracted front end. The figures are those recorded in the notes "Crossings outside the locked corners" (`doc/notes/crossings.md`). ff_hot_low repeats the fast, 85 C, 1.08 V case above.
+
+| crossing | process | vdd (V) | temperature (C) | passives |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | 1.08 | -20 | bcs |
+| ff_cold_wcs | ff | 1.32 | -20 | wcs |
+| ff_hot_wcs | ff | 1.32 | 85 | wcs |
+| ff_hot_low | ff | 1.08 | 85 | bcs |
+| ss_cold_high | ss | 1.32 | -20 | wcs |
+
+| parameter | min | max | ss_cold_bcs | ff_cold_wcs | ff_hot_wcs | ff_hot_low | ss_cold_high |
+|---|---|---|---|---|---|---|---|
+| largest \|Zin\| to 30 MHz (Ohm) | | 30 | 19.2 | 16.6 | 19.1 | 18.4 | 18.2 |
+| regulation loop margin, SiPM source (deg) | 55 | | 68.2 | 59.1 | 62.2 | 68.0 | 60.2 |
+| regulation loop margin, 100 pF source (deg) | | | 54.3 | 61.1 | 65.0 | 59.4 | 59.9 |
+| mirror input loop margin (deg) | (55) | | 56.8 | 61.8 | 67.1 | 61.3 | 60.8 |
+| common-mode loops' margin, worst (deg) | 55 | | 64.4 | 61.4 | 68.0 | 69.2 | 65.1 |
+| common-mode loops' DC gain, least | (10) | | 62 | 69 | 21 | 28 | 73 |
+| common-mode error, largest (mV) | | (60) | 16.1 | 25.2 | 40.4 | 39.7 | 19.6 |
+| chosen code, peaking time (ns) | 18 | 22 | 4, 19.8 | 2, 19.8 | 2, 20.4 | 4, 19.7 | 2, 20.0 |
+| full-scale output, chosen code (mV) | (300) | (450) | 350 | 411 | 371 | 301.4 | 428 |
+| output 100 ns after the event, chosen code (%) | (-3) | (3) | -1.5 | 1.5 | 2.1 | 2.2 | 0.5 |
+| trim span down, up (%) | 35 | | 36.1, 46.7 | 43.6, 42.5 | 42.9, 40.2 | 37.0, 42.4 | 41.6, 43.9 |
+| input sink above Vdsat (mV) | (15) | | 212 | 134 | 26.6 | 20.8 | 217 |
+| least idle Vds above Vdsat (mV) | (20) | | 24.8 | 54.1 | 41.7 | 34.5 | 41.8 |
+| supply current (uA) | | | 2425 | 2573 | 3696 | 4159 | 2268 |
+
+The regulation loop with a plain 100 pF source keeps 54.3 deg at ss_cold_bcs. That case holds no row, since the specification sets the margin with the SiPM as source. The event, noise, power, start-up and linearity benches were not run at these crossings, except at ff_hot_low through the sign-off rows above.
+
+## Trim
+
+The code is trim2·4 + trim1·2 + trim0. Each bit switches cap_cmim units from each node of x and y to vss, with weights of 1, 2 and 3.5 units. A node's capacitance is its parasitics, a fixed part and the switched units, so code 0 keeps about 30% of the capacitance of code 3. Because the zero moves with the capacitance of x while the sensor's pole stays, the peaking time changes less than the capacitance, and the tail 100 ns after the event changes from code to code.
+
+| code | trim2 trim1 trim0 | switched units |
+|---|---|---|
+| 0 | 0 0 0 | 0 |
+| 1 | 0 0 1 | 1 |
+| 2 | 0 1 0 | 2 |
+| 3 | 0 1 1 | 3 |
+| 4 | 1 0 0 | 3.5 |
+| 5 | 1 0 1 | 4.5 |
+| 6 | 1 1 0 | 5.5 |
+| 7 | 1 1 1 | 6.5 |
+
+The trim search takes the code whose peaking time lies nearest 20 ns, and the lower code on a tie. The tables below come from the trim bench's run folders of the sign-off run of e8bb7e4 (extracted front end), read with the measurements of the trim post (`trim_code0.txt` to `trim_code7.txt`, peak above the 50 ns baseline before the event, parabola through the largest sample). The chosen code is in bold. The last column is ff_cold at 85 C and 1.08 V.
+
+Peaking time (ns):
+
+| code | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff, 85 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| 0 | 12.45 | 15.11 | 14.72 | 10.54 | 12.06 | 11.70 |
+| 1 | 15.61 | 18.58 | 18.43 | 13.21 | 14.77 | 14.32 |
+| 2 | 18.12 | **21.29** | **21.31** | 15.43 | 16.82 | 16.40 |
+| 3 | **20.82** | 24.10 | 24.17 | 17.88 | 18.89 | 18.57 |
+| 4 | 22.26 | 25.67 | 25.68 | **19.22** | **19.99** | **19.75** |
+| 5 | 25.11 | 28.84 | 28.60 | 21.82 | 22.36 | 22.10 |
+| 6 | 27.68 | 31.87 | 31.34 | 24.00 | 24.70 | 24.41 |
+| 7 | 29.91 | 34.54 | 33.83 | 25.92 | 26.81 | 26.44 |
+
+Full-scale output of a 4 pC event above the baseline (mV):
+
+| code | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | ff, 85 C, 1.08 V |
+|---|---|---|---|---|---|---|
+| 0 | 438.6 | 509.5 | 451.6 | 405.2 | 383.7 | 361.4 |
+| 1 | 411.9 | 477.5 | 422.7 | 384.0 | 364.0 | 342.8 |
+| 2 | 383.9 | **439.9** | **393.2** | 360.6 | 342.1 | 323.8 |
+| 3 | **361.1** | 408.8 | 368.6 | 341.7 | 323.4 | 307.8 |
+| 4 | 351.8 | 396.0 | 358.2 | **334.3** | **315.6** | **301.4** |
+| 5 | 335.7 | 373.9 | 339.7 | 321.5 | 301.6 | 289.5 |
+| 6 | 322.2 | 355.7 | 324.0 | 310.7 | 290.1 | 279.6 |
+| 7 | 310.2 | 340.2 | 310.4 | 301.0 | 280.2 | 270.9 |
+
+The full-scale rows apply at the chosen code only. Other codes leave that window at some corners (509.5 mV at code 0, ss_cold, and 280.2 mV at code 7, ss_hot_bcs). The baseline does not depend on the code. The trim bench starts each code from an operating point and gives the same baseline as the event bench within 0.1 mV at the locked corners (-171.2 mV at ff, 85 C, 1.08 V).
+
+## Typical curves
+
+The curves are drawn by `doc/plots.py` (`make plots`) from the run folders of the sign-off run of e8bb7e4, with the front end extracted.
+
+A full-scale event at tt and code 3, with the current into `in` (event bench).
+
+![4 pC event at tt, code 3, with the input current](img/event_tt.png)
+
+The event at each code at tt (trim bench). The grey line marks 100 ns after the event, where the tail is judged.
+
+![Trim codes at tt](img/trim_tt.png)
+
+The loop gain of the regulation loop at tt with both sources, and with the SiPM source at the five corners (stability bench).
+
+![Regulation loop gain at tt](img/loop_tt.png)
+
+![Regulation loop gain over the corners](img/loop_corners.png)
+
+Power-up at code 3 from the start of a 1 us supply ramp through 0.5 Ohm (event bench).
+
+![Output during power-up](img/powerup.png)
+
+Input-referred noise against frequency at ss_hot (noise bench).
+
+![Input noise at ss_hot](img/noise_ss_hot.png)
+
+The zin bench of the sign-off run writes only its figures (`zin_max_ohm`, `zin_dc_ohm`) and no curve, so no plot of the input impedance against frequency is given for tt or ss_hot.
+
+## Application notes
+
+### Sensor conditions
+
+The charge that the channel collects equals Nf·Vov(Cq + Cd) only while RL·[Cs + N(Cd||Cq)] stays well below Rq(Cq + Cd), and the readout needs a bandwidth above 1/(2π·tau_r) (thesis chapter on SiPM readout electronics, Section 3, Equations 3.9 to 3.12). With the stated sensor, and with RL set to the largest input impedance of the sign-off (29.1 Ohm at ss_hot):
+
+    Cd||Cq           = 25 fF · 0.1 fF / 25.1 fF       = 0.0996 fF
+    N(Cd||Cq)        = 3600 · 0.0996 fF               = 0.359 pF
+    Cs + N(Cd||Cq)   = 10 pF + 0.359 pF               = 10.36 pF
+    tau_d            = 29.1 Ohm · 10.36 pF            = 0.301 ns
+    tau_r            = Rq(Cq + Cd) = 1.79 MOhm · 25.1 fF = 44.9 ns
+    tau_r / tau_d    = 149
+    1/(2π·tau_r)                                      = 3.54 MHz
+
+The collection time is 149 times shorter than the recovery. The input impedance stays at or below 29.1 Ohm up to 30 MHz, 8.5 times the 3.54 MHz that the recovery needs, and the shaper's zero takes the place of the recovery pole. The impedance above 30 MHz was not measured. The regulation loop crosses over at 261 to 398 MHz with the sensor, so the impedance rises towards those frequencies.
+
+### Peak input current
+
+For a full-scale 4 pC event, 4 pC / 75.3 fC = 53.1 pixels fire. The slow part of the current peaks at I0 = Nf·Vov/Rq = 53.1 · 3 V / 1.79 MOhm = 89.0 uA, which equals 4 pC / tau_r. The event bench reads 88.9 to 94.6 uA at the pin over the corners, where the small rest comes from Cq. The input sink carries 160 uA (ss_cold) to 319 uA (ss_hot_bcs), so the common-gate device keeps current through the event. Two events 50 ns apart reach 114.6 to 123.0 uA. A sensor with a larger Cq passes a fast spike, and with Cq = 2 fF the pin sees 172.6 to 245.7 uA, above the 150 uA row, while the charge still reaches the output.
+
+### Baseline, thresholds and converter ranges
+
+The outputs idle at a negative differential voltage, the baseline, because the y pair rests below zero so that the unipolar pulse swings through both halves of each transconductor's range. A pulse rises from the baseline. Discriminator thresholds and converter ranges must therefore be set from the baseline and not from zero.
+
+| corner | baseline (mV) | full scale at the chosen code (mV) | output at full scale (mV) |
+|---|---|---|---|
+| tt | -143.8 | 361.1 | 217.3 |
+| ss_cold | -140.2 | 439.9 | 299.7 |
+| ss_hot | -172.7 | 393.2 | 220.6 |
+| ff_cold | -122.3 | 334.3 | 212.1 |
+| ss_hot_bcs | -193.9 | 315.6 | 121.7 |
+| ff, 85 C, 1.08 V | -171.2 (trim bench) | 301.4 | 130.2 |
+
+Over 20 mismatch samples at tt the baseline lies at -163.7 to -129.6 mV, with a sigma of 10.3 mV. Over the corners the differential output therefore spans -194 to +300 mV, and about -225 to +331 mV with three sigma of baseline mismatch added at both ends. A channel at the limits of the port table's baseline (-320 to -80 mV) and of the full-scale window (300 to 450 mV) would span -320 to +370 mV. The idle common mode of the outputs lies at 250 to 405 mV over the corners.
+
+One fired pixel (75.3 fC) gives about 6.8 mV at tt (361.6 mV per 4 pC at code 3), 8.3 mV at ss_cold and 5.7 mV at ff, 85 C, 1.08 V (line fits of the linearity bench). The baseline's mismatch sigma of 10.3 mV is thus about 1.5 pixels at tt, so a threshold near the single-pixel level must be set from each channel's measured baseline. The gain spread over the corners (below) must be calibrated in the same way where the charge is read in pixels.
+
+A steady current into `in`, such as the sensor's dark current, moves the baseline upwards. The area of the event bench's pulse over its charge gives the channel's DC transimpedance, 3.37, 3.85, 3.77, 2.98 and 3.07 kOhm at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs, so 1 uA of steady current shifts the baseline by about 3 to 4 mV. This is derived from the pulse and was not simulated as a DC current.
+
+### Sensor bias
+
+The testbenches set the cathode Vbd + Vov above the settled input voltage. The input sits at 259 mV (ff, 85 C, 1.08 V) to 355 mV (ss_cold). A cathode held at a fixed voltage therefore changes Vov by up to 96 mV over process, supply and temperature, which is 3.2% of 3 V and changes the sensor's charge by the same share.
+
+### Power-up
+
+The output swings between -387 and +37 mV while the bias lines and the common-mode loops settle, and comes within 2 mV of its idle value 7.0 to 8.1 us after the start of a 1 us supply ramp. Events and baseline readings must wait until then. The event bench fires its first event at 15 us.
+
+## What the architecture gives up at 1.2 V
+
+The input stage stacks two NMOS gate voltages, the amplifier's input device and the common-gate device, under the regulation amplifier's PMOS load. The input device is therefore wide and in weak inversion, so that its Vgs holds `in` near 0.31 V, and the load keeps 320 mV of Vsd at ss_cold. The input sink under `in` keeps only 20.8 mV above its Vdsat at ff, 85 C and 1.08 V, where the bias raises its current to 332 uA and `in` falls to 259 mV. The common-gate device's drain cannot be cascoded, since the stage has neither the room above `in` (337 mV of Vds at ss_hot_bcs) nor a bias for a cascode gate. Its output conductance lets the mirror's swing at `drain` feed back into `in`. A probe run with `drain` held by a large capacitor, recorded in the notes "Input stage" with earlier amplifier sizes (schematic, ss_hot), put this at a factor near 1.5 on the impedance at 30 MHz. The sign-off leaves 29.1 Ohm at ss_hot against the 30 Ohm row.
+
+The mirror's PMOS copies are not cascoded either, because at 1.08 V and 85 C the copy on the n side of y keeps only about its Vdsat under vdd less the common mode. The NMOS fold and the cancellation sinks are cascoded, and the diode half of the fold sets the least idle margin, 21.0 mV at ss_cold. The copies and the transconductor outputs leave a conductance g_x at x that adds to the shaper's 2·G_2, so the zero sits at 37 to 41 ns instead of the sensor's 45 ns at the chosen codes (fits of the shaper's transfer recorded in the notes "Shaper and output buffer", schematic). The poles are placed slightly underdamped to cancel the remaining tail, which holds the tail within 3% at the chosen code but leaves -8.3 to +3.6% at code 3 and up to 13% at the outer codes.
+
+The transconductors have about ±0.12 V a side around a common mode of 0.52·vdd (0.56 V at 1.08 V and 0.62 V at 1.2 V). A full-scale event swings yp - yn by 385 to 476 mV (code 3), so y rests at a negative baseline to use both halves of the range, and the outputs idle below zero. The least idle Vds above Vdsat of the tails, sinks and fold is 21.0 mV at ss_cold, 24.2 mV at ss_hot_bcs and 34.5 mV at ff, 85 C, 1.08 V, against 20 mV. The linearity reaches 0.94% of 300 mV at ss_cold against 1%. There the bias currents fall to about two thirds of typical while y swings furthest, so the feedback transconductor's tails come closest to running out at the peak.
+
+The gain follows the degeneration resistors and the weak-inversion pairs' 2/gm, which grows when the bias currents fall. At code 3 the full scale spreads from 323.8 to 409.2 mV over the corners (a ratio of 1.26). The trim search widens this, because the slow corners choose a shorter code with more gain and the fast ones a longer code with less. At the chosen code the full scale spreads from 315.6 to 439.9 mV over the five corners (1.39), and from 301.4 mV at ff, 85 C, 1.08 V to 439.9 mV at ss_cold (1.46) against a window of 300 to 450 mV (1.5). The line fits of the linearity bench give 75.6 and 110.1 mV/pC at those two ends. The followers' bodies sit on vss, so their gain is 0.84 to 0.87.
+
+The noise at 10 MHz with 100 pF is 16.9 pA/rtHz at ss_hot. It meets the 20 pA/rtHz row but not the 12 pA/rtHz stretch row, which would need a lower series noise of the regulation amplifier and quieter current sources than the 4 mW budget and the 0.3 V left for each current source allow.
+
+## Not verified
+
+The following was not run, or was run only in part.
+
+- Layout exists only for obl_rcg, obl_regamp and obl_mirror. obl_bias, the shaper and the buffer are simulated from their schematics with estimated wire loads.
+- Extraction gives capacitance only, without wire resistance. Antenna and density rules were not checked.
+- Mismatch was run only at tt, with 20 fixed-seed samples, on the event, trim and stability benches. The input impedance, noise, headroom, linearity and spiking-sensor figures have no mismatch samples, and the range of the common-mode loops' slow path over mismatch was not read.
+- Noise comes only from `.noise`, at ss_hot and code 3, on the nominal netlist. Devices are silent in transient, so no transient figure includes noise, and the noise that the common-mode path gets through mismatch was not run. ngspice has no periodic noise analysis, which the channel does not need since it has no clocked circuit.
+- No common-mode current step was applied to the shaper's node pairs.
+- No power-up was run with the slow path's integrating node `cs` forced to a rail. Operating points started from `cs` near either rail reached the same point (schematic, at ss_cold and ff_cold, design review section "Review of the common-mode loop change", finding M4).
+- No supply rejection figure exists, and the specification has no row for it.
+- The whole channel was powered up with a 1 us ramp only. The 1 ms ramp was run on obl_bias alone.
+- The input impedance was measured up to 30 MHz only, and the zin bench keeps no curve.
+- The trim code was not changed while the channel runs. The trim bench starts each code from an operating point.
+- Power was averaged over a transient at tt only. The supply current at the other corners is the operating point's.
+- The crossings outside the locked corners ran only the zin, stability, headroom and trim benches and the bias block's operating point, in one run outside the sign-off.
+- The sensor's dark current and event rates beyond the two pulse pairs (100 ns and 50 ns apart) were not simulated.
