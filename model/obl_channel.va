@@ -19,12 +19,18 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
     parameter real r1 = 25 from (0:inf);
     parameter real l1 = 0.3e-6 from (0:inf);
 
-    // mirror: k(1 + s tauz) / (1 + s / (q w0) + s^2 / w0^2), one k for each pair
+    // mirror: k(1 + s tauz) / (1 + s / (q w0) + s^2 / w0^2), one k for each
+    // pair; its diode runs at the bias less the event current i, so k, f0
+    // and q move by dk, df0 and dq per ampere of i (f0 and q as exponentials
+    // of i with those slopes, which keeps them positive at any i)
     parameter real kx = 0.75 from (0:inf);
     parameter real ky = 0.75 from (0:inf);
     parameter real f0 = 80e6 from (0:inf);
     parameter real q = 0.7 from (0:inf);
     parameter real tauz = 0 from [0:inf);
+    parameter real dk = 0;
+    parameter real df0 = 0;
+    parameter real dq = 0;
 
     // shaper capacitors per node: base and the weight of each trim bit
     parameter real c1 = 2e-12 from (0:inf);
@@ -86,7 +92,7 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
     // current into the pin, scaled to volts on the mirror's state nodes
     parameter real rscale = 1e4 from (0:inf);
 
-    real ipin, w0, bit0, bit1, bit2, c1n, c2n, imir, vx, vy, vod, inx, iny;
+    real ipin, imean, w0, qi, gain, bit0, bit1, bit2, c1n, c2n, imir, vx, vy, vod, inx, iny;
 
     // current of a transconductor, flat near zero and bending near vl
     analog function real limited;
@@ -99,18 +105,21 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
     endfunction
 
     analog begin
-        w0 = 2 * `M_PI * f0;
-
         // input impedance
         ipin = (V(in, nin) - vin0) / r0;
         I(in, nin) <+ ipin;
         I(nin, vss) <+ V(nin, vss) / r1 + V(il) / rscale;
         I(il) <+ ddt(l1 * V(il)) / rscale - V(nin, vss);
 
-        // mirror
-        I(m1) <+ ddt(V(m1)) / w0 - V(m2);
-        I(m2) <+ ddt(V(m2)) / w0 + V(m2) / q + V(m1) - rscale * ipin;
-        imir = (V(m1) + tauz * w0 * V(m2)) / rscale;
+        // mirror, its state m1 the copied current times rscale, m2 its
+        // derivative over w0; the equations are scaled by the idle w0
+        imean = V(m1) / rscale;
+        w0 = 2 * `M_PI * f0 * limexp(df0 / f0 * imean);
+        qi = q * limexp(dq / q * imean);
+        I(m1) <+ (ddt(V(m1)) - w0 * V(m2)) / (2 * `M_PI * f0);
+        I(m2) <+ (ddt(V(m2)) + w0 * V(m2) / qi + w0 * (V(m1) - rscale * ipin)) / (2 * `M_PI * f0);
+        gain = 1 + dk * imean / 2;
+        imir = gain * (V(m1) + tauz * w0 * V(m2)) / rscale;
 
         // trim code
         bit0 = 1 / (1 + exp(-(V(trim0, vss) - V(vdd, vss) / 2) / vtrim));

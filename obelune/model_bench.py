@@ -28,6 +28,7 @@ T_EVENT = 200e-9
 TARGET_NS = 20.0
 BASELINE_WINDOW = 50e-9
 CLOAD = 2e-12 + 30e-15
+EVENT_CURRENT = 60e-6
 
 
 class BenchError(RuntimeError):
@@ -151,6 +152,9 @@ def fit_blocks(folder):
     zin = model_fit.fit_zin(f, wave.column(data, "zin"))
     kx = model_fit.fit_mirror(f, wave.column(data, "kx"))
     ky = model_fit.fit_mirror(f, wave.column(data, "ky"))
+    f_event, event = read(folder, "ac_input_60u.txt")
+    kx_event = model_fit.fit_mirror(f_event, wave.column(event, "kx"), tauz=kx["tauz"])
+    ky_event = model_fit.fit_mirror(f_event, wave.column(event, "ky"), tauz=ky["tauz"])
 
     f_cap, caps = read(folder, "ac_trimcap.txt")
     at = int(np.argmin(np.abs(f_cap - 10e6)))
@@ -186,8 +190,8 @@ def fit_blocks(folder):
 
     # mirror copies' conductance against their current
     gmx_idle, gmx_event, gmy_idle, gmy_event = need(op, "gmx_0", "gmx_60u", "gmy_0", "gmy_60u")
-    ax = max((gmx_idle - gmx_event) / 60e-6, 0.0)
-    ay = max((gmy_idle - gmy_event) / 60e-6, 0.0)
+    ax = max((gmx_idle - gmx_event) / EVENT_CURRENT, 0.0)
+    ay = max((gmy_idle - gmy_event) / EVENT_CURRENT, 0.0)
 
     vd, buffer = read(folder, "dc_buffer.txt")
     follower = model_fit.fit_buffer(vd, np.real(buffer["vod"]))
@@ -201,6 +205,9 @@ def fit_blocks(folder):
         "vin0": vin0, "r0": zin["r0"], "r1": zin["r1"], "l1": zin["l1"],
         "kx": kx["k"], "ky": ky["k"],
         "f0": (kx["f0"] + ky["f0"]) / 2, "q": (kx["q"] + ky["q"]) / 2, "tauz": (kx["tauz"] + ky["tauz"]) / 2,
+        "dk": ((kx_event["k"] + ky_event["k"]) / (kx["k"] + ky["k"]) - 1) / EVENT_CURRENT,
+        "df0": ((kx_event["f0"] + ky_event["f0"]) - (kx["f0"] + ky["f0"])) / 2 / EVENT_CURRENT,
+        "dq": ((kx_event["q"] + ky_event["q"]) - (kx["q"] + ky["q"])) / 2 / EVENT_CURRENT,
         "c1": base1 + c1_rest, "c1b0": bits1[0], "c1b1": bits1[1], "c1b2": bits1[2],
         "c2": base2 + c2_rest, "c2b0": bits2[0], "c2b1": bits2[1], "c2b2": bits2[2],
         "r1c": shaper["r1c"], "cf": shaper["cf"], "c2x": shaper["c2x"],
@@ -265,6 +272,7 @@ def channel_event(env, work, code):
 SCALES = {
     "vin0": ("vin0_mv", 1e3), "r0": ("r0_ohm", 1), "r1": ("r1_ohm", 1), "l1": ("l1_nh", 1e9),
     "kx": ("kx", 1), "ky": ("ky", 1), "f0": ("f0_mhz", 1e-6), "q": ("q", 1), "tauz": ("tauz_ns", 1e9),
+    "dk": ("dk_pct_per_ua", 1e-4), "df0": ("df0_mhz_per_ua", 1e-12), "dq": ("dq_per_ua", 1e-6),
     "c1": ("c1_pf", 1e12), "c1b0": ("c1b0_pf", 1e12), "c1b1": ("c1b1_pf", 1e12), "c1b2": ("c1b2_pf", 1e12),
     "c2": ("c2_pf", 1e12), "c2b0": ("c2b0_pf", 1e12), "c2b1": ("c2b1_pf", 1e12), "c2b2": ("c2b2_pf", 1e12),
     "gf": ("gf_us", 1e6), "vf": ("vf_v", 1), "g2": ("g2_us", 1e6), "v2": ("v2_v", 1),
@@ -323,6 +331,7 @@ def main():
             figures[f"base_channel_code{compared}_mv"] = channel["base_mv"]
             figures[f"base_model_code{compared}_mv"] = model["base_mv"]
             figures[f"err_code{compared}_pct"] = errors[compared]
+            figures[f"tp_err_code{compared}_pct"] = (model["tp_ns"] - channel["tp_ns"]) / channel["tp_ns"] * 100
         figures["err_pct"] = max(errors.values())
         figures["time_ratio"] = (
             sum(model_seconds[c] for c in channel_seconds) / sum(channel_seconds.values())

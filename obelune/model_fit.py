@@ -59,8 +59,13 @@ def mirror_model(f, k, f0, q, tauz):
     return k * (1 + s * tauz) / (1 + s / (q * w0) + (s / w0) ** 2)
 
 
-def fit_mirror(f, h, low=(1e5, 1e6), band=(1e6, 60e6)):
-    """k from the low band, then f0, q and tauz of the mirror's response in band."""
+def fit_mirror(f, h, low=(1e5, 1e6), band=(1e6, 60e6), tauz=None):
+    """k from the low band, then f0, q and tauz of the mirror's response in band.
+
+    With tauz given, only f0 and q are fitted, so that fits at two currents
+    differ only in the pole.
+    """
+    fixed = tauz
     f, h = np.asarray(f), np.asarray(h)
     _finite(f, h)
     k = float(np.median(np.real(h[_band(f, low)])))
@@ -70,14 +75,17 @@ def fit_mirror(f, h, low=(1e5, 1e6), band=(1e6, 60e6)):
     f, h = f[mask], h[mask]
 
     def residual(p):
-        f0, q, tauz = np.exp(p[0]), np.exp(p[1]), p[2] * 1e-9
-        error = (mirror_model(f, k, f0, q, tauz) - h) / np.abs(h)
+        f0, q = np.exp(p[0]), np.exp(p[1])
+        zero = fixed if fixed is not None else p[2] * 1e-9
+        error = (mirror_model(f, k, f0, q, zero) - h) / np.abs(h)
         return np.concatenate([error.real, error.imag])
 
-    result = optimize.least_squares(residual, [np.log(100e6), np.log(0.7), 0.5], method="lm", max_nfev=4000)
+    guess = [np.log(100e6), np.log(0.7)] + ([] if fixed is not None else [0.5])
+    result = optimize.least_squares(residual, guess, method="lm", max_nfev=4000)
     if not result.success:
         raise FitError(f"mirror fit: {result.message}")
-    f0, q, tauz = np.exp(result.x[0]), np.exp(result.x[1]), result.x[2] * 1e-9
+    f0, q = np.exp(result.x[0]), np.exp(result.x[1])
+    tauz = fixed if fixed is not None else result.x[2] * 1e-9
     if tauz < 0:
         raise FitError(f"mirror fit gives a zero in the right half-plane, tauz = {tauz:g}")
     return {"k": k, "f0": f0, "q": q, "tauz": tauz, "mirror_err": float(np.max(np.abs(residual(result.x))))}

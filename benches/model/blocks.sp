@@ -225,11 +225,20 @@ foreach input 0 60u
   echo "op gmx_{$input} = $&gmx"
   echo "op gmy_{$input} = $&gmy"
 end
-alter iinb dc = 0
 alter vhxp acmag = 0
 alter vhxn acmag = 0
 alter vhyp acmag = 0
 alter vhyn acmag = 0
+
+* the mirror's gain and pole with 60 ua of input, since its diode then runs
+* that much lower
+alter iinb acmag = 1
+ac dec 20 100k 300meg
+let kx = (i(vhxp) - i(vhxn)) / 2 / i(vpinb)
+let ky = (i(vhyp) - i(vhyn)) / 2 / i(vpinb)
+wrdata ac_input_60u.txt kx ky
+alter iinb acmag = 0
+alter iinb dc = 0
 
 * unit test current into x, then into y
 alter ixtest acmag = 1
