@@ -26,7 +26,7 @@ The outputs idle at a negative differential voltage, outp - outn within -200 mV 
 
 ## Results
 
-Figures from one `signoff run signoff/obelune.toml` (the run of `make test`) on the final cells. obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the sign-off's own table labels such mixed runs "schematic". Corner ss_hot_bcs (ss, 1.08 V, 85 C, passives bcs) is the project's own. ff_hot_low is ff_cold at 85 C and 1.08 V. The model row has no model yet.
+Figures from one `signoff run signoff/obelune.toml` (the run of `make test`) on the final cells. obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the sign-off's own table labels such mixed runs "schematic". Corner ss_hot_bcs (ss, 1.08 V, 85 C, passives bcs) is the project's own. ff_hot_low is ff_cold at 85 C and 1.08 V. The model row compares the Verilog-A model, fitted at each corner from block runs, with the transistors.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Figures from one `signoff run signoff/obelune.toml` (the run of `make test`) on 
 
 The drawn front end alone (`signoff run signoff/frontend.toml`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.8, 25.6, 29.1 and 12.3 Ohm at tt, ss_cold, ss_hot and ff_cold against 30.
 
-Every row of the specification and of the project is met, except the model row, which waits for the model. The stretch noise row (16.9 against 12 pA/rtHz) gates nothing. The closest margins are the input impedance at ss_hot (29.1 Ohm against 30), the full scale at the chosen code at ff, 85 C and 1.08 V (301.4 mV against 300), the least idle Vds at ss_cold (21.0 mV against 20) and the linearity at ss_cold (0.94% against 1%).
+Every row of the specification and of the project is met. The stretch noise row (16.9 against 12 pA/rtHz) gates nothing. The closest margins are the input impedance at ss_hot (29.1 Ohm against 30), the full scale at the chosen code at ff, 85 C and 1.08 V (301.4 mV against 300), the least idle Vds at ss_cold (21.0 mV against 20) and the linearity at ss_cold (0.94% against 1%).
 
 At the chosen code the idle output is the baseline that a threshold must be set from. It is printed by the event bench as `baseline_mv`, at code 3. At ss_hot the largest noise contributions at 10 MHz are listed by the noise bench (`noise_*_pa`).
 
@@ -85,14 +85,14 @@ The architecture gives up headroom at 1.2 V. The input stage stacks two NMOS gat
 
 ## Set-up and use
 
-The project needs ngspice, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, a Python with the `klayout` module for the layout script (`$PYTHON_EXE`, or `pip install klayout`), and the machine's sign-off command `signoff` (read `signoff help`). `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+The project needs ngspice, OpenVAF, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, a Python with the `klayout` module for the layout script (`$PYTHON_EXE`, or `pip install klayout`), and the machine's sign-off command `signoff` (read `signoff help`). `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up and the work:
 
     make event    # one full-scale SiPM event through the channel at the typical corner, with its figures
     make test     # pytest of the measurements, the layout, then signoff run on every configuration in signoff/
 
-`make sim BENCH=zin CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges that the locked corners leave out. `make layout` draws the front end into `build/gds/`. `.ci/run` installs the Python packages, the `klayout` module where the machine's Python lacks it, and runs `make test`.
+`make sim BENCH=zin CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges that the locked corners leave out. `make layout` draws the front end into `build/gds/`, and `make model` compiles the channel's Verilog-A model into `build/model/`. `make records` writes the records that are too long for the sign-off (linearity, error against rate and the trim table from the model at every corner, and the noise spectrum and equivalent noise charge from the transistors) into `doc/records/`. The datasheet is `doc/datasheet.md`. `.ci/run` installs the Python packages, the `klayout` module where the machine's Python lacks it, and runs `make test`.
 
 ## Layout of the repository
 
@@ -100,9 +100,10 @@ On a fresh machine two commands do all the set-up and the work:
 |---|---|
 | cells | leaf subcircuits, one a file |
 | levels | rcg stage, biquad and channel, which benches include |
-| benches | ngspice decks, the SiPM model (a bench fixture, not IP); design-time block benches in benches/blocks |
+| benches | ngspice decks, the SiPM model (a bench fixture, not IP); design-time block benches in benches/blocks, the model's block runs in benches/model, the records' benches in benches/records |
 | layout | the klayout.db script of the drawn front end and its pictures |
-| obelune | measurements in Python, run after the decks |
+| obelune | measurements in Python, run after the decks, the model's fit and its command bench, the record generators |
+| model | the channel's Verilog-A model for OpenVAF |
 | tests | pytest cases, planted faults, test inputs |
 | signoff | configuration, the locked limits and the pending list |
-| doc | design description, review table, notes on design failures |
+| doc | datasheet, design description, review table, notes on design failures, records and their plots |

@@ -51,7 +51,7 @@ At tt and 1.2 V the channel draws 3.60 mW (power bench, idle, signoff run with t
 
 ## Verification
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the four locked corners and at ss_hot_bcs. The decks write waveforms or loop gains into their run folders, and `python3 -m obelune.post` computes the figures from them. obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts, whose devices are renumbered, so the benches read those devices' operating points from replicas outside the channel whose terminals follow the drawn devices' nets.
+Every bench but the model bench is a plain ngspice deck in `benches/`, run by `signoff` at the four locked corners and at ss_hot_bcs. The decks write waveforms or loop gains into their run folders, and `python3 -m obelune.post` computes the figures from them. obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts, whose devices are renumbered, so the benches read those devices' operating points from replicas outside the channel whose terminals follow the drawn devices' nets.
 
 | bench | analysis | figures |
 |---|---|---|
@@ -65,7 +65,12 @@ Every bench is a plain ngspice deck in `benches/`, run by `signoff` at the four 
 | startup | bias alone, 1 us and 1 ms ramps against a forced-on operating point | iref_ratio |
 | headroom | operating point | sink_margin_mv, cg_margin_mv, idle_margin_mv over 28 named devices |
 | event_spike | two channels, the stated sensor and one with Cq = 2 fF | charge_ratio, iin_pk_spike_ua |
+| model | command: block runs of the front end, shaper, transconductors, trim cell and buffer, the fit of the Verilog-A model, the model at every code, then the transistors and the model on one 4 pC event at code 3 and the model's chosen code | err_pct, the fitted parameters, tp_step_min_pct, time_ratio |
 
 Every channel bench checks the input voltage and the supply current, at every trim code it runs, and gives a failing figure or no data when the channel missed its operating point.
 
 The event, trim and stability benches run 20 fixed-seed mismatch samples at tt. The headroom, trim and linearity benches also run at ff with 85 C, a crossing that no locked corner covers. `benches/blocks/blocks.toml` holds the block benches used while designing and the crossing corners that `make crossings` runs, which the sign-off does not run.
+
+## Model
+
+`model/obl_channel.va` models the channel for OpenVAF from its equations (input impedance, the mirror's gain and pole and their change with the event current, the shaper's admittance with the trimmed capacitors, the transconductors' smooth limits, the node conductances over a pulse's swing, the followers). The model bench fits it at each corner from block runs and holds its peak output to the transistors' within 3%. It is described, with its fit and the attempts that led to it, in `doc/notes/model.md`.
