@@ -18,7 +18,7 @@ The supply runs from 1.08 to 1.32 V and the temperature from -20 to 85 C. Every 
 | pin | direction | description |
 |---|---|---|
 | in | input | SiPM anode, current into the pin, held near 0.31 V (310 mV at tt, zin bench) |
-| outp, outn | output | differential pulse from an idle level near -150 mV, 364 mV above it at 4 pC (tt, code 3, event bench), load 2 pF each |
+| outp, outn | output | differential pulse from an idle level near -150 mV, 362 mV above it at 4 pC (tt, code 3, event bench), load 2 pF each |
 | trim0, trim1, trim2 | input | peaking-time code, 1.2 V CMOS levels, code 3 untrimmed |
 | vdd, vss | supply | 1.08 V to 1.32 V, ground |
 
