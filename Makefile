@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png
+.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png records-model
 
 all: test
 
@@ -40,6 +40,15 @@ crossings: layout
 	  done; \
 	  signoff sim benches/blocks/blocks.toml bias_op --corner $$corner || exit 1; \
 	done
+
+# model records at every corner into doc/records and doc/img, outside ci
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
+RECORD_MODEL_OUT := build/signoff/records.sim.model_records
+records-model: layout
+	mkdir -p build/model
+	openvaf model/obl_channel.va -o build/model/obl_channel.osdi
+	signoff sim benches/records/records.toml model_records --corner $(RECORD_CORNERS) -j 2 --out $(RECORD_MODEL_OUT); \
+	$(PYTHON) -m obelune.record_model write --out $(RECORD_MODEL_OUT) --corners $(RECORD_CORNERS)
 
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:
