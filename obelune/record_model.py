@@ -455,6 +455,8 @@ def plots(rows, folder, corners):
         if mine:
             axis.plot([float(row[2]) for row in mine], [float(row[7]) for row in mine], marker="o", label=corner)
     axis.set_xscale("log")
+    axis.set_xticks(RATES_MCPS, [f"{rate:g}" for rate in RATES_MCPS])
+    axis.minorticks_off()
     axis.set_xlabel("event rate (Mcps)")
     axis.set_ylabel("mean error of the peak (%)")
     axis.set_title(f"model output error, Poisson trains of {EVENTS} events of {SWING_PC:g} pC")
