@@ -402,6 +402,7 @@ NOTES = {
         f"# error of each event's peak within {PEAK_WINDOW * 1e9:g} ns of its start, above the idle baseline "
         "before the train, against the peak of one event alone through the same source",
         "# at the code chosen by the model's trim search",
+        f"# piled-up events take the output beyond the swing of a {SWING_PC:g} pC event, where the model extrapolates",
     ],
     "model_trim.csv": [
         f"# peaking time and peak output of a {SWING_PC:g} pC event at every code, "
