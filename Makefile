@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png model
+.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png model records records-model
 
 all: test
 
@@ -48,9 +48,19 @@ build/model/obl_channel.osdi: model/obl_channel.va
 	mkdir -p build/model
 	openvaf model/obl_channel.va -o $@
 
+# model records at every corner into doc/records and doc/img, outside ci
+RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
+RECORD_MODEL_OUT := build/signoff/records.sim.model_records
+records-model: layout model
+	signoff sim benches/records/records.toml model_records --corner $(RECORD_CORNERS) -j 4 --out $(RECORD_MODEL_OUT); \
+	$(PYTHON) -m obelune.record_model write --out $(RECORD_MODEL_OUT) --corners $(RECORD_CORNERS)
+
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
 plots:
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+
+# every record into doc/records, outside ci
+records: records-model records-noise
 
 # noise spectrum and equivalent noise charge at ss_hot into doc/records, outside ci
 # The generator runs after a failed simulation too, so that the record says it failed.
