@@ -299,6 +299,93 @@ Input-referred noise against frequency at ss_hot (noise bench).
 
 The zin bench of the sign-off run writes only its figures (`zin_max_ohm`, `zin_dc_ohm`) and no curve, so no plot of the input impedance against frequency is given for tt or ss_hot.
 
+## Model
+
+`model/obl_channel.va` is a Verilog-A model of the channel for OpenVAF, with the same pins. Its equations and fit are described in the note "Channel model" (`doc/notes/model.md`). At each corner the sign-off's model bench fits its parameters from block runs of the front end, the shaper, the transconductors, the trim capacitors and the buffer, lets the model choose the trim code, and runs the model and the transistors on the same 4 pC event at code 3 and at that code. The figures below are from the sign-off run of 854d752 (`.ci/run` on a clean clone, front end extracted, the rest schematic).
+
+| parameter | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| peak error of the model, worse of the two codes (%) | | 3 | 0.69 | 1.40 | 1.17 | 1.05 | 0.37 |
+| code chosen by the model | | | 3 | 2 | 2 | 5 | 4 |
+| peak, transistors / model, code 3 (mV) | | | 361.1 / 363.6 | 408.8 / 412.2 | 368.6 / 370.2 | 341.7 / 345.3 | 323.4 / 324.6 |
+| peaking time of the model against the transistors, code 3 (%) | | | -3.1 | -3.2 | -2.1 | -3.9 | -1.4 |
+| least rise of the model's peaking time from code to code (% of code 3) | (3) | | 7.1 | 6.4 | 6.3 | 7.6 | 5.6 |
+| run time of the model over the transistors' | | | 0.0008 | 0.0014 | 0.0013 | 0.0009 | 0.0008 |
+
+The model peaks 0.3 to 0.8 ns early. Its trim table is therefore a little short, and at ff_cold it chooses code 5 where the transistors' trim search chooses code 4.
+
+Parameters fitted at tt:
+
+| part | parameters |
+|---|---|
+| input | vin0 = 309.6 mV, r0 = 6.40 Ohm, r1 = 27.7 Ohm, l1 = 94.3 nH |
+| mirror | kx = 0.7536, ky = 0.7498, f0 = 60.0 MHz, q = 0.964, tauz = 1.68 ns; per uA of event current, k +0.008%, f0 -0.067 MHz, q +0.00045 |
+| x node | C1 = 1.68 pF + 3.20, 6.40 and 11.20 pF for the bits (per node), r1c = 29.9 Ohm, g_x = 38.8 uS + knees of 10.3 and 9.5 uS at 0.3 V, copies' conductance -0.029 uS per uA |
+| y node | C2 = 1.75 pF + 0.44, 0.88 and 1.54 pF for the bits (per node), g_y = 48.5 uS + knees of 0.9 and 1.9 uS at 0.3 V, copies' conductance -0.042 uS per uA |
+| transconductors | Gf = 212.8 uS (limit 0.92 V), G2 = 133.0 uS (0.65 V), Gq = 74.3 uS (0.98 V) with a 1.48 ns pole, couplings cf = 22 fF and c2x = 96 fF |
+| idle | ix0 = -34.8 uA, iy0 = -20.2 uA per node, so x and y rest where the transistors do |
+| followers | a1 = 0.861, vocm = 342.6 mV, rout = 385 Ohm |
+| supply | idd = 3.01 mA at 1.2 V |
+
+## Records
+
+`make records` writes the records that are too long for the sign-off into `doc/records/`. Each CSV file names its generator and run in its first line. The linearity, rate and trim records come from the model, fitted at each corner from block runs of the present cells (front end extracted, the rest schematic), in one run of `make records-model`. The noise records come from the transistors (`make records-noise`).
+
+### Linearity, model
+
+One event per charge from 0.05 to 6 pC in 0.05 pC steps, at the code the model chooses, against the line fitted over 0.25 to 4 pC (`doc/records/model_linearity.csv`).
+
+| corner | code | gain (mV/pC) | largest deviation, 0.25 to 4 pC (% of 300 mV) | largest deviation, 0.05 to 6 pC (%) |
+|---|---|---|---|---|
+| tt | 3 | 91.0 | 0.50 | 3.4 |
+| ss_cold | 2 | 111.9 | 1.15 | 10.3 |
+| ss_hot | 2 | 100.0 | 0.65 | 4.9 |
+| ff_cold | 5 | 80.6 | 0.26 | 1.8 |
+| ss_hot_bcs | 4 | 79.4 | 0.76 | 1.2 |
+
+The model's large-signal terms were fitted over a 4 pC event's swing, so the figures above 4 pC extrapolate it. At ss_cold a 6 pC event takes about 130 uA from an input sink that carries about 160 uA, and the deviation there grows quickly. The transistors' linearity row (0.94% at ss_cold over seven charges) is the sign-off's figure. The model gives 1.15% over the finer steps.
+
+![Linearity of the model at every corner](img/model_linearity.png)
+
+### Error against event rate, model
+
+Seeded Poisson trains of 200 full-scale events (numpy's default_rng, seeds 101 to 106, written in the record), each event's peak above the idle baseline against an isolated event's (`doc/records/model_rate.csv`). The train is the current of one event into a held input, shifted and summed, driven into the pin beside the unfired array.
+
+| corner | mean error at 0.1 / 1 / 5 Mcps (%) | rms error at 1 / 5 Mcps (%) | events within 5% at 1 / 5 Mcps |
+|---|---|---|---|
+| tt | -0.03 / 3.2 / 24.7 | 15.2 / 46.7 | 94% / 64% |
+| ss_cold | -0.03 / 3.1 / 25.7 | 15.3 / 52.0 | 95% / 63% |
+| ss_hot | -0.02 / 2.6 / 18.4 | 11.2 / 32.2 | 94% / 62% |
+| ff_cold | -0.03 / 3.3 / 24.7 | 15.7 / 47.1 | 94% / 62% |
+| ss_hot_bcs | -0.02 / 3.3 / 24.3 | 14.5 / 43.5 | 94% / 61% |
+
+The channel has no pile-up rejection and no baseline restorer. Its output passes DC, so the baseline rises with the rate, and events that land on an earlier one's tail read high. Up to 0.5 Mcps at least 96% of events read within 5%. Piled-up events take the output beyond a single event's swing, where the model extrapolates.
+
+![Error against rate at every corner](img/model_rate.png)
+
+### Trim table, model
+
+Peaking time (ns) and full scale (mV) of a 4 pC event at every code, with the code the model chooses marked * (`doc/records/model_trim.csv`). The model peaks 0.3 to 0.8 ns earlier than the transistors, so use the transistors' trim table above to set the code.
+
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 12.6 / 446 | 15.6 / 421 | 17.8 / 389 | 20.2 / 364 * | 21.6 / 353 | 24.8 / 336 | 27.6 / 322 | 29.8 / 310 |
+| ss_cold | 14.9 / 520 | 18.4 / 487 | 20.8 / 446 * | 23.3 / 412 | 24.8 / 398 | 28.5 / 375 | 31.9 / 357 | 34.6 / 342 |
+| ss_hot | 14.8 / 462 | 18.3 / 432 | 20.9 / 398 * | 23.7 / 370 | 25.2 / 359 | 28.5 / 339 | 31.5 / 324 | 34.0 / 310 |
+| ff_cold | 10.7 / 413 | 13.2 / 394 | 15.1 / 367 | 17.2 / 345 | 18.5 / 336 | 21.4 / 322 * | 23.9 / 311 | 25.8 / 301 |
+| ss_hot_bcs | 12.3 / 390 | 14.9 / 371 | 16.8 / 346 | 18.6 / 325 | 19.7 / 316 * | 22.1 / 300 | 24.8 / 288 | 27.0 / 278 |
+
+### Noise spectrum and equivalent noise charge, transistors
+
+`.noise` from 10 kHz to 1 GHz at ss_hot and code 2, the code chosen there, with the front end extracted (`doc/records/noise_ss_hot.csv`, `doc/records/enc_ss_hot.csv`). The equivalent noise charge is the differential output noise integrated over that band, divided by the peak output per unit charge of a 0.2 pC event at the same code.
+
+| source | input noise at 10 MHz (pA/rtHz) | output noise (uV rms) | peak per pC (mV) | ENC (electrons / fC) |
+|---|---|---|---|---|
+| plain 100 pF | 16.8 | 866 | 107.0 | 50 500 / 8.10 |
+| SiPM model, resistors silent | 14.5 | 529 | 95.2 | 34 700 / 5.56 |
+
+The channel passes signal down to DC, so noise below 1 MHz reaches the output. It gives 265 uV of the 866 uV with 100 pF.
+
 ## Application notes
 
 ### Sensor conditions
@@ -370,8 +457,9 @@ The following was not run, or was run only in part.
 - No power-up was run with the slow path's integrating node `cs` forced to a rail. Operating points started from `cs` near either rail reached the same point (schematic, at ss_cold and ff_cold, design review section "Review of the common-mode loop change", finding M4).
 - No supply rejection figure exists, and the specification has no row for it.
 - The whole channel was powered up with a 1 us ramp only. The 1 ms ramp was run on obl_bias alone.
-- The input impedance was measured up to 30 MHz only, and the zin bench keeps no curve.
+- The input impedance was measured up to 30 MHz only, and the zin bench keeps no curve. The model bench fits it from 1 to 100 MHz (r0, r1, l1 in the model section) and keeps no curve either.
 - The trim code was not changed while the channel runs. The trim bench starts each code from an operating point.
 - Power was averaged over a transient at tt only. The supply current at the other corners is the operating point's.
 - The crossings outside the locked corners ran only the zin, stability, headroom and trim benches and the bias block's operating point, in one run outside the sign-off.
-- The sensor's dark current and event rates beyond the two pulse pairs (100 ns and 50 ns apart) were not simulated.
+- The sensor's dark current was not simulated. Event rates beyond the two pulse pairs (100 ns and 50 ns apart) were run only with the model (records).
+- The model was compared with the transistors on the peak of one 4 pC event at two codes per corner, not on mismatch samples, at other charges or at the crossings. Its peaking time is 1.4 to 3.9% short.
