@@ -58,8 +58,7 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
     parameter real tq = 1e-9 from [0:inf);
 
     // conductance of each node, g0 + a exp(v/vk) + b exp(-v/vk), rising as
-    // the devices on the node near triode, and the static currents that set
-    // the idle point
+    // the devices on the node near triode
     parameter real gx0 = 60e-6;
     parameter real gxa = 0 from [0:inf);
     parameter real gxb = 0 from [0:inf);
@@ -73,6 +72,8 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
     // since its copies' conductance follows their current
     parameter real ax = 0 from [0:inf);
     parameter real ay = 0 from [0:inf);
+
+    // static currents into x and y that set the idle point
     parameter real ix0 = 35e-6;
     parameter real iy0 = 19e-6;
 
