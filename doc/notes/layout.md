@@ -58,13 +58,14 @@ The row frontend_input_impedance is measured by the frontend_zin bench (`benches
 
 | largest \|Zin\|, 1 kHz to 30 MHz (Ohm) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| extracted layout (signoff run, frontend_zin) | 18.11 | 24.70 | 27.87 | 12.07 |
-| schematic (signoff sim --schematic, frontend_zin) | 17.56 | 23.87 | 27.00 | 11.72 |
+| extracted layout (signoff run of 854d752, frontend_zin) | 18.75 | 25.63 | 29.08 | 12.33 |
+| extracted layout, before the mirror's follower sink went to three fingers (signoff run, frontend_zin) | 18.11 | 24.70 | 27.87 | 12.07 |
+| schematic, before that change (signoff sim --schematic, frontend_zin) | 17.56 | 23.87 | 27.00 | 11.72 |
 | limit | 30 | 30 | 30 | 30 |
 
-The layout's wiring adds about 0.9 Ohm at ss_hot, which leaves 2.1 Ohm of margin there. The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must.
+Before the follower change the layout's wiring added about 0.9 Ohm at ss_hot. With three follower fingers the margin there is 0.9 Ohm. The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must.
 
-Not run on the extracted layout: mismatch, resistance of the wires (parasitics "c"), antenna and density rules, and every bench of `signoff/obelune.toml`, which still simulates the schematic.
+Not run on the extracted layout: mismatch, resistance of the wires (parasitics "c"), antenna and density rules, and the obl_bias, shaper and buffer blocks, which every bench of `signoff/obelune.toml` simulates from their schematics. Those benches simulate obl_rcg, obl_regamp and obl_mirror from their extracted layouts.
 
 ## Failures met
 

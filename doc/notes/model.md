@@ -43,7 +43,7 @@ The bench then runs the model at all eight codes, picks the code whose peaking t
 
 ## Agreement
 
-Run m9 of the bench (`signoff sim` of a scratch copy of the configuration, all five corners, front end extracted, the rest schematic) gave:
+The sign-off run of 854d752 (`.ci/run` on a clean clone, front end extracted, the rest schematic) gave:
 
 | corner | chosen code (model) | peak error, code 3 (%) | peak error, chosen code (%) | peaking time, model against transistors, chosen code (%) |
 |---|---|---|---|---|
@@ -53,13 +53,13 @@ Run m9 of the bench (`signoff sim` of a scratch copy of the configuration, all f
 | ff_cold | 5 | 1.05 | 0.16 | -1.9 |
 | ss_hot_bcs | 4 | 0.37 | 0.00 | -1.5 |
 
-The sign-off run's figures are in the README. A model run of the event takes about a thousandth of the transistor run's time (`time_ratio`).
+The same figures are in the README. A model run of the event takes about a thousandth of the transistor run's time (`time_ratio`).
 
 The model's peak comes 0.3 to 0.7 ns earlier than the transistors'. Its peaking times, and so its trim table, are therefore a little short, and at ff_cold it picks code 5 where the trim bench picks code 4. The trim table in the records is the model's and says so.
 
 ## Failures on the way
 
-Each attempt was run at all five corners with the same scratch configuration. The figures are the largest peak error.
+Each attempt was run at all five corners with `signoff sim` of a scratch copy of the configuration that holds the model bench, front end extracted. The figures are the largest peak error at each corner.
 
 | attempt | change | tt / ss_cold / ss_hot / ff_cold / ss_hot_bcs (%) | what was found |
 |---|---|---|---|
