@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from obelune import measure, model_fit, wave
+from obelune import measure, model_fit, post, wave
 
 ROOT = Path.cwd()
 DECKS = ROOT / "benches" / "model"
@@ -87,14 +87,16 @@ def model_card(params):
     return f".model obl_model obl_channel {fields}\n"
 
 
-def run(folder, deck, setup, dut=None, model=False):
-    """One ngspice run of a deck of benches/model in its own folder; returns (log, seconds)."""
+def run(folder, deck, setup, dut=None, model=False, decks=DECKS, extra=None):
+    """One ngspice run of a deck of benches/model (or decks) in its own folder; returns (log, seconds)."""
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, model)
     (folder / "setup.inc").write_text(setup)
     if dut is not None:
         (folder / "dut.inc").write_text(dut)
-    shutil.copy(DECKS / deck, folder / deck)
+    for name, text in (extra or {}).items():
+        (folder / name).write_text(text)
+    shutil.copy(decks / deck, folder / deck)
     started = time.perf_counter()
     result = subprocess.run(
         ["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
@@ -245,8 +247,7 @@ def output_resistance(f, x_run, a1, band=(5e6, 50e6)):
 def event_figures(folder):
     t, data = read(folder, "event.txt")
     vout = np.real(wave.column(data, "vout"))
-    base = measure.baseline(t, vout, T_EVENT, BASELINE_WINDOW)
-    amplitude, t_peak = measure.peak(t, vout, T_EVENT, t[-1], base)
+    base, amplitude, t_peak = post.pulse(t, vout, T_EVENT, t[-1], BASELINE_WINDOW)
     if not amplitude > 0.05:
         raise BenchError(f"{folder}: no pulse, {amplitude * 1e3:.3g} mV")
     return {"vpk_mv": amplitude * 1e3, "tp_ns": (t_peak - T_EVENT) * 1e9, "base_mv": base * 1e3}
@@ -286,6 +287,15 @@ SCALES = {
 }
 
 
+def model_trim(env, work, params):
+    """The model's event at every code and the code nearest TARGET_NS; returns (runs, seconds, code)."""
+    runs, seconds = {}, {}
+    for code in range(8):
+        runs[code], seconds[code] = model_event(env, work, params, code)
+    code, _, _, _ = measure.choose_trim({index: runs[index]["tp_ns"] for index in range(8)}, TARGET_NS)
+    return runs, seconds, code
+
+
 def printed(params, quality):
     figures = {label: params[name] * scale for name, (label, scale) in SCALES.items()}
     figures["zin_fit_err_pct"] = quality["zin_fit_err"] * 100
@@ -306,12 +316,9 @@ def main():
         (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
         figures = printed(params, quality)
 
-        model_runs = {}
-        model_seconds = {}
-        for code in range(8):
-            model_runs[code], model_seconds[code] = model_event(env, work, params, code)
-        tp = {code: model_runs[code]["tp_ns"] for code in range(8)}
-        code, _, span_down, span_up = measure.choose_trim(tp, TARGET_NS)
+        model_runs, model_seconds, code = model_trim(env, work, params)
+        tp = {index: model_runs[index]["tp_ns"] for index in range(8)}
+        _, _, span_down, span_up = measure.choose_trim(tp, TARGET_NS)
         steps = [(tp[index + 1] - tp[index]) / tp[3] * 100 for index in range(7)]
         figures.update({
             "code_model": code, "tp_model_ns": tp[code], "span_down_model_pct": span_down,
@@ -321,7 +328,9 @@ def main():
 
         errors = {}
         channel_seconds = {}
-        for compared in sorted({FIT_CODE, code}):
+        # The model peaks a little early, so the transistors' own trim search
+        # may take the code below the model's; both are compared.
+        for compared in sorted({FIT_CODE, code, max(code - 1, 0)}):
             channel, channel_seconds[compared] = channel_event(env, work, compared)
             model = model_runs[compared]
             errors[compared] = abs(model["vpk_mv"] - channel["vpk_mv"]) / channel["vpk_mv"] * 100
@@ -336,7 +345,7 @@ def main():
         figures["time_ratio"] = (
             sum(model_seconds[c] for c in channel_seconds) / sum(channel_seconds.values())
         )
-    except (BenchError, model_fit.FitError, measure.MeasureError, OSError) as error:
+    except (BenchError, model_fit.FitError, measure.MeasureError, post.PostError, wave.WaveError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,8 +6,6 @@ import datetime
 import io
 import json
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -163,23 +161,8 @@ def event_peaks(t, vout, times, base, window=PEAK_WINDOW):
 # simulations
 
 def simulate(folder, deck, setup, dut=None, extra=None):
-    """One ngspice run of a deck of benches/records in its own folder."""
-    folder.mkdir(parents=True, exist_ok=True)
-    model_bench.spiceinit(folder, model=True)
-    (folder / "setup.inc").write_text(setup)
-    if dut is not None:
-        (folder / "dut.inc").write_text(dut)
-    for name, text in (extra or {}).items():
-        (folder / name).write_text(text)
-    shutil.copy(DECKS / deck, folder / deck)
-    result = subprocess.run(
-        ["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
-    )
-    (folder / "run.log").write_text(result.stdout)
-    errors = [line for line in result.stdout.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
-        raise RecordError(f"{folder / deck}: {detail}")
+    """One ngspice run of a deck of benches/records with the model, in its own folder."""
+    model_bench.run(folder, deck, setup, dut, model=True, decks=DECKS, extra=extra)
 
 
 def model_dut(params):
@@ -254,10 +237,8 @@ def records(env, work, corner):
     (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # trim table
-    trim = {}
-    for code in range(8):
-        trim[code], _ = model_bench.model_event(env, work, params, code)
-    code, tp, _, _ = measure.choose_trim({index: trim[index]["tp_ns"] for index in range(8)}, model_bench.TARGET_NS)
+    trim, _, code = model_bench.model_trim(env, work, params)
+    tp = trim[code]["tp_ns"]
     trim_rows = [
         [corner, index, number(trim[index]["tp_ns"]), number(trim[index]["vpk_mv"]),
          number(trim[index]["base_mv"]), int(index == code)]

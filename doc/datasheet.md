@@ -301,7 +301,7 @@ The zin bench of the sign-off run writes only its figures (`zin_max_ohm`, `zin_d
 
 ## Model
 
-`model/obl_channel.va` is a Verilog-A model of the channel for OpenVAF, with the same pins. Its equations and fit are described in the note "Channel model" (`doc/notes/model.md`). At each corner the sign-off's model bench fits its parameters from block runs of the front end, the shaper, the transconductors, the trim capacitors and the buffer, lets the model choose the trim code, and runs the model and the transistors on the same 4 pC event at code 3 and at that code. The figures below are from the sign-off run of 854d752 (`.ci/run` on a clean clone, front end extracted, the rest schematic).
+`model/obl_channel.va` is a Verilog-A model of the channel for OpenVAF, with the same pins. Its equations and fit are described in the note "Channel model" (`doc/notes/model.md`). At each corner the sign-off's model bench fits its parameters from block runs of the front end, the shaper, the transconductors, the trim capacitors and the buffer, lets the model choose the trim code, and runs the model and the transistors on the same 4 pC event at code 3, at that code and at the code below it, which the transistors' own search may choose. The figures below are from the sign-off run of 854d752 (`.ci/run` on a clean clone, front end extracted, the rest schematic).
 
 | parameter | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|

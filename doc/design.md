@@ -65,7 +65,7 @@ Every bench but the model bench is a plain ngspice deck in `benches/`, run by `s
 | startup | bias alone, 1 us and 1 ms ramps against a forced-on operating point | iref_ratio |
 | headroom | operating point | sink_margin_mv, cg_margin_mv, idle_margin_mv over 28 named devices |
 | event_spike | two channels, the stated sensor and one with Cq = 2 fF | charge_ratio, iin_pk_spike_ua |
-| model | command: block runs of the front end, shaper, transconductors, trim cell and buffer, the fit of the Verilog-A model, the model at every code, then the transistors and the model on one 4 pC event at code 3 and the model's chosen code | err_pct, the fitted parameters, tp_step_min_pct, time_ratio |
+| model | command: block runs of the front end, shaper, transconductors, trim cell and buffer, the fit of the Verilog-A model, the model at every code, then the transistors and the model on one 4 pC event at code 3, the model's chosen code and the code below it | err_pct, the fitted parameters, tp_step_min_pct, time_ratio |
 
 Every channel bench checks the input voltage and the supply current, at every trim code it runs, and gives a failing figure or no data when the channel missed its operating point.
 

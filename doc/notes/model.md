@@ -39,7 +39,7 @@ ix0 and iy0 are not fitted. They are set so that the model's static solution is 
 | a1, a3 | buffer alone, DC sweep +-0.5 V | least squares |
 | rout | phase of vout over vy, 5 to 50 MHz, 2.03 pF load | median |
 
-The bench then runs the model at all eight codes, picks the code whose peaking time is nearest 20 ns, and runs the transistor channel and the model on the same full-scale SiPM event (`benches/model/event.sp`, from the operating point, the event at 200 ns) at code 3 and at that code. `err_pct` is the larger of the two peak errors. The fitted parameters and the fit residuals are printed as figures.
+The bench then runs the model at all eight codes, picks the code whose peaking time is nearest 20 ns, and runs the transistor channel and the model on the same full-scale SiPM event (`benches/model/event.sp`, from the operating point, the event at 200 ns) at code 3, at that code and at the code below it. The model peaks a little early, so the transistors' own trim search can take the code below the model's (code 4 against the model's 5 at ff_cold). `err_pct` is the largest of the peak errors. The fitted parameters and the fit residuals are printed as figures.
 
 ## Agreement
 
