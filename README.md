@@ -26,7 +26,7 @@ The outputs idle at a negative differential voltage, outp - outn within -200 mV 
 
 ## Results
 
-Figures from one `signoff run signoff/obelune.toml` (the run of `make test` in `.ci/run` on a clean clone of 854d752; the transistor rows gave the same figures as the earlier run of e8bb7e4, whose cells are the same). obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the sign-off's own table labels such mixed runs "schematic". Corner ss_hot_bcs (ss, 1.08 V, 85 C, passives bcs) is the project's own. ff_hot_low is ff_cold at 85 C and 1.08 V. The model row compares the Verilog-A model, fitted at each corner from block runs, with the transistors.
+Figures from one `signoff run signoff/obelune.toml` (the run of `make test` in `.ci/run` on a clean clone of 0c5a47a; the transistor rows gave the same figures as the earlier runs of e8bb7e4 and 854d752, whose cells are the same). obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the sign-off's own table labels such mixed runs "schematic". Corner ss_hot_bcs (ss, 1.08 V, 85 C, passives bcs) is the project's own. ff_hot_low is ff_cold at 85 C and 1.08 V. The model row compares the Verilog-A model, fitted at each corner from block runs, with the transistors.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Figures from one `signoff run signoff/obelune.toml` (the run of `make test` in `
 | input sink above its Vdsat (mV) | at least 15 | 125 | 212 | 102 | 134 | 101 |
 | input sink above its Vdsat at ff, 85 C, 1.08 V and 1.32 V (mV) | at least 15 | | | | 20.8, 25.3 | |
 | output with a spiking sensor over the stated one | 0.95 to 1.15 | 1.05 | 1.08 | 1.04 | 1.07 | 1.08 |
-| model against transistors, peak of a 4 pC event (%) | at most 3 | 0.69 | 1.40 | 1.17 | 1.05 | 0.37 |
+| model against transistors, peak of a 4 pC event, worst of three codes (%) | at most 3 | 1.45 | 2.04 | 2.08 | 1.05 | 0.37 |
 | least step of the model's peaking time from code to code (% of code 3) | at least 3 | 7.1 | 6.4 | 6.3 | 7.6 | 5.6 |
 
 The drawn front end alone (`signoff run signoff/frontend.toml`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.8, 25.6, 29.1 and 12.3 Ohm at tt, ss_cold, ss_hot and ff_cold against 30.

@@ -301,11 +301,11 @@ The zin bench of the sign-off run writes only its figures (`zin_max_ohm`, `zin_d
 
 ## Model
 
-`model/obl_channel.va` is a Verilog-A model of the channel for OpenVAF, with the same pins. Its equations and fit are described in the note "Channel model" (`doc/notes/model.md`). At each corner the sign-off's model bench fits its parameters from block runs of the front end, the shaper, the transconductors, the trim capacitors and the buffer, lets the model choose the trim code, and runs the model and the transistors on the same 4 pC event at code 3, at that code and at the code below it, which the transistors' own search may choose. The figures below are from the sign-off run of 854d752 (`.ci/run` on a clean clone, front end extracted, the rest schematic).
+`model/obl_channel.va` is a Verilog-A model of the channel for OpenVAF, with the same pins. Its equations and fit are described in the note "Channel model" (`doc/notes/model.md`). At each corner the sign-off's model bench fits its parameters from block runs of the front end, the shaper, the transconductors, the trim capacitors and the buffer, lets the model choose the trim code, and runs the model and the transistors on the same 4 pC event at code 3, at that code and at the code below it, which the transistors' own search may choose. The figures below are from the sign-off run of 0c5a47a (`.ci/run` on a clean clone, front end extracted, the rest schematic).
 
 | parameter | min | max | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|---|
-| peak error of the model, worse of the two codes (%) | | 3 | 0.69 | 1.40 | 1.17 | 1.05 | 0.37 |
+| peak error of the model, worst of code 3, the chosen code and the code below it (%) | | 3 | 1.45 | 2.04 | 2.08 | 1.05 | 0.37 |
 | code chosen by the model | | | 3 | 2 | 2 | 5 | 4 |
 | peak, transistors / model, code 3 (mV) | | | 361.1 / 363.6 | 408.8 / 412.2 | 368.6 / 370.2 | 341.7 / 345.3 | 323.4 / 324.6 |
 | peaking time of the model against the transistors, code 3 (%) | | | -3.1 | -3.2 | -2.1 | -3.9 | -1.4 |

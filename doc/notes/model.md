@@ -43,15 +43,17 @@ The bench then runs the model at all eight codes, picks the code whose peaking t
 
 ## Agreement
 
-The sign-off run of 854d752 (`.ci/run` on a clean clone, front end extracted, the rest schematic) gave:
+The sign-off run of 0c5a47a (`.ci/run` on a clean clone, front end extracted, the rest schematic) gave:
 
-| corner | chosen code (model) | peak error, code 3 (%) | peak error, chosen code (%) | peaking time, model against transistors, chosen code (%) |
+| corner | chosen code (model) | peak error at code 3 / the code below the chosen one / the chosen code (%) | err_pct | peaking time, model against transistors, chosen code (%) |
 |---|---|---|---|---|
-| tt | 3 | 0.69 | 0.69 | -3.1 |
-| ss_cold | 2 | 0.82 | 1.40 | -2.2 |
-| ss_hot | 2 | 0.45 | 1.17 | -1.7 |
-| ff_cold | 5 | 1.05 | 0.16 | -1.9 |
-| ss_hot_bcs | 4 | 0.37 | 0.00 | -1.5 |
+| tt | 3 | 0.69 / 1.45 (code 2) / 0.69 | 1.45 | -3.1 |
+| ss_cold | 2 | 0.82 / 2.04 (code 1) / 1.40 | 2.04 | -2.2 |
+| ss_hot | 2 | 0.45 / 2.08 (code 1) / 1.17 | 2.08 | -1.7 |
+| ff_cold | 5 | 1.05 / 0.61 (code 4) / 0.16 | 1.05 | -1.9 |
+| ss_hot_bcs | 4 | 0.37 / 0.37 (code 3) / 0.00 | 0.37 | -1.5 |
+
+The run of 854d752, which compared code 3 and the chosen code only, gave the same figures at those codes. The model reads high at the short codes of the slow corners, where the gain is largest.
 
 The same figures are in the README. A model run of the event takes about a thousandth of the transistor run's time (`time_ratio`).
 
@@ -67,7 +69,7 @@ Each attempt was run at all five corners with `signoff sim` of a scratch copy of
 | 2 | least-squares admittance with the trim switches' resistance and the pairs' gate-drain coupling, kx and ky apart, tanh limits from the transconductor units, node conductance knees | 1.92 / 4.22 / 2.09 / 1.54 / 2.25 | tanh bends from zero volts, and at ss_cold the units' fit of gm_2 (0.41 V) compressed the model where the pairs are still flat. |
 | 3 | the flat limit G v (1 + (v/vl)^4)^(-1/4), and gm_q's pole (1.5 ns), which the admittance's falling real part above 10 MHz showed | 1.50 / 3.53 / 1.79 / 1.13 / 1.80 | The small-signal response matched within 1.5% from 1 to 40 MHz. At ss_cold the transistors' gain rose by 2.9% from 0.4 to 4 pC and the model's by none. |
 | 4 | the mirror copies' output conductance falls with their current (12 to 15% at 60 uA, ss_cold) | 1.12 / 2.91 / 1.23 / 0.84 / 1.32 | The front end alone with held outputs was linear in its peak, and the shaper alone with exponential test currents was linear within 0.2%. Fed with the front end's own output currents, the shaper expanded by 2.2%, because the mirror's output at 4 pC is not the 0.4 pC one scaled: its diode runs at I_B - i, and its incremental gain rose by 2.3% and its pole fell from 53 to 45 MHz at 90 uA (ss_cold). |
-| 5 | k, f0 and q of the mirror follow the event current | 0.69 / 1.40 / 1.17 / 1.05 / 0.37 | met |
+| 5 | k, f0 and q of the mirror follow the event current | 0.69 / 1.40 / 1.17 / 1.05 / 0.37 at code 3 and the chosen code; 1.45 / 2.04 / 2.08 / 1.05 / 0.37 with the code below the chosen one as well | met |
 
 A first form of attempt 5 multiplied ddt() by a function of the state. OpenVAF turned it into an implicit equation, and ngspice stopped with a time step too small at 2.6 ps. The mirror's equations now keep each ddt() alone and scale the rest.
 
