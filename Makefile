@@ -1,16 +1,26 @@
 # obelune: benches and sign-off through the machine's signoff command
 
 PYTHON ?= python3
+PIP := $(PYTHON) -m pip install --quiet --disable-pip-version-check
+PACKAGES := numpy scipy pytest matplotlib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png model records records-model
+.PHONY: all setup event sim block test unit signoff crossings plots clean layout layout-png model records records-model
 
 all: test
 
+# the python packages that the measurements, tests and layout script import
+# The layout script runs in $PYTHON_EXE where that has the klayout module, else
+# in $(PYTHON), into which the module is then installed.
+LAYOUT_PYTHON = $(shell if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c "import klayout.db" >/dev/null 2>&1; then echo "$$PYTHON_EXE"; else echo $(PYTHON); fi)
+setup:
+	$(PIP) $(PACKAGES)
+	$(LAYOUT_PYTHON) -c "import klayout.db" >/dev/null 2>&1 || $(PIP) klayout
+
 # main job: one full-scale event through the channel at the typical corner
-event: layout
+event: setup layout
 	signoff sim signoff/obelune.toml event --corner tt --samples 0
 
 sim: layout
@@ -20,7 +30,7 @@ sim: layout
 block:
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -29,7 +39,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit layout model signoff
+test: setup unit layout model signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 CROSSINGS := ss_cold_bcs ff_cold_wcs ff_hot_wcs ff_hot_low ss_cold_high
@@ -51,12 +61,15 @@ build/model/obl_channel.osdi: model/obl_channel.va
 # model records at every corner into doc/records and doc/img, outside ci
 RECORD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
 RECORD_MODEL_OUT := build/signoff/records.sim.model_records
-records-model: layout model
-	signoff sim benches/records/records.toml model_records --corner $(RECORD_CORNERS) -j 4 --out $(RECORD_MODEL_OUT); \
-	$(PYTHON) -m obelune.record_model write --out $(RECORD_MODEL_OUT) --corners $(RECORD_CORNERS)
+RECORD_MODEL_RUN := signoff sim benches/records/records.toml model_records --corner $(RECORD_CORNERS) -j 4 --out $(RECORD_MODEL_OUT)
+REVISION = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+records-model: setup layout model
+	$(RECORD_MODEL_RUN); \
+	$(PYTHON) -m obelune.record_model write --out $(RECORD_MODEL_OUT) --corners $(RECORD_CORNERS) \
+	  --command "$(RECORD_MODEL_RUN)" --revision "$(REVISION)"
 
 # datasheet plots from the run folders of the last signoff run (needs matplotlib)
-plots:
+plots: setup
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 # every record into doc/records, outside ci
@@ -65,19 +78,20 @@ records: records-model records-noise
 # noise spectrum and equivalent noise charge at ss_hot into doc/records, outside ci
 # The generator runs after a failed simulation too, so that the record says it failed.
 NOISE_RUN := build/signoff/records.sim.noise_spectrum/spec/noise_spectrum/ss_hot
+NOISE_SIM := signoff sim benches/records/records.toml noise_spectrum --corner ss_hot --samples 0
 .PHONY: records-noise
-records-noise: layout
-	signoff sim benches/records/records.toml noise_spectrum --corner ss_hot --samples 0; \
+records-noise: setup layout
+	$(NOISE_SIM); \
 	$(PYTHON) -m obelune.record_noise write --run $(NOISE_RUN) --corner ss_hot \
-	  --image doc/img/noise_ss_hot.png --sim-status $$?
+	  --image doc/img/noise_ss_hot.png --sim-status $$? --command "$(NOISE_SIM)" --revision "$(REVISION)"
 
 # drawn front end into build/gds, with the kit's pcells
 layout:
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/frontend.py
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout $(LAYOUT_PYTHON) layout/frontend.py
 
 # pictures of the drawn blocks for the notes
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/png.py
+	$(LAYOUT_PYTHON) layout/png.py
 
 clean:
 	rm -rf build

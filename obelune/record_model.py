@@ -359,10 +359,12 @@ def gather(out, corners):
     return rows, failures
 
 
-def title(corners, out, today):
-    run_line = f"signoff sim {CONFIG} {BENCH} --corner {','.join(corners)} -j {JOBS} --out {out}"
+def title(command, revision, today):
+    """First line of every model record: generator, revision, the exact command and the view."""
+    if not command.strip() or not revision.strip():
+        raise RecordError("a record needs the command that ran it and the revision it ran on")
     return (
-        f"# generator: make records ({CONFIG} {BENCH}, obelune/record_model.py); run: {run_line}; "
+        f"# generator: obelune/record_model.py ({CONFIG} {BENCH}); revision: {revision}; command: {command}; "
         "view: model fitted at each corner from block runs (front end extracted, the rest schematic); "
         f"date: {today}"
     )
@@ -392,11 +394,12 @@ NOTES = {
 }
 
 
-def write_records(out, corners, folder, today):
+def write_records(out, corners, folder, today, command, revision):
+    first_line = title(command, revision, today)
     rows, failures = gather(out, corners)
     folder.mkdir(parents=True, exist_ok=True)
     for piece_name, name in zip(PIECES, NOTES):
-        lines = [title(corners, out, today)] + NOTES[name]
+        lines = [first_line] + NOTES[name]
         lines += [f"# failed: {corner}: {reason}" for corner, reason in failures.items()]
         text = io.StringIO()
         writer = csv.writer(text, lineterminator="\n")
@@ -455,7 +458,13 @@ def write(args):
     if not corners:
         print("model records: no corners", file=sys.stderr)
         return 1
-    rows, failures = write_records(Path(args.out), corners, Path(args.records), datetime.date.today().isoformat())
+    try:
+        rows, failures = write_records(
+            Path(args.out), corners, Path(args.records), datetime.date.today().isoformat(), args.command, args.revision
+        )
+    except RecordError as error:
+        print(f"model records: {error}", file=sys.stderr)
+        return 1
     plots(rows, Path(args.img), corners)
     for corner in corners:
         if corner in failures:
@@ -481,6 +490,8 @@ def main(argv=None):
     gathering.add_argument("--corners", default=",".join(CORNERS))
     gathering.add_argument("--records", default="doc/records")
     gathering.add_argument("--img", default="doc/img")
+    gathering.add_argument("--command", required=True, help="the exact command that made the runs")
+    gathering.add_argument("--revision", required=True, help="the revision the runs were made on")
     args = parser.parse_args(argv)
     if args.step == "run":
         return run()

@@ -39,8 +39,7 @@ SOURCES = (
      "resistors silent", "SiPM model, resistors silent", "noise_sipm.txt", "vout2", "iin2"),
 )
 
-RUN_COMMAND = "signoff sim benches/records/records.toml noise_spectrum --corner {corner}"
-GENERATOR = "make records (benches/records/noise_spectrum.sp, obelune/record_noise.py)"
+GENERATOR = "obelune/record_noise.py (benches/records/noise_spectrum.sp)"
 FRONT_END = {"obl_rcg", "obl_regamp", "obl_mirror"}
 
 
@@ -341,9 +340,11 @@ def figures(result):
     }
 
 
-def header(corner, view, date):
-    run = RUN_COMMAND.format(corner=corner)
-    return f"# generator: {GENERATOR}; run: {run}; view: {view}; date of the run: {date}"
+def header(command, revision, view, date):
+    """First line of both records: generator, revision, the exact command, view and date."""
+    if not command.strip() or not revision.strip():
+        raise RecordError("a record needs the command that ran it and the revision it ran on")
+    return f"# generator: {GENERATOR}; revision: {revision}; command: {command}; view: {view}; date of the run: {date}"
 
 
 def run_date(folder):
@@ -452,13 +453,13 @@ def write_records(args):
         date = run_date(folder)
     except RecordError as error:
         for path in (spectrum_path, enc_path):
-            write_failure(path, header(args.corner, view, date), str(error))
+            write_failure(path, header(args.command, args.revision, view, date), str(error))
         # a plot beside a failed record would show an older run
         if image and image.exists():
             image.unlink()
         raise
 
-    first_line = header(args.corner, view, date)
+    first_line = header(args.command, args.revision, view, date)
     write_spectrum(spectrum_path, result, first_line)
     write_enc(enc_path, result, first_line)
     if image:
@@ -486,6 +487,8 @@ def parser():
     write.add_argument("--records", default="doc/records")
     write.add_argument("--image", help="plot of the input-referred noise")
     write.add_argument("--sim-status", type=int, default=0, help="exit status of the simulation")
+    write.add_argument("--command", required=True, help="the exact command that made the run")
+    write.add_argument("--revision", required=True, help="the revision the run was made on")
     write.set_defaults(action=write_records)
     return main
 

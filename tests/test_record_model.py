@@ -7,6 +7,7 @@ from obelune import record_model
 from obelune.record_model import RecordError
 
 CORNERS = ["tt", "ss_cold"]
+COMMAND = "signoff sim benches/records/records.toml model_records --corner tt,ss_cold -j 4 --out build/x"
 
 
 def test_charge_steps():
@@ -166,11 +167,12 @@ def test_write_gathers_every_corner(tmp_path):
     out = tmp_path / "run"
     for corner in CORNERS:
         pieces(spec_folder(out, corner), corner)
-    rows, failures = record_model.write_records(out, CORNERS, tmp_path / "records", "2026-01-02")
+    rows, failures = record_model.write_records(out, CORNERS, tmp_path / "records", "2026-01-02", COMMAND, "abc1234")
     assert failures == {}
     text = (tmp_path / "records" / "model_trim.csv").read_text().splitlines()
-    assert text[0].startswith("# generator: make records (benches/records/records.toml model_records")
-    assert "--corner tt,ss_cold -j 2" in text[0]
+    assert text[0].startswith("# generator: obelune/record_model.py (benches/records/records.toml model_records)")
+    assert "revision: abc1234;" in text[0]
+    assert f"command: {COMMAND};" in text[0]
     assert text[0].endswith("date: 2026-01-02")
     body = [line for line in text if not line.startswith("#")]
     assert body[0] == ",".join(record_model.COLUMNS["trim.csv"])
@@ -186,7 +188,8 @@ def test_write_reports_a_failed_corner(tmp_path):
     folder.mkdir(parents=True)
     (folder / record_model.FAILURE).write_text("BenchError: block runs: the channel did not reach its operating point\n")
     argv = ["write", "--out", str(out), "--corners", ",".join(CORNERS),
-            "--records", str(tmp_path / "records"), "--img", str(tmp_path / "img")]
+            "--records", str(tmp_path / "records"), "--img", str(tmp_path / "img"),
+            "--command", COMMAND, "--revision", "abc1234"]
     assert record_model.main(argv) == 1
     for name in ("model_linearity.csv", "model_rate.csv", "model_trim.csv"):
         text = (tmp_path / "records" / name).read_text()
@@ -199,7 +202,8 @@ def test_write_fails_on_missing_pieces(tmp_path):
     out = tmp_path / "run"
     pieces(spec_folder(out, "tt"), "tt", broken="rate.csv")
     argv = ["write", "--out", str(out), "--corners", "tt,ss_cold",
-            "--records", str(tmp_path / "records"), "--img", str(tmp_path / "img")]
+            "--records", str(tmp_path / "records"), "--img", str(tmp_path / "img"),
+            "--command", COMMAND, "--revision", "abc1234"]
     assert record_model.main(argv) == 1
     text = (tmp_path / "records" / "model_rate.csv").read_text()
     assert "# failed: tt: no rate.csv in" in text
@@ -214,12 +218,25 @@ def test_write_refuses_a_garbled_piece(tmp_path):
     pieces(folder, "tt")
     text = (folder / "trim.csv").read_text().replace(",360,", ",nan,", 1)
     (folder / "trim.csv").write_text(text)
-    _, failures = record_model.write_records(out, ["tt"], tmp_path / "records", "2026-01-02")
+    _, failures = record_model.write_records(out, ["tt"], tmp_path / "records", "2026-01-02", COMMAND, "abc1234")
     assert "non-finite" in failures["tt"]
 
     (folder / "trim.csv").write_text(text.replace(",nan,", ",,", 1))
-    _, failures = record_model.write_records(out, ["tt"], tmp_path / "records", "2026-01-02")
+    _, failures = record_model.write_records(out, ["tt"], tmp_path / "records", "2026-01-02", COMMAND, "abc1234")
     assert "non-numeric" in failures["tt"]
+
+
+def test_write_needs_the_command_and_revision(tmp_path):
+    out = tmp_path / "run"
+    pieces(spec_folder(out, "tt"), "tt")
+    with pytest.raises(RecordError):
+        record_model.write_records(out, ["tt"], tmp_path / "records", "2026-01-02", " ", "abc1234")
+    with pytest.raises(RecordError):
+        record_model.write_records(out, ["tt"], tmp_path / "records", "2026-01-02", COMMAND, "")
+    argv = ["write", "--out", str(out), "--corners", "tt", "--records", str(tmp_path / "records"),
+            "--img", str(tmp_path / "img"), "--command", COMMAND, "--revision", ""]
+    assert record_model.main(argv) == 1
+    assert not (tmp_path / "records").exists()
 
 
 def test_run_without_the_environment_fails(monkeypatch, tmp_path):

@@ -218,6 +218,10 @@ def test_missing_or_bad_file_fails(tmp_path, name, fault):
 
 # the records written
 
+COMMAND = "signoff sim benches/records/records.toml noise_spectrum --corner ss_hot --samples 0"
+STAMP = ["--command", COMMAND, "--revision", "abc1234"]
+
+
 def read_record(path):
     lines = path.read_text().splitlines()
     return lines[0], list(csv.reader(lines[1:]))
@@ -226,14 +230,13 @@ def read_record(path):
 def test_write_records(tmp_path, capsys):
     folder = write_run(tmp_path / "run")
     records = tmp_path / "records"
-    assert record_noise.main(["write", "--run", str(folder), "--records", str(records)]) == 0
+    assert record_noise.main(["write", "--run", str(folder), "--records", str(records)] + STAMP) == 0
     assert "enc_c100p_electrons = " in capsys.readouterr().out
 
     first, rows = read_record(records / "noise_ss_hot.csv")
     assert first.startswith(
-        "# generator: make records (benches/records/noise_spectrum.sp, obelune/record_noise.py); "
-        "run: signoff sim benches/records/records.toml noise_spectrum --corner ss_hot; "
-        "view: front end extracted, the rest schematic; date of the run: "
+        "# generator: obelune/record_noise.py (benches/records/noise_spectrum.sp); revision: abc1234; "
+        f"command: {COMMAND}; view: front end extracted, the rest schematic; date of the run: "
     )
     assert rows[0] == ["frequency_hz", "in_c100p_pa_rthz", "in_sipm_pa_rthz", "out_c100p_nv_rthz", "out_sipm_nv_rthz"]
     assert len(rows) == 102
@@ -242,7 +245,7 @@ def test_write_records(tmp_path, capsys):
     assert [float(value) for value in rows[1][1:]] == pytest.approx([15, 11, 120, 70])
 
     first, rows = read_record(records / "enc_ss_hot.csv")
-    assert first.startswith("# generator: make records")
+    assert first.startswith("# generator: obelune/record_noise.py") and "revision: abc1234;" in first
     header = rows[0]
     assert header[:7] == ["source", "code", "band", "vn_out_rms_uv", "peak_per_pc_mv", "enc_electrons", "enc_fc"]
     assert len(rows) == 3
@@ -258,7 +261,7 @@ def test_write_plot(tmp_path):
     pytest.importorskip("matplotlib")
     image = tmp_path / "noise.png"
     folder = write_run(tmp_path / "run")
-    assert record_noise.main(["write", "--run", str(folder), "--records", str(tmp_path), "--image", str(image)]) == 0
+    assert record_noise.main(["write", "--run", str(folder), "--records", str(tmp_path), "--image", str(image)] + STAMP) == 0
     assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 
@@ -268,7 +271,7 @@ def test_failed_record_says_why(tmp_path, capsys, fault):
     records = tmp_path / "records"
     image = tmp_path / "noise.png"
     image.write_bytes(b"an older plot")
-    arguments = ["write", "--run", str(folder), "--records", str(records), "--image", str(image)]
+    arguments = ["write", "--run", str(folder), "--records", str(records), "--image", str(image)] + STAMP
     if fault == "missing":
         (folder / "noise_sipm.txt").unlink()
     elif fault == "empty":
@@ -279,11 +282,19 @@ def test_failed_record_says_why(tmp_path, capsys, fault):
     error = capsys.readouterr().err
     for name in ("noise_ss_hot.csv", "enc_ss_hot.csv"):
         first, rows = read_record(records / name)
-        assert first.startswith("# generator: make records")
+        assert first.startswith("# generator: obelune/record_noise.py") and f"command: {COMMAND};" in first
         assert rows[0] == ["status", "reason"]
         assert rows[1][0] == "failed"
         assert rows[1][1] in error
     assert not image.exists()
+
+
+def test_write_needs_a_revision(tmp_path):
+    folder = write_run(tmp_path / "run")
+    records = tmp_path / "records"
+    arguments = ["write", "--run", str(folder), "--records", str(records), "--command", COMMAND, "--revision", " "]
+    assert record_noise.main(arguments) == 1
+    assert not (records / "noise_ss_hot.csv").exists()
 
 
 def test_figures_need_a_run_folder(monkeypatch, capsys):
