@@ -140,6 +140,24 @@ def read(folder, name):
 
 POINTS = ["point1", "point2", "point3", "point4"]
 
+# largest residual that each fit may leave, relative unless a unit is given
+FIT_LIMITS = {
+    "zin_fit_err": 0.10, "mirror_fit_err": 0.08, "shaper_spread": 0.05,
+    "unit_err": 0.03, "knee_err": 0.02, "buffer_err": 2e-3,
+}
+
+
+def check_quality(quality, limits=FIT_LIMITS):
+    """BenchError when a fit's residual exceeds its limit, or a residual is missing."""
+    over = []
+    for name, bound in limits.items():
+        if name not in quality or not np.isfinite(quality[name]):
+            raise BenchError(f"no residual for {name}")
+        if quality[name] > bound:
+            over.append(f"{name} {quality[name]:.4g} over {bound:g}")
+    if over:
+        raise BenchError("fit residuals over their limits: " + ", ".join(over))
+
 
 def fit_blocks(folder):
     """Model parameters from the block runs in folder, at FIT_CODE."""
@@ -302,7 +320,8 @@ def printed(params, quality):
     figures["mirror_fit_err_pct"] = quality["mirror_fit_err"] * 100
     figures["shaper_spread_pct"] = quality["shaper_spread"] * 100
     figures["unit_fit_err_pct"] = quality["unit_err"] * 100
-    figures["knee_fit_err_us"] = quality["knee_err"] * 1e6
+    figures["knee_fit_err_pct"] = quality["knee_err"] * 100
+    figures["buffer_fit_err_mv"] = quality["buffer_err"] * 1e3
     return figures
 
 
@@ -313,6 +332,7 @@ def main():
         blocks = work / "blocks"
         run(blocks, "blocks.sp", transistor_setup(env, FIT_CODE))
         params, quality = fit_blocks(blocks)
+        check_quality(quality)
         (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
         figures = printed(params, quality)
 

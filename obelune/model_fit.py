@@ -28,6 +28,26 @@ def _finite(*arrays):
             raise FitError("non-finite value in the data")
 
 
+def on_bound(x, bounds, names, what, rel=1e-4):
+    """FitError when a bounded fit ends with a parameter on its bound.
+
+    Between two finite bounds, on a bound means within rel of their span;
+    against a lone bound, within rel of the bound's or the value's size.
+    """
+    stuck = []
+    for value, low, high, name in zip(x, bounds[0], bounds[1], names):
+        if np.isfinite(low) and np.isfinite(high):
+            edge = rel * (high - low)
+            if value - low <= edge or high - value <= edge:
+                stuck.append(name)
+        else:
+            for bound in (low, high):
+                if np.isfinite(bound) and abs(value - bound) <= rel * max(abs(bound), abs(value)):
+                    stuck.append(name)
+    if stuck:
+        raise FitError(f"{what} ends on a bound: {', '.join(stuck)}")
+
+
 def zin_model(f, r0, r1, l1):
     s = 2j * np.pi * np.asarray(f)
     return r0 + r1 * s * l1 / (r1 + s * l1)
@@ -130,7 +150,7 @@ def fit_shaper(f, y, gq, band=(1e6, 30e6)):
     s = 1j * w
     y = y[mask]
 
-    def fitted(model, values, guess, bounds):
+    def fitted(model, values, guess, bounds, names):
         def residual(p):
             error = (model(p) - values) / np.abs(values)
             return np.concatenate([error.real, error.imag])
@@ -138,6 +158,7 @@ def fit_shaper(f, y, gq, band=(1e6, 30e6)):
         result = optimize.least_squares(residual, guess, bounds=bounds)
         if not result.success:
             raise FitError(f"shaper fit: {result.message}")
+        on_bound(result.x, bounds, names, "shaper fit")
         return result.x, float(np.max(np.abs(residual(result.x))))
 
     m11 = y[:, 0, 0]
@@ -146,6 +167,7 @@ def fit_shaper(f, y, gq, band=(1e6, 30e6)):
         m11,
         [np.median(m11.real) * 1e6, np.median(2 * m11.imag / w) * 1e12, 10.0],
         ([-np.inf, 0, 0], [np.inf, np.inf, 1e4]),
+        ["gx", "c1", "r1c"],
     )
     m22 = y[:, 1, 1]
     (half_gy, c2, tq), error_y = fitted(
@@ -153,6 +175,7 @@ def fit_shaper(f, y, gq, band=(1e6, 30e6)):
         m22,
         [np.median(m22.real - gq) * 1e6, np.median(2 * m22.imag / w) * 1e12, 0.5],
         ([-np.inf, 0, 0], [np.inf, np.inf, 20]),
+        ["gy", "c2", "tq"],
     )
 
     def coupling(values):
@@ -207,6 +230,7 @@ def fit_unit(v, i, span=0.45, bounds=(0.15, 5.0)):
     result = optimize.least_squares(residual, [slope * 1e6, np.log(1.0)], bounds=([0, low], [np.inf, high]))
     if not result.success:
         raise FitError(f"transconductor fit: {result.message}")
+    on_bound(result.x, ([0, low], [np.inf, high]), ["G", "vlim"], "transconductor fit")
     return result.x[0] * 1e-6, float(np.exp(result.x[1])), float(np.max(np.abs(residual(result.x))))
 
 
@@ -222,26 +246,24 @@ def knee_current(v, g0, a, b, vk):
     return g0 * v + a * vk * (np.exp(v / vk) - 1) - b * vk * (np.exp(-v / vk) - 1)
 
 
-def fit_knee(v, g, scales=(0.04, 0.06, 0.08, 0.1, 0.14, 0.2, 0.3)):
-    """g0, a, b and vk of knee() from conductances g at voltages v.
+def fit_knee(v, g, vk=0.3):
+    """g0, a and b of knee() at the knee scale vk, from conductances g at voltages v.
 
-    a and b are held non-negative, and the knee voltage is the best of a few
-    scales, so that a handful of points gives a well-behaved curve.
+    The points of a full-scale swing stay short of the knees at most corners,
+    so they do not fix vk, and it is given. g0, a and b are held non-negative,
+    as the conductances of the devices they stand for.
     """
     v, g = np.asarray(v, dtype=float), np.asarray(g, dtype=float)
     _finite(v, g)
     if len(v) < 4:
         raise FitError("too few points for a node conductance")
-    best = None
-    for vk in scales:
-        basis = np.column_stack([np.ones_like(v), np.exp(v / vk), np.exp(-v / vk)])
-        scale = np.max(np.abs(g))
-        result = optimize.lsq_linear(basis, g / scale, bounds=([-np.inf, 0, 0], [np.inf, np.inf, np.inf]), tol=1e-14)
-        coefficients = result.x * scale
-        error = float(np.max(np.abs(basis @ coefficients - g)))
-        if best is None or error < best[-1]:
-            best = (coefficients[0], coefficients[1], coefficients[2], vk, error)
-    g0, a, b, vk, error = best
+    if not vk > 0:
+        raise FitError(f"knee scale {vk:g} is not positive")
+    basis = np.column_stack([np.ones_like(v), np.exp(v / vk), np.exp(-v / vk)])
+    scale = np.max(np.abs(g))
+    result = optimize.lsq_linear(basis, g / scale, bounds=(0, np.inf), tol=1e-14)
+    g0, a, b = result.x * scale
+    error = float(np.max(np.abs(basis @ [g0, a, b] - g)) / np.mean(np.abs(g)))
     return {"g0": g0, "a": a, "b": b, "vk": vk, "knee_err": error}
 
 

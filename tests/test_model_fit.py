@@ -68,8 +68,9 @@ def test_limit_is_flat_near_zero_and_its_slope_is_consistent():
 def test_knee_fit_and_its_current():
     v = np.array([-0.13, -0.1, 0.0, 0.07, 0.15, 0.3])
     g = model_fit.knee(v, 40e-6, 1e-7, 3e-7, 0.1)
-    fit = model_fit.fit_knee(v, g)
+    fit = model_fit.fit_knee(v, g, vk=0.1)
     assert fit["vk"] == 0.1
+    assert fit["knee_err"] < 1e-6
     assert fit["g0"] == pytest.approx(40e-6, rel=1e-6)
     assert fit["a"] == pytest.approx(1e-7, rel=1e-4)
     assert fit["b"] == pytest.approx(3e-7, rel=1e-4)
@@ -77,6 +78,64 @@ def test_knee_fit_and_its_current():
     numeric = (model_fit.knee_current(0.2 + step, 40e-6, 1e-7, 3e-7, 0.1)
                - model_fit.knee_current(0.2 - step, 40e-6, 1e-7, 3e-7, 0.1)) / (2 * step)
     assert numeric == pytest.approx(model_fit.knee(0.2, 40e-6, 1e-7, 3e-7, 0.1), rel=1e-6)
+
+
+def test_knee_fit_holds_its_terms_non_negative_and_gives_a_relative_residual():
+    v = np.array([-0.13, -0.1, 0.0, 0.07, 0.15])
+    # conductance falling with v, which no non-negative knee at 0.3 V can follow exactly
+    g = 60e-6 - 20e-6 * v
+    fit = model_fit.fit_knee(v, g)
+    assert fit["vk"] == 0.3
+    assert min(fit["g0"], fit["a"], fit["b"]) >= 0
+    assert 0 < fit["knee_err"] < 0.02
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_knee(v, g, vk=0.0)
+
+
+def test_transconductor_fit_fails_when_its_limit_ends_on_a_bound():
+    v = np.linspace(-0.5, 0.5, 41)
+    # a unit that expands a little has no limit inside the span
+    expanding = 65e-6 * v * (1 + 0.02 * v ** 2)
+    with pytest.raises(model_fit.FitError, match="vlim"):
+        model_fit.fit_unit(v, expanding)
+    # a limit below the lower bound
+    with pytest.raises(model_fit.FitError, match="vlim"):
+        model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 0.05))
+    G, vlim, _ = model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 2.0))
+    assert vlim == pytest.approx(2.0, rel=1e-3)
+
+
+def test_shaper_fit_fails_when_a_parameter_ends_on_a_bound():
+    p = {"gx": 58e-6, "c1": 11.3e-12, "r1c": 3e4, "gf": 212e-6, "cf": 22e-15, "g2": 133e-6,
+         "c2x": 95e-15, "gy": 52e-6, "gq": 74e-6, "tq": 1.5e-9, "c2": 3.08e-12}
+    z = np.linalg.inv(shaper_matrix(F, p))
+    recovered = model_fit.shaper_admittance(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1])
+    with pytest.raises(model_fit.FitError, match="r1c"):
+        model_fit.fit_shaper(F, recovered, p["gq"])
+    p.update(r1c=30.0, tq=40e-9)
+    z = np.linalg.inv(shaper_matrix(F, p))
+    recovered = model_fit.shaper_admittance(z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1])
+    with pytest.raises(model_fit.FitError, match="tq"):
+        model_fit.fit_shaper(F, recovered, p["gq"])
+
+
+def test_fit_residuals_are_held_to_the_bench_limits():
+    good = {name: bound / 2 for name, bound in model_bench.FIT_LIMITS.items()}
+    model_bench.check_quality(good)
+    for name in ("zin_fit_err", "mirror_fit_err", "knee_err"):
+        over = dict(good, **{name: model_bench.FIT_LIMITS[name] * 2})
+        with pytest.raises(model_bench.BenchError, match=name):
+            model_bench.check_quality(over)
+    # two residuals over, named in either order
+    both = dict(good, zin_fit_err=0.5, unit_err=0.5)
+    with pytest.raises(model_bench.BenchError, match="zin_fit_err .* unit_err"):
+        model_bench.check_quality(both)
+    missing = dict(good)
+    del missing["shaper_spread"]
+    with pytest.raises(model_bench.BenchError, match="shaper_spread"):
+        model_bench.check_quality(missing)
+    with pytest.raises(model_bench.BenchError, match="buffer_err"):
+        model_bench.check_quality(dict(good, buffer_err=float("nan")))
 
 
 def test_idle_currents_balance_the_static_equations():
