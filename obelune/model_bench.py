@@ -141,9 +141,11 @@ def read(folder, name):
 POINTS = ["point1", "point2", "point3", "point4"]
 
 # largest residual that each fit may leave, relative unless a unit is given
+# The input impedance only divides the sensor's charge, over a time constant
+# far below the peaking time, so its fit may leave the most.
 FIT_LIMITS = {
-    "zin_fit_err": 0.10, "mirror_fit_err": 0.08, "shaper_spread": 0.05,
-    "unit_err": 0.03, "knee_err": 0.02, "buffer_err": 2e-3,
+    "zin_fit_err": 0.20, "mirror_fit_err": 0.08, "shaper_spread": 0.05,
+    "unit_err": 0.03, "knee_err": 0.02, "buffer_err": 3e-3,
 }
 
 

@@ -211,8 +211,13 @@ def slope_at(v0, vlim):
     return (1 + (v0 / vlim) ** 4) ** -1.25
 
 
-def fit_unit(v, i, span=0.45, bounds=(0.15, 5.0)):
-    """G and vlim of one transconductor, i = limit(v, G, vlim), over |v| < span."""
+def fit_unit(v, i, span=0.7, bounds=(0.15, 5.0)):
+    """G and vlim of one transconductor, i = limit(v, G, vlim), over |v| < span.
+
+    The span reaches past the bend at every corner, so that vlim is fixed by
+    the points and does not run to its bound where a unit is nearly linear
+    over the swing of an event.
+    """
     v, i = np.asarray(v), np.asarray(i)
     _finite(v, i)
     keep = np.abs(v) <= span
@@ -246,25 +251,40 @@ def knee_current(v, g0, a, b, vk):
     return g0 * v + a * vk * (np.exp(v / vk) - 1) - b * vk * (np.exp(-v / vk) - 1)
 
 
-def fit_knee(v, g, vk=0.3):
-    """g0, a and b of knee() at the knee scale vk, from conductances g at voltages v.
+def _knee_coefficients(v, g, vk):
+    basis = np.column_stack([np.ones_like(v), np.exp(v / vk), np.exp(-v / vk)])
+    scale = np.max(np.abs(g))
+    result = optimize.lsq_linear(basis, g / scale, bounds=(0, np.inf), tol=1e-14)
+    coefficients = result.x * scale
+    return coefficients, float(np.max(np.abs(basis @ coefficients - g)))
 
-    The points of a full-scale swing stay short of the knees at most corners,
-    so they do not fix vk, and it is given. g0, a and b are held non-negative,
-    as the conductances of the devices they stand for.
+
+def fit_knee(v, g, scales=(0.02, 30.0)):
+    """g0, a, b and vk of knee() from conductances g at voltages v.
+
+    g0, a and b are held non-negative, as the conductances of the devices they
+    stand for, and vk is searched between the two scales for the least largest
+    residual. Where the points lie short of the knees and g is near a straight
+    line, the best vk is the large one at which g0 reaches zero. A best vk on
+    either end of the search fails.
     """
     v, g = np.asarray(v, dtype=float), np.asarray(g, dtype=float)
     _finite(v, g)
     if len(v) < 4:
         raise FitError("too few points for a node conductance")
-    if not vk > 0:
-        raise FitError(f"knee scale {vk:g} is not positive")
-    basis = np.column_stack([np.ones_like(v), np.exp(v / vk), np.exp(-v / vk)])
-    scale = np.max(np.abs(g))
-    result = optimize.lsq_linear(basis, g / scale, bounds=(0, np.inf), tol=1e-14)
-    g0, a, b = result.x * scale
-    error = float(np.max(np.abs(basis @ [g0, a, b] - g)) / np.mean(np.abs(g)))
-    return {"g0": g0, "a": a, "b": b, "vk": vk, "knee_err": error}
+    low, high = np.log(scales[0]), np.log(scales[1])
+    grid = np.linspace(low, high, 161)
+    errors = [_knee_coefficients(v, g, np.exp(point))[1] for point in grid]
+    start = int(np.argmin(errors))
+    result = optimize.minimize_scalar(
+        lambda log_vk: _knee_coefficients(v, g, np.exp(log_vk))[1],
+        bounds=(grid[max(start - 1, 0)], grid[min(start + 1, len(grid) - 1)]), method="bounded",
+        options={"xatol": 1e-5},
+    )
+    on_bound([result.x], ([low], [high]), ["vk"], "node conductance fit", rel=1e-3)
+    vk = float(np.exp(result.x))
+    (g0, a, b), error = _knee_coefficients(v, g, vk)
+    return {"g0": g0, "a": a, "b": b, "vk": vk, "knee_err": error / float(np.mean(np.abs(g)))}
 
 
 def idle_currents(p, vx0, vy0):
@@ -278,10 +298,12 @@ def idle_currents(p, vx0, vy0):
     return float(ix0), float(iy0)
 
 
-def fit_buffer(vd, vod):
-    """a1 and a3 of vod = a1 vd + a3 vd^3, least squares."""
+def fit_buffer(vd, vod, span=0.5):
+    """a1 and a3 of vod = a1 vd + a3 vd^3, least squares over |vd| <= span."""
     vd, vod = np.asarray(vd), np.asarray(vod)
     _finite(vd, vod)
+    keep = np.abs(vd) <= span
+    vd, vod = vd[keep], vod[keep]
     if len(vd) < 3:
         raise FitError("too few buffer points")
     basis = np.column_stack([vd, vd ** 3])

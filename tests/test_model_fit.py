@@ -68,28 +68,35 @@ def test_limit_is_flat_near_zero_and_its_slope_is_consistent():
 def test_knee_fit_and_its_current():
     v = np.array([-0.13, -0.1, 0.0, 0.07, 0.15, 0.3])
     g = model_fit.knee(v, 40e-6, 1e-7, 3e-7, 0.1)
-    fit = model_fit.fit_knee(v, g, vk=0.1)
-    assert fit["vk"] == 0.1
-    assert fit["knee_err"] < 1e-6
-    assert fit["g0"] == pytest.approx(40e-6, rel=1e-6)
-    assert fit["a"] == pytest.approx(1e-7, rel=1e-4)
-    assert fit["b"] == pytest.approx(3e-7, rel=1e-4)
+    fit = model_fit.fit_knee(v, g)
+    assert fit["vk"] == pytest.approx(0.1, rel=1e-3)
+    assert fit["g0"] == pytest.approx(40e-6, rel=1e-3)
+    assert fit["a"] == pytest.approx(1e-7, rel=1e-2)
+    assert fit["b"] == pytest.approx(3e-7, rel=1e-2)
+    assert fit["knee_err"] < 1e-4
     step = 1e-6
     numeric = (model_fit.knee_current(0.2 + step, 40e-6, 1e-7, 3e-7, 0.1)
                - model_fit.knee_current(0.2 - step, 40e-6, 1e-7, 3e-7, 0.1)) / (2 * step)
     assert numeric == pytest.approx(model_fit.knee(0.2, 40e-6, 1e-7, 3e-7, 0.1), rel=1e-6)
 
 
-def test_knee_fit_holds_its_terms_non_negative_and_gives_a_relative_residual():
-    v = np.array([-0.13, -0.1, 0.0, 0.07, 0.15])
-    # conductance falling with v, which no non-negative knee at 0.3 V can follow exactly
-    g = 60e-6 - 20e-6 * v
+def test_knee_fit_of_a_sloped_line_is_non_negative_and_close():
+    v = np.array([-0.14, -0.02, 0.08, 0.12, 0.21])
+    g = 52e-6 - 4e-6 * v
     fit = model_fit.fit_knee(v, g)
-    assert fit["vk"] == 0.3
     assert min(fit["g0"], fit["a"], fit["b"]) >= 0
-    assert 0 < fit["knee_err"] < 0.02
-    with pytest.raises(model_fit.FitError):
-        model_fit.fit_knee(v, g, vk=0.0)
+    assert fit["vk"] > 1
+    assert fit["knee_err"] < 0.005
+
+
+def test_knee_fit_fails_on_either_end_of_its_scales():
+    v = np.array([-0.13, -0.1, 0.0, 0.07, 0.15])
+    # a knee far sharper than the smallest scale
+    with pytest.raises(model_fit.FitError, match="vk"):
+        model_fit.fit_knee(v, model_fit.knee(v, 40e-6, 1e-12, 0.0, 0.008))
+    # a line so flat that no scale up to the largest reaches g0 = 0
+    with pytest.raises(model_fit.FitError, match="vk"):
+        model_fit.fit_knee(v, 60e-6 - 0.5e-6 * v)
 
 
 def test_transconductor_fit_fails_when_its_limit_ends_on_a_bound():
@@ -156,6 +163,12 @@ def test_buffer_fit():
     fit = model_fit.fit_buffer(vd, 0.86 * vd - 0.004 * vd ** 3)
     assert fit["a1"] == pytest.approx(0.86)
     assert fit["a3"] == pytest.approx(-0.004)
+    # points beyond the span, where the followers clip, are left out
+    wide = np.linspace(-0.8, 0.8, 65)
+    clipped = np.clip(0.86 * wide - 0.004 * wide ** 3, -0.45, 0.45)
+    fit = model_fit.fit_buffer(wide, clipped)
+    assert fit["a1"] == pytest.approx(0.86)
+    assert fit["buffer_err"] < 1e-9
 
 
 def test_trim_weights_and_code_capacitance():
