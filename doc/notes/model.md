@@ -33,13 +33,31 @@ ix0 and iy0 are not fitted. They are set so that the model's static solution is 
 | dk, df0, dq | the same with 60 uA of DC input | k, f0, q again, tauz held |
 | ax, ay | the held outputs' conductance at 0 and 60 uA of input, 1 MHz | slope |
 | C1, r1c, Gf, cf, G2, c2x, C2, tq | 2x2 admittance of the shaper, the inverse of the x and y responses to the test currents, 1 to 30 MHz | least squares per element |
-| gx(vx), gy(vy) | the same admittance at four DC points along a full-scale event's path | knee fit |
-| vf, v2, vq, gq | transconductor units, DC sweep of the input to +-0.45 V | least squares |
+| gx(vx), gy(vy) | the same admittance at four DC points along a full-scale event's path | knee fit, non-negative terms, vk searched from 0.02 to 30 V |
+| vf, v2, vq, gq | transconductor units, DC sweep of the input to +-0.8 V, fitted to +-0.7 V | least squares |
 | bit weights | trim cell, capacitance at 10 MHz | differences |
-| a1, a3 | buffer alone, DC sweep +-0.5 V | least squares |
+| a1, a3 | buffer alone, DC sweep, fitted to +-0.5 V | least squares |
 | rout | phase of vout over vy, 5 to 50 MHz, 2.03 pF load | median |
 
 The bench then runs the model at all eight codes, picks the code whose peaking time is nearest 20 ns, and runs the transistor channel and the model on the same full-scale SiPM event (`benches/model/event.sp`, from the operating point, the event at 200 ns) at code 3, at that code and at the code below it. The model peaks a little early, so the transistors' own trim search can take the code below the model's (code 4 against the model's 5 at ff_cold). `err_pct` is the largest of the peak errors. The fitted parameters and the fit residuals are printed as figures.
+
+## Fit checks
+
+A fit whose parameter ends on one of its bounds fails the bench, and so does a fit whose largest residual exceeds the limit that the bench states (`FIT_LIMITS` in `obelune/model_bench.py`). The limits are 20% for the input impedance, 8% for the mirror, 5% for the shaper's admittance, 3% for the transconductor units, 2% for the node conductances and 3 mV (1% of the 300 mV full scale) for the buffer. The input impedance may leave the most because it only divides the sensor's charge over a time constant far below the peaking time.
+
+The transconductor units were swept to +-0.5 V and fitted to +-0.45 V before. At ss_hot gm_q was linear within 0.6% over that span, and at ss_hot_bcs gm_f and gm_q were too, so their limits ran to the 5 V bound. The sweep now reaches +-0.8 V, past the bend at every corner, and the fit spans +-0.7 V. The buffer's points beyond +-0.5 V, where the followers clip, are left out of its fit. The knee scale was the best of seven candidates from 0.04 to 0.3 V and ended on 0.3 V at tt. It is now searched from 0.02 to 30 V with g0, a and b held non-negative. Where a node's conductance is close to a line over the points (y at ff_cold), the search ends where g0 reaches zero, at 16.8 V.
+
+`signoff sim signoff/obelune.toml model --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs -j 2 --samples 0` on a86270b (front end extracted, the rest schematic) gave these residuals and the agreement:
+
+| corner | zin (%) | mirror (%) | shaper (%) | units (%) | knees (%) | buffer (mV) | vf / v2 / vq (V) | vkx / vky (V) | err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.9 | 3.7 | 0.84 | 2.1 | 0.17 | 0.05 | 0.86 / 0.58 / 0.98 | 0.54 / 0.25 | 1.44 |
+| ss_cold | 5.8 | 4.9 | 0.62 | 2.0 | 0.55 | 1.56 | 0.56 / 0.36 / 0.60 | 0.40 / 0.038 | 1.68 |
+| ss_hot | 6.3 | 5.0 | 0.67 | 1.6 | 0.44 | 0.90 | 0.95 / 0.59 / 1.22 | 0.59 / 0.075 | 2.04 |
+| ff_cold | 3.7 | 1.7 | 1.19 | 2.5 | 0.23 | 0.00 | 0.86 / 0.58 / 0.96 | 0.20 / 16.8 | 1.04 |
+| ss_hot_bcs | 14.2 | 3.6 | 1.21 | 2.2 | 0.38 | 1.15 | 1.06 / 0.59 / 1.81 | 0.39 / 0.37 | 0.32 |
+
+trim_monotonic in the same run: 7.1 / 6.4 / 6.3 / 7.6 / 5.6% of code 3.
 
 ## Agreement
 
@@ -76,6 +94,6 @@ A first form of attempt 5 multiplied ddt() by a function of the state. OpenVAF t
 ## Limits of the model
 
 - It is fitted at code 3, and the other codes differ only in the bit weights of the trim cell.
-- The transconductor limits are fitted to +-0.45 V, the mirror's large-signal terms at 60 uA, and the node knees along a 4 pC event. Charges above 4 pC, as in the linearity record to 6 pC, extrapolate them.
+- The transconductor limits are fitted to +-0.7 V, the mirror's large-signal terms at 60 uA, and the node knees along a 4 pC event. Charges above 4 pC, as in the linearity record to 6 pC, extrapolate them.
 - It has no noise and no supply or common-mode behaviour beyond the output common mode and a resistive supply current.
 - Mismatch is not modelled. The bench runs at the corners only.
