@@ -200,6 +200,57 @@ def trim(args):
     return figures
 
 
+def excursion(t, v, t_start, t_end, window):
+    """Largest deviation of v from its value before t_start, signed, over t_start to t_end."""
+    base = measure.baseline(t, v, t_start, window)
+    rise, _ = measure.peak(t, v, t_start, t_end, base, refine=False)
+    fall, _ = measure.trough(t, v, t_start, t_end, base)
+    return rise if rise >= fall else -fall
+
+
+def supply(args):
+    steps = list(args.t_steps)
+    if any(np.diff(steps + [args.t_event]) <= 0):
+        raise PostError("the steps must come in order, before the event")
+    if not args.charge > 0:
+        raise PostError("the event's charge must be positive")
+    t, (vout, vin, vsup) = load(args.file, "vout", "vin", "vsup")
+    ends = steps[1:] + [args.t_event]
+
+    # each step and the event start from a settled channel
+    slopes = [measure.slope(t, vout, start, args.slope_window) * 1e-3 for start in steps + [args.t_event]]
+    drift = max(slopes, key=abs)
+    if abs(drift) > args.max_slope:
+        raise PostError(
+            f"output drifts {drift:.4g} mV/us before a step or the event, "
+            f"more than {args.max_slope:g} mV/us: the channel has not settled"
+        )
+
+    # the supply must step by about the amount given, or the figures mean nothing
+    for start, end in zip(steps, ends):
+        moved = measure.value_at(t, vsup, end) - measure.baseline(t, vsup, start, args.window)
+        if abs(moved) < 0.5 * args.supply_step:
+            raise PostError(f"the supply moves {moved * 1e3:.4g} mV at the step at {start:g} s")
+
+    out_steps = [excursion(t, vout, start, end, args.window) for start, end in zip(steps, ends)]
+    in_steps = [excursion(t, vin, start, end, args.window) for start, end in zip(steps, ends)]
+    _, amplitude, _ = pulse(t, vout, args.t_event, t[-1], args.window)
+    gain = amplitude * 1e3 / args.charge
+    if not gain > args.least_gain:
+        raise PostError(f"the event gives {gain:.4g} mV/pC: no pulse")
+    worst = measure.farthest(out_steps, 0.0)
+    figures = {f"step{index}_mv": value * 1e3 for index, value in enumerate(out_steps, start=1)}
+    figures.update({f"vin_step{index}_mv": value * 1e3 for index, value in enumerate(in_steps, start=1)})
+    figures.update({
+        "step_mv": abs(worst) * 1e3,
+        "vin_step_mv": abs(measure.farthest(in_steps, 0.0)) * 1e3,
+        "gain_mv_pc": gain,
+        "step_pc": abs(worst) * 1e3 / gain,
+        "baseline_slope_mv_us": drift,
+    })
+    return figures
+
+
 def loop_gain(name, vector):
     path = locate(name)
     columns = wave.read(path)
@@ -505,6 +556,18 @@ def parser():
     search.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
     search.add_argument("--tail-delay", type=number, default=number("100n"))
     search.set_defaults(run=trim)
+
+    steps = kinds.add_parser("supply", help="output and input excursions after supply steps, and the gain")
+    steps.add_argument("--file", required=True)
+    steps.add_argument("--t-steps", type=numbers, required=True, help="start of each supply step")
+    steps.add_argument("--t-event", type=number, required=True, help="start of the event after the steps")
+    steps.add_argument("--charge", type=float, required=True, help="the event's charge in pC")
+    steps.add_argument("--window", type=number, default=number("200n"))
+    steps.add_argument("--slope-window", type=number, default=number("1u"))
+    steps.add_argument("--max-slope", type=float, default=1.0, help="mV/us over the slope window")
+    steps.add_argument("--supply-step", type=number, default=number("10m"), help="size of the supply step in V")
+    steps.add_argument("--least-gain", type=float, default=10.0, help="mV/pC that counts as a pulse")
+    steps.set_defaults(run=supply)
 
     several = kinds.add_parser("loops", help="worst phase margin of each group of loop gains")
     several.add_argument("--margin", type=figure_files, action="append", required=True,
