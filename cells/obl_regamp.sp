@@ -9,6 +9,7 @@ xamp out in vss vss sg13_lv_nmos w=162u l=0.5u ng=12  $ weak inversion, gm near 
 * Its gate and source both sit on vdd at high frequency, so a supply step
 * leaves its current alone.
 xtop vs pb_amp vdd vdd sg13_lv_pmos w=1056u l=1u ng=44  $ 44 units of the low-density pb_amp line, vdsat near 0.15 v leaves room for xload; its gate load filters the line
+xcpb vdd pb_amp vdd vdd sg13_lv_pmos w=360u l=10u ng=36  $ 40 pf mos capacitor to vdd, vsg near 0.5 v; the line's 2 pf let xtop's gate lag a supply step by 4%
 
 * load, also driven from the input
 * The load's source is held by xcvs and its gate follows in through xcac, so
