@@ -26,7 +26,7 @@ xn15 nb_buf nb_buf vss vss sg13_lv_nmos w=2u l=1u  $ line diode of the bias conv
 
 * pmos lines, 10 uA from each diode into an nmos sink
 xn20 pb_amp_d ncore vss vss sg13_lv_nmos w=4u l=2u ng=2  $ twice the core unit gives 10 uA
-xp20 pb_amp_d pb_amp_d vdd vdd sg13_lv_pmos w=24u l=1u  $ low-density line diode, so the amplifier's current source needs little vds
+xp20 pb_amp_d pb_amp_d vdd vdd sg13_lv_pmos w=36u l=1u  $ low-density line diode, so the amplifier's current source needs little vds
 xn21 pb_mir_d ncore vss vss sg13_lv_nmos w=4u l=2u ng=2  $ twice the core unit gives 10 uA
 xp21 pb_mir_d pb_mir_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the bias convention
 

@@ -8,7 +8,7 @@ xamp out in vss vss sg13_lv_nmos w=162u l=0.5u ng=12  $ weak inversion, gm near 
 * current source from vdd
 * Its gate and source both sit on vdd at high frequency, so a supply step
 * leaves its current alone.
-xtop vs pb_amp vdd vdd sg13_lv_pmos w=1056u l=1u ng=44  $ 44 units of the low-density pb_amp line, vdsat near 0.15 v leaves room for xload; its gate load filters the line
+xtop vs pb_amp vdd vdd sg13_lv_pmos w=1584u l=1u ng=44  $ 44 units of the low-density pb_amp line, vdsat near 0.13 v leaves room for xload; its gate load filters the line
 xcpb vdd pb_amp vdd vdd sg13_lv_pmos w=360u l=10u ng=36  $ 40 pf mos capacitor to vdd, vsg near 0.5 v; the line's 2 pf let xtop's gate lag a supply step by 4%
 
 * load, also driven from the input
@@ -18,8 +18,8 @@ xcpb vdd pb_amp vdd vdd sg13_lv_pmos w=360u l=10u ng=36  $ 40 pf mos capacitor t
 xload out pgate vs vs sg13_lv_pmos w=396u l=0.35u ng=33  $ moderate inversion, vsg near 0.46 v, well on its own source
 xcvs vss vs vss vss sg13_lv_nmos w=1200u l=10u ng=120  $ 150 pf mos capacitor, vs near 0.8 v; holds the load's source at 10 mhz against its 5 ms
 xcac in pgate cap_cmim w=67u l=67u  $ 6.7 pf, six times the load's gate capacitance
-xrb1 in pgate vss rppd w=0.5u l=294u b=0  $ 150 kohm, with xrb2 places pgate 0.4 of the way from nb_amp to in
-xrb2 nb_amp pgate vss rppd w=0.5u l=196u b=0  $ 100 kohm, splits the headroom between xtop and xload at every corner
+xrb1 in pgate vss rppd w=0.5u l=245u b=0  $ 125 kohm, with xrb2 places pgate midway between in and nb_amp
+xrb2 nb_amp pgate vss rppd w=0.5u l=245u b=0  $ 125 kohm, splits the headroom between xtop and xload at every corner
 
 * lag-lead compensation
 * Above about 20 mhz the output sees rz, which sets the gain seen by the loop
