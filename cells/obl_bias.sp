@@ -35,7 +35,7 @@ xp21 pb_mir_d pb_mir_d vdd vdd sg13_lv_pmos w=4u l=1u  $ line diode of the bias 
 * copies, so their diode noise is filtered to about 1.6 MHz before it leaves.
 xr11 nb_amp_d nb_amp vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
 xc11 nb_amp vss cap_cmim w=36u l=36u  $ 2 pf
-xr20 pb_amp_d pb_amp vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
+xr20 pb_amp_d pb_amp vss rppd w=0.5u l=38u b=0  $ 20 kohm; the amplifier's 55 pf of gate and capacitor set the corner near 150 khz and settling within 10 us
 xc20 pb_amp vdd cap_cmim w=36u l=36u  $ 2 pf, referred to vdd like the pmos gates
 xr21 pb_mir_d pb_mir vss rppd w=0.5u l=96u b=0  $ 50 kohm, filter corner with the 2 pf below
 xc21 pb_mir vdd cap_cmim w=36u l=36u  $ 2 pf, referred to vdd like the pmos gates
