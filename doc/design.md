@@ -2,7 +2,7 @@
 
 ## Signal path
 
-The SiPM's anode current i flows into `in`. The input sink of obl_rcg pulls I_B = 250 uA from `in`, and the common-gate device passes I_B - i up to `drain`. The regulation amplifier obl_regamp senses `in` and drives the common-gate device's gate, so the input impedance is that of the common-gate device divided by the loop gain. The amplifier's input device is wide and in weak inversion, and its Vgs holds `in` near 0.31 V. Its PMOS load also takes the input signal through a capacitor, so that the load adds its transconductance instead of its noise. A series RC at the amplifier's output lowers its gain above 28 MHz, which compensates the loop for the SiPM, whose pixels look like 490 Ohm above a few MHz and leave only about 12 pF on the input node.
+The SiPM's anode current i flows into `in`. The input sink of obl_rcg pulls I_B = 250 uA from `in`, and the common-gate device passes I_B - i up to `drain`. The regulation amplifier obl_regamp senses `in` and drives the common-gate device's gate, so the input impedance is that of the common-gate device divided by the loop gain. The amplifier's input device is wide and in weak inversion, and its Vgs holds `in` near 0.31 V. Its PMOS load also takes the input signal through a capacitor, so that the load adds its transconductance instead of its noise. The load's source is not on vdd but on a node held by a 150 pF MOS capacitor and fed by a PMOS current source from vdd, so a supply step reaches neither terminal of the load and `in` holds against vdd (supply bench). A series RC at the amplifier's output lowers its gain above 28 MHz, which compensates the loop for the SiPM, whose pixels look like 490 Ohm above a few MHz and leave only about 12 pF on the input node.
 
 obl_mirror takes I_B - i in a PMOS diode of four units and delivers k(I_B - i), with k = 0.75, from copies of three units. A source follower holds the diode's gate one NMOS Vgs below `drain`, so the common-gate device keeps about 0.4 V of Vds at 1.08 V. Each node pair of the shaper receives one copy directly on its n side and one through a cascoded NMOS fold on its p side, so an event puts +k·i into xp and yp and -k·i into xn and yn. Cascoded NMOS sinks and long PMOS sources cancel k·I_B at each node and leave the static offsets that place the baseline. They hang on nb_in, the input sink's own bias line, so an error of that line's diode moves I_B and the cancellation together and leaves the baseline where it was. The follower's gate sits on its own port, `sense`, which the channel joins to `drain`, so that the stability bench can open the mirror's input loop between the two.
 
@@ -34,7 +34,8 @@ obl_bias is a beta multiplier with a 20 kOhm rppd, so the currents that it sets 
 |---|---|---|
 | nb_in | sg13_lv_nmos 8u/1u, four fingers, 40 uA | the input sink and every NMOS device of the mirror, 10 uA a finger |
 | nb_amp, nb_gm, nb_cm, nb_buf | sg13_lv_nmos 2u/1u | NMOS sources of l = 1 um and 2 um fingers, 10 uA a finger |
-| pb_amp, pb_mir | sg13_lv_pmos 4u/1u | PMOS sources of l = 1 um and 4 um fingers, 10 uA a finger |
+| pb_amp | sg13_lv_pmos 36u/1u | the regulation amplifier's current source, 36 um fingers of l = 1 um, 10 uA a finger |
+| pb_mir | sg13_lv_pmos 4u/1u | PMOS sources of l = 1 um and 4 um fingers, 10 uA a finger |
 | vcm | divider of vdd, 1 pF | common-mode reference of the shaper, 0.52·vdd |
 
 The fingers of a consumer must have the width of the line's diode, because narrow-width effects change the current per um by about 40% between a 2 um and a 10 um finger. The lines that feed high-gain copies (nb_in, nb_amp, pb_amp, pb_mir) are filtered to below 2 MHz, and the input sink and the mirror filter their own lines again.
@@ -56,6 +57,7 @@ Every bench but the model bench is a plain ngspice deck in `benches/`, run by `s
 | bench | analysis | figures |
 |---|---|---|
 | zin | .ac with the SiPM attached, current read through the pin | zin_max_ohm, zin_dc_ohm, vsd_amp_load_mv, vds_cg_mv |
+| supply | power-up, a +10 mV and a -10 mV step of the supply with 10 ns edges once settled, then a 0.5 pC event for the gain | step_mv, step_pc, vin_step_mv, gain_mv_pc |
 | noise | .noise with a plain 100 pF and with the SiPM, resistors silent | in_10meg_pa, a figure for each block and the three largest devices |
 | stability | .ac loop gain by double injection between leaves, both sources, the mirror's input loop, common-mode loops at codes 0 and 7 | pm_input_deg, pm_input_c100p_deg, pm_mirror_deg, pm_cmfb_deg, cm_gain_min, cm_error_mv |
 | event | power-up, a full-scale event at 15 us once settled, pairs 100 ns and 50 ns apart | vpk_fs_mv, baseline_mv, baseline_slope_mv_us, tp_ns, tail_pct, iin_pk_ua, q_in_pc, vpk_second_mv, iin_pk_pair_ua |

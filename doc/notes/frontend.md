@@ -94,6 +94,8 @@ The stability testbench opens the loop with two elements, vbreak between the amp
 | noise 16 pA/rtHz at tt with a plain PMOS load | load noise, and the pb_amp line filter resistor passing its noise at 10 MHz | current reuse, load gate coupled to `in` and isolated from pb_amp by xrb |
 | CG device off at ss and 1.08 V with the plain diode load on `drain` | a PMOS diode without level shift puts `drain` at 0.24 V, below `in` | testbenches load `drain` with obl_mirror, whose input has the level shift |
 | sink out of saturation at ff and 85 C, `in` at 182 mV against a Vdsat of 215 mV (xamp at 320u) | xamp's Vgs falls with temperature and process | xamp narrowed to 160u so `in` sits near 0.30 V, xrz raised from 1.4 to 1.7 kOhm to restore Zin |
+| a 10 mV, 10 ns step on vdd moved the output by 25.6 mV at tt, `in` by 2.7 mV | the load's source was on vdd while its gate followed `in` through xcac, so 83% of the step reached its Vsg | the load's source moved to a node held by a MOS capacitor and fed by a current source from vdd (section on supply rejection) |
+| `in` still 2 mV from its settled value 15 us after power-up, power bench unsettled | 55 pF on pb_amp behind the bias's 50 kOhm filter | the filter resistor lowered to 20 kOhm |
 
 ## Open points
 
@@ -148,3 +150,72 @@ For the kept sizes, the other figures are:
 | full-scale output (mV) | event | 373.6 | | | |
 
 The full-scale output over 20 mismatch samples at tt lies between 352 and 385 mV, and the baseline between -287 and -133 mV. At ff and 85 C, the sink keeps 20.8 mV above its Vdsat at 1.08 V and 25.3 mV at 1.32 V, where the channel draws 3478 uA and 3884 uA. `in` rose by about 11 mV at tt against the starting point, which leaves the common-gate device 414 mV of Vds at ss_hot.
+
+## Supply rejection
+
+A 10 mV step on vdd with a 10 ns edge must not move the output by more than 3 mV once the channel has settled (the project's row supply_step, judged by the supply bench). The first amplifier moved it by 25.6 mV at tt, the size of a 0.28 pC event, and `in` by 2.7 mV.
+
+### The path
+
+The load xload had its source on vdd, and its gate took `in` through xcac (6.7 pF) against its own 1.36 pF to the source, so 83% of its gate followed `in` and only 17% followed vdd between 200 kHz and well above 100 MHz. A supply step therefore raised the load's Vsg by 0.83 of the step and injected gm_l · 0.83 · dvdd into the amplifier's output. The loop balances that current at the output node by moving `in`, through the amplifier's whole transconductance:
+
+    v_in / v_dd = c gm_l / (gm_amp + c gm_l),  c = C_ac / (C_ac + C_gg,load)
+
+At tt the operating point gives gm_amp = 7.4 mS, gm_l = 3.5 mS and c gm_l = 2.9 mS, so v_in/v_dd = 0.28 (`.ac` of the channel with the supply as source: 0.27 from 1 to 100 MHz). The sensor's 100 pF turns the 2.7 mV at `in` into charge, which the shaper passes as an event. The same coefficient c gm_l sets both the load's transconductance boost and the supply's share, and no passive network on pgate can separate them. With passive coupling and every device's source on a rail, the transconductance from `in` at full rejection is at most the sum of the NMOS devices' gm, so the boost has to come from a load whose source is not on vdd.
+
+### Fix
+
+The load's source is now the node `vs`, fed by the current source xtop from vdd and held to vss by the 150 pF MOS capacitor xcvs. At 10 to 100 MHz the load's Vsg is set by xcac on its gate and xcvs on its source, and neither refers to vdd. xtop's gate and source both sit on vdd, so its current ignores a step (xcpb, 40 pF to vdd, keeps its gate on vdd where the line's 2 pF left a 4% lag). pgate's DC sits midway between `in` and nb_amp (xrb1, xrb2), which splits the 0.38 V between vdd and the amplifier's output at ss_hot_bcs between xtop and xload. The load's n-well is on `vs`, so vdd does not reach it through the body either.
+
+| device | size | reason |
+|---|---|---|
+| xamp | 162u/0.5u, 12 fingers | unchanged |
+| xtop | 1584u/1u, 44 fingers of 36u | units of the pb_amp line, whose diode is now 36u/1u, for a Vdsat near 0.13 V |
+| xcpb | sg13_lv_pmos 360u/10u, 36 fingers, 40 pF | pb_amp follows vdd at high frequency |
+| xload | 396u/0.35u, 33 fingers | moderate inversion, Vsg near 0.46 V, gm near 5 mS |
+| xcvs | sg13_lv_nmos 1200u/10u, 120 fingers, 150 pF | holds `vs` against the load's gm at 10 MHz |
+| xcac | 6.7 pF cap_cmim | unchanged, a floating capacitor |
+| xrb1, xrb2 | 125 kOhm each | pgate midway between `in` and nb_amp |
+| xrz | 2.1 kOhm | zero near 20 MHz, recovers Zin at 30 MHz |
+| xcc | sg13_lv_nmos 32u/10u, 4 fingers, 3.9 pF | unchanged value |
+
+obl_bias changed with it: the pb_amp diode xp20 is 36u/1u, and its filter resistor xr20 is 20 kOhm, because the 55 pF of xtop's gate and xcpb behind 50 kOhm left `in` 2 mV from its settled value 15 us after power-up and failed the power bench's settling check.
+
+### Attempts
+
+Figures from the schematic (the three drawn cells simulated from their schematics), all with `signoff sim ... --schematic --samples 0`. The first row is revision 77aa228. The attempts ran on copies of the cells in a scratch configuration that holds the channel benches of the sign-off and two scratch decks, an `.ac` of the channel with the supply as source (`in`/vdd at 10 MHz) and an operating point that prints the margins of xtop and xload. Zin is the largest to 30 MHz, the margin is the regulation loop's with the sensor.
+
+| attempt | supply_step (mV) | in/vdd at 10 MHz | Zin (Ohm) | noise at ss_hot (pA/rtHz) | loop margin (deg) | outcome |
+|---|---|---|---|---|---|---|
+| signed-off amplifier | 25.6 at tt | 0.27 at tt | 27.1 at ss_hot (earlier note) | 16.9 | 60.1 at ff_cold | |
+| 1. load's gate to vdd through xcac, no boost | | 0.009 at ff_cold | 38.2 at ss_hot | 19.3 | 69.6 at ff_cold | rejection 30 times better, Zin lost with the boost |
+| 1a. the same, xrz 1.8, 2.1, 2.4 kOhm | | | 35.5, 33.6, 31.9 at ss_hot | | 66.0, 63.5, 61.6 at ff_cold | Zin falls slowly with rz |
+| 1b. xrz 2.8 kOhm, or xamp 189u with 2.4 kOhm | | | 30.1, 30.8 at ss_hot | | 59.7, 60.5 at ff_cold | `in` 8 mV lower with the wider xamp; rejected, Zin short of 27 |
+| 2. load's source on `vs`, local 10 uA reference, pgate from `in` | | | | | | load 19 to 41 mV below Vdsat at ss_hot, ss_cold and tt |
+| 2a. pgate from nb_amp | | | | | | xtop 10 to 53 mV below Vdsat at ss |
+| 2b. pgate between them, 150 pF ideal on `vs`, load 528u/0.35u | | 0.011 at tt | 31.6 at ss_hot | | | the wide load's drain loads the output |
+| 2c. load 396u/0.35u, xrz 2.1 kOhm | 2.62 at tt, 3.11 at ss_hot | | 27.4 at ss_hot | 17.3 | 61.0 at ff_cold | xtop's current fell to 350 uA at ss_hot with its Vds (a reference at another Vds) |
+| 3. xtop on the pb_amp line (24u/1u diode), MOS capacitors (261f87b) | 2.81, 3.00, 3.46, 2.47, 4.05 | 0.037 at ss_hot_bcs | 18.2, 23.7, 26.0, 13.6, 22.0 | | 61.1 at ff_cold | `in` rose 0.4 to 0.9 mV within 100 ns: the pb_amp line followed vdd at 96% |
+| 3a. xtop at l = 2 um | 3.29 at ss_hot, 3.92 at ss_hot_bcs | | | | | xtop 5 mV above Vdsat at ss_hot_bcs, rejected |
+| 4. xcpb 40 pF on pb_amp (575792a) | 2.53, 2.71, 3.10, 2.19, 3.56 | 0.021 at ss_hot_bcs | 18.2, 23.8, 26.0, 13.6, 22.0 | 17.9 | 61.1 at ff_cold | xtop 5 mV above Vdsat at ss_hot_bcs |
+| 5. pgate midway, xtop 36u fingers (6480408) | 2.63, 2.80, 3.18, 2.28, 3.51 | | 26.8 at ss_hot | 17.8 | 61.6 at ff_cold | power bench unsettled: `in` still drifting at 15 us |
+| 6. pb_amp filter 20 kOhm (8891795), kept | 2.61, 2.79, 3.17, 2.27, 3.52 | | 18.7, 24.5, 26.8, 13.9, 22.9 | 17.8 | 64.0, 66.2, 68.3, 61.6, 71.2 | met everywhere but supply_step at ss_hot and ss_hot_bcs |
+
+Five-corner figures are at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs. For the kept revision the mirror loop's margin is 59.8 deg at ff_cold, the common-mode loops' 58.1 deg, the power 3.594 mW at tt, the input sink 20.1 and 24.9 mV above its Vdsat at ff, 85 C and 1.08 V and 1.32 V (headroom bench of revision 6480408, whose operating point is that of 8891795), and xtop and xload stay 30 and 20 mV above their Vdsat at ss_hot_bcs and 80 and 17 mV at ss_cold. The supply bench gives `in` excursions of 0.43, 0.53, 0.62, 0.33 and 0.75 mV and a gain of 89.4, 99.6, 91.0, 84.9 and 78.8 mV/pC from its 0.5 pC event, so the worst step is 0.045 pC at ss_hot_bcs.
+
+### The remaining step
+
+With the input stage and the bias both fed from an unstepped supply of their own, the channel still moves its output by 4.29 mV at ss_hot (revision 8891795) and 3.61 mV at ss_hot_bcs (attempt 3) while `in` moves by 0.07 mV (scratch supply deck with the front end and obl_bias on a second supply). The input stage's share partly cancels it, which leaves 3.17 mV at ss_hot. That part comes through the mirror, the shaper and the buffer, so the row cannot be met at ss_hot_bcs, and hardly at ss_hot, by the input stage alone. The input stage's own share is now the slow drift of `in` to the level that the bias lines set: nb_amp, nb_in and pb_amp move by 4 to 7% of a supply step at DC (`.ac` at 10 kHz, tt and ss_hot_bcs), so the amplifier's current and `in` settle 0.6 to 0.8 mV away over about a microsecond, which the shaper barely passes.
+
+## MOS capacitors
+
+The grounded capacitors of the input stage sit on nodes that stay well above threshold, so they are sg13_lv MOS capacitors with source, drain and bulk on their reference, of about 11 to 13 fF/um² against 1.5 fF/um² for cap_cmim. xcf and xcc replace cap_cmim units of 73 and 51 um square. The block bench `benches/blocks/dev_moscap.sp` (`signoff sim benches/blocks/blocks.toml moscap --corner CORNER --schematic`) reads each node's voltage and the device's threshold at the channel's operating point, then measures a replica's capacitance at that bias by `.ac` at 10 MHz. Its rows fail below 100 mV of overdrive or beyond 15% from the value the cell needs.
+
+| device | node | needed (pF) | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs | least overdrive (mV) |
+|---|---|---|---|---|---|---|---|---|
+| xcf, obl_rcg | nbf, 0.39 to 0.49 V | 8 | 7.87 | 7.68 | 7.60 | 8.17 | 7.73 | 224 at ff_cold |
+| xcc, obl_regamp | comp, 0.60 to 0.76 V | 3.9 | 3.79 | 3.78 | 3.62 | 3.96 | 3.65 | 421 at ff_cold |
+| xcvs, obl_regamp | vs, 0.78 to 0.90 V | 150 | 146.7 | 144.1 | 140.4 | 153.1 | 141.2 | 604 at ff_cold |
+| xcpb, obl_regamp (PMOS, to vdd) | pb_amp, Vsg 0.46 to 0.53 V | 40 | 40.2 | 39.6 | 38.1 | 42.4 | 38.6 | 182 at ss_cold |
+
+Figures from revision 8891795, schematic. xcac couples `in` to pgate and stays a cap_cmim, since neither plate is on a supply.
