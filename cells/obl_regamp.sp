@@ -17,7 +17,7 @@ xcpb vdd pb_amp vdd vdd sg13_lv_pmos w=360u l=10u ng=36  $ 40 pf mos capacitor t
 * with its source on vdd turned a 10 mv supply step into 2.7 mv at in.
 xload out pgate vs vs sg13_lv_pmos w=396u l=0.35u ng=33  $ moderate inversion, vsg near 0.46 v, well on its own source
 xcvs vss vs vss vss sg13_lv_nmos w=1200u l=10u ng=120  $ 150 pf mos capacitor, vs near 0.8 v; holds the load's source at 10 mhz against its 5 ms
-xcac in pgate cap_cmim w=67u l=67u  $ 6.7 pf, six times the load's gate capacitance
+xcac in pgate cap_cmim w=67u l=67u  $ 6.7 pf, eight times the load's gate capacitance
 xrb1 in pgate vss rppd w=0.5u l=245u b=0  $ 125 kohm, with xrb2 places pgate midway between in and nb_amp
 xrb2 nb_amp pgate vss rppd w=0.5u l=245u b=0  $ 125 kohm, splits the headroom between xtop and xload at every corner
 
