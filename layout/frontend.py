@@ -30,6 +30,7 @@ class Block:
         self.top = self.layout.create_cell(name)
         self.name = name
         self.variants = {}
+        self.taps = []
 
     # shapes
 
@@ -43,16 +44,35 @@ class Block:
     def vwire(self, metal, x, y1, y2, width=0.4):
         self.box(METAL[metal], x - width / 2, y1, x + width / 2, y2)
 
-    def via(self, x, y, low, high):
+    def cuts(self, layer, x, y, cols, rows, size, pitch_x, pitch_y):
+        """An array of square cuts centred on a point. Returns the array's half width and half height."""
+        half_x, half_y = ((cols - 1) * pitch_x + size) / 2, ((rows - 1) * pitch_y + size) / 2
+        for i in range(cols):
+            for j in range(rows):
+                cx, cy = x - half_x + i * pitch_x, y - half_y + j * pitch_y
+                self.box(layer, cx, cy, cx + size, cy + size)
+        return half_x, half_y
+
+    def via(self, x, y, low, high, cols=1, rows=1):
+        """Via stack from metal low up to metal high, each level an array of cols by rows cuts."""
         for metal in range(low, high):
             if metal == 5:
-                self.box(CUT[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-                self.box(METAL[5], x - 0.36, y - 0.36, x + 0.36, y + 0.36)
-                self.box(METAL[6], x - 0.9, y - 0.9, x + 0.9, y + 0.9)
+                half_x, half_y = self.cuts(CUT[5], x, y, (cols + 1) // 2, (rows + 1) // 2, 0.42, 0.84, 0.84)
+                self.box(METAL[5], x - half_x - 0.15, y - half_y - 0.15, x + half_x + 0.15, y + half_y + 0.15)
+                self.box(METAL[6], x - half_x - 0.69, y - half_y - 0.69, x + half_x + 0.69, y + half_y + 0.69)
                 continue
-            self.box(CUT[metal], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            # arrays of more than three rows and columns need the wider space one way
+            pitch_y = 0.48 if cols > 3 and rows > 3 else 0.41
+            half_x, half_y = self.cuts(CUT[metal], x, y, cols, rows, 0.19, 0.41, pitch_y)
             for pad in (metal, metal + 1):
-                self.box(METAL[pad], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                self.box(METAL[pad], x - half_x - 0.105, y - half_y - 0.105, x + half_x + 0.105, y + half_y + 0.105)
+
+    def vias_along(self, x1, x2, y, low, high, step, cols=1, rows=1):
+        """Via stacks at a set step along a horizontal bar."""
+        count = max(1, int((x2 - x1) / step) + 1)
+        start = (x1 + x2 - (count - 1) * step) / 2
+        for i in range(count):
+            self.via(start + i * step, y, low, high, cols, rows)
 
     def label(self, net, metal, x, y):
         index = self.layout.layer(METAL[metal][0], TEXT)
@@ -154,18 +174,17 @@ class Mos:
     def drains(self):
         return self.strips[1::2]
 
-    def strap(self, strips, height, x1=None, x2=None, trunk=None):
+    def strap(self, strips, height, x1=None, x2=None, trunk=None, rows=1, width=0.4):
         """Via1 on each strip at height (above the active's bottom), joined by a metal-2 bar, out to a metal-3 trunk."""
         if trunk is not None:
             x2 = trunk + 0.2
             self.block.via(trunk, self.y + height, 2, 3)
         y = self.y + height
         for x in strips:
-            self.block.box(METAL[1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-            self.block.via(x, y, 1, 2)
+            self.block.via(x, y, 1, 2, rows=rows)
         left = min(strips) - 0.2 if x1 is None else x1
         right = max(strips) + 0.2 if x2 is None else x2
-        self.block.hwire(2, left, right, y)
+        self.block.hwire(2, left, right, y, width)
         return y
 
     def gate(self, x1=None, x2=None):
@@ -189,19 +208,24 @@ def rcg():
     # common-gate device over the input sink
     sink = b.mos("nmos", 4, 5, 50, 1, 25)
     cg = b.mos("nmos", 4, 12, 260, 0.25, 26)
-    ysv = sink.strap(sink.sources(), 0.5, x1=0.3)
-    b.via(0.3, ysv, 1, 2)
-    ysi = sink.strap(sink.drains(), 1.5, x2=41)
-    yci = cg.strap(cg.sources(), 1, x2=41)
-    ycd = cg.strap(cg.drains(), 9, x2=43)
+    ysv = sink.strap(sink.sources(), 0.45, x1=0.3, width=0.7)
+    ysi = sink.strap(sink.drains(), 1.55, width=0.7)
+    yci = cg.strap(cg.sources(), 1, rows=2, width=0.81)
+    ycd = cg.strap(cg.drains(), 9, x2=43, rows=2, width=0.81)
     ycg = cg.gate()
     ysg = sink.gate(x2=48.6)
 
-    # input trunk
-    b.via(41, ysi, 2, 3)
-    b.via(41, yci, 2, 3)
-    b.vwire(3, 41, ysi, yci)
-    b.label("in", 3, 41, (ysi + yci) / 2)
+    # input plate over both bars, pin at its left end
+    b.box(METAL[3], 1.5, ysi - 0.35, sink.right, yci + 0.4)
+    b.vias_along(sink.strips[0], sink.strips[-1], ysi, 2, 3, 1.0)
+    b.vias_along(cg.strips[0], cg.strips[-1], yci, 2, 3, 1.0, rows=2)
+    b.label("in", 3, 2.2, (ysi + yci) / 2)
+
+    # sink's return on a metal-3 strap over its source bar, pin at its left end
+    b.box(METAL[3], 0.1, ysv - 0.65, sink.right, ysv + 0.35)
+    b.vias_along(sink.strips[0], sink.strips[-1], ysv, 2, 3, 1.0)
+    b.via(0.3, ysv, 1, 3, rows=2)
+    b.label("vss", 3, 1.0, ysv - 0.15)
     b.label("drain", 2, 42.5, ycd)
     b.label("gate", 1, cg.gates[0] + 1, ycg)
 
@@ -219,7 +243,6 @@ def rcg():
     b.cmim(52, 6, 73)
     b.mim_bottom(52, 6, 73, 70, 1)
     b.vwire(1, 50, 76, height - 0.3)
-    b.label("vss", 1, 0.3, height / 2)
     b.mim_top(52, 6, 73, 4, 2)
     b.hwire(2, second[0].x - 0.2, 52 + 73 + 2.7, 6 + 4)
     b.write()
@@ -233,24 +256,36 @@ def regamp():
 
     # input device
     amp = b.mos("nmos", 4, 4, 162, 0.5, 12)
-    yv = amp.strap(amp.sources(), 0.5, x1=0.3)
-    b.via(0.3, yv, 1, 2)
-    amp.strap(amp.drains(), 7, trunk=trunk_out)
+    yv = amp.strap(amp.sources(), 0.6, x1=0.3, rows=2, width=0.81)
+    yd = amp.strap(amp.drains(), 7, x2=trunk_out, rows=2, width=0.81)
+    b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
     yamp = amp.gate(x2=amp.right + 0.4)
     b.link(amp.right + 0.2, yamp, trunk_in, low=1)
+
+    # amplifier's return on a metal-3 strap over its source bar, pin at its left end
+    b.box(METAL[3], 0.1, yv - 0.5, amp.right, yv + 0.5)
+    b.vias_along(amp.strips[0], amp.strips[-1], yv, 2, 3, 1.0, rows=2)
+    b.via(0.3, yv, 1, 3, rows=2)
+    b.label("vss", 3, 1.0, yv)
 
     # load, two rows of 22 fingers in a well tied around
     b.box(NWELL, 1.5, 20, 37.5, 38)
     b.ring(2, 20.5, 37, 37.5, well=True)
-    b.label("vdd", 1, 2.3, 29)
-    b.label("vss", 1, 0.3, 40)
+    sources = []
     for y in (22.5, 30):
         load = b.mos("pmos", 4, y, 88, 1, 22)
-        ys = load.strap(load.sources(), 1, x1=2.3)
+        ys = load.strap(load.sources(), 1, x1=2.3, rows=2, width=0.81)
         b.via(2.3, ys, 1, 2)
-        load.strap(load.drains(), 3, trunk=trunk_out)
+        yd = load.strap(load.drains(), 3, x2=trunk_out, rows=2, width=0.81)
+        b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
         yg = load.gate(x2=load.right + 0.4)
         b.link(load.right + 0.2, yg, trunk_pgate, low=1)
+        b.vias_along(load.strips[0], load.strips[-1], ys, 2, 3, 1.0, rows=2)
+        sources.append(ys)
+
+    # supply plate over both source bars, pin at its left end
+    b.box(METAL[3], 2.3, sources[0] - 0.5, load.right, sources[1] + 0.5)
+    b.label("vdd", 3, 3.0, (sources[0] + sources[1]) / 2)
 
     # bias resistor, four 49 um segments in series from pb_amp to pgate
     segments = [b.rppd(45 + 2 * i, 6, 49) for i in range(4)]
@@ -282,7 +317,7 @@ def regamp():
     b.hwire(1, bottom.x - 0.2, width - 0.3, bottom.y)
 
     # trunks
-    b.vwire(3, trunk_out, 4 + 7, 33, 0.4)
+    b.vwire(3, trunk_out, 4 + 7 - 0.5, 33 + 0.5, 1.0)
     b.vwire(3, trunk_in, yamp, 65, 0.4)
     b.vwire(3, trunk_pgate, segments[3][0].y, 34.7, 0.4)
     b.label("out", 3, trunk_out, 20)
@@ -324,6 +359,11 @@ class Trunks:
         self.block.hwire(4, min(x, self.x[net]) - 0.2, max(x, self.x[net]) + 0.2, y)
         self.tap(net, y, 4)
 
+    def up(self, net, y):
+        """Via stack from the trunk up to a top-metal plate."""
+        self.block.via(self.x[net], y, 3, 6)
+        self.points.setdefault(net, []).append(y)
+
     def draw(self):
         for net, ys in self.points.items():
             self.block.vwire(3, self.x[net], min(ys) - 0.2, max(ys) + 0.2)
@@ -340,6 +380,7 @@ def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
         x = mos.right + gap
     first, last = placed[0][0].x, placed[-1][0].right
     b.tap(first - 0.3, y - 1.2, last + 0.3, y - 0.6, tap == "vdd")
+    b.taps.append((first - 0.3, last + 0.3, y - 0.9))
     trunks.near(tap, first - 0.1, y - 0.9, low=1)
     top = max(mos.top for mos, *_ in placed)
     reach = {}
@@ -445,13 +486,11 @@ def mirror():
     order = "x i a c d b b i d x c i a a c d b i x"
     drains = {"i": "drain", "a": "xn", "b": "fx", "c": "yn", "d": "fy"}
     pitch = 6.6
-    resistor_y = y + 0.8
+    resistor_y = y + 2.3
     unit_y = resistor_y + 7.2
     b.box(NWELL, left - 1.5, unit_y - 3.0, left + 19 * pitch + 1.0, unit_y + 28.0)
     b.ring(left - 1.0, unit_y - 2.5, left + 19 * pitch + 0.5, unit_y + 27.5, well=True)
     trunks.near("vdd", left - 0.7, unit_y - 2.2, low=1)
-    b.hwire(1, left + 1.91, left + 18 * pitch + 3.91, resistor_y - 0.28, 0.3)
-    trunks.near("vdd", left + 1.91, resistor_y - 0.28, low=1)
     reach = {}
     for slot, letter in enumerate(order.split()):
         x = left + slot * pitch
@@ -466,9 +505,13 @@ def mirror():
                 b.box(METAL[1], strip - 0.2, height - 0.2, strip + 0.2, height + 0.2)
                 b.via(strip, height, 1, 2)
                 reach[drains[letter]] = strip
-        b.via(unit.strips[2], unit_y - 1.1, 1, 2)
-        b.vwire(2, unit.strips[2], head[1].y, unit_y - 1.1)
-        b.via(unit.strips[2], head[1].y, 1, 2)
+        b.via(unit.strips[2], unit_y - 1.1, 1, 2, cols=2)
+        b.vwire(2, unit.strips[2], head[1].y, unit_y - 1.1, 0.81)
+        b.via(unit.strips[2], head[1].y, 1, 2, cols=2)
+
+        # supply end of the resistor straight up to the plate
+        b.box(METAL[1], head[0].x - 1.0, head[0].y - 1.05, head[0].x + 1.0, head[0].y + 0.15)
+        b.via(head[0].x, head[0].y - 0.6, 1, 6, cols=4, rows=2)
         if letter == "x":
             bar = unit.gate(x1=unit.strips[0] - 0.08)
             b.box(METAL[1], unit.strips[0] - 0.08, unit.top, unit.strips[0] + 0.08, bar)
@@ -494,6 +537,28 @@ def mirror():
     sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"), sources[0]]
     row(b, trunks, left + 1.5, y, "vdd", sources, {"xp": 0.6, "yp": 1.4, "pcd": 2.2, "vcs": 3.0}, ["pcf", "pcd", "pbf"])
 
+    # supply plates on top metal 1: vdd over the well, vss over the fold and the sinks
+    x1, x2, y = b.taps[-1]
+    b.vias_along(x1 + 1.0, x2 - 1.0, y, 1, 6, 5.0, cols=3)
+    trunks.up("vdd", unit_y + 12.0)
+    plate_right = left + 19 * pitch + 5.0
+    b.box(METAL[6], trunks.x["vdd"] - 0.9, unit_y + 11.1, left, unit_y + 12.9)
+    # two straps, one over the resistors and one over the sources' taps, joined at both ends
+    # (top metal 1 wider than 30 um would need slits)
+    b.box(METAL[6], left - 1.5, resistor_y - 2.2, plate_right, resistor_y + 0.5)
+    b.box(METAL[6], left - 1.5, unit_y + 6.5, plate_right, unit_y + 14.0)
+    b.box(METAL[6], left - 1.5, resistor_y - 2.2, left + 3.0, unit_y + 14.0)
+    b.box(METAL[6], plate_right - 6.0, resistor_y - 2.2, plate_right, unit_y + 14.0)
+    b.label("vdd", 6, plate_right - 3.0, unit_y + 3.0)
+    for x1, x2, y in b.taps[2:6]:
+        b.vias_along(x1 + 1.0, x2 - 1.0, y, 1, 6, 5.0, cols=3)
+    low, high = b.taps[2][2] - 1.0, b.taps[5][2] + 1.0
+    right = max(x2 for x1, x2, y in b.taps[2:6]) + 3.0
+    trunks.up("vss", (low + high) / 2)
+    b.box(METAL[6], trunks.x["vss"] - 0.9, (low + high) / 2 - 0.9, left, (low + high) / 2 + 0.9)
+    b.box(METAL[6], left - 1.5, low, right, high)
+    b.label("vss", 6, right - 1.5, (low + high) / 2)
+
     top = unit_y + 29.0
     width = 200.0
     b.ring(0, 0, width, top + 1.0)
@@ -501,8 +566,6 @@ def mirror():
     trunks.draw()
     for net in ("drain", "sense", "xp", "xn", "yp", "yn", "nb_in", "pb_mir"):
         b.label(net, 3, trunks.x[net], sum(trunks.points[net]) / len(trunks.points[net]))
-    b.label("vdd", 3, trunks.x["vdd"], trunks.points["vdd"][0])
-    b.label("vss", 1, 0.3, 40)
     b.write()
 
 
