@@ -455,6 +455,12 @@ def mirror():
         point = b.mim_top(cx, cy, side, at + 4, 4, left=True)
         trunks.far(top, point.x, point.y, 4)
 
+    # antenna diode on pbf, under the lead of xcfp's bottom plate
+    b.place(b.pcell("dantenna", w="0.78u", l="0.78u"), 103.61, 8.0)
+    b.box(METAL[1], 103.7, 8.09, 104.3, 8.69)
+    b.via(104.0, 8.39, 1, 4)
+    b.vwire(4, 104.0, 8.39, 14.0)
+
     # level shift and bias devices
     y = 57.0
     y = row(b, trunks, left, y, "vss", [("nmos", 6, 1, 3, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
