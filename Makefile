@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png model records records-model
+.PHONY: all event sim block test unit signoff crossings plots clean layout layout-png antenna zin-rc model records records-model
 
 all: test
 
@@ -29,7 +29,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit layout model signoff
+test: unit layout antenna model signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 CROSSINGS := ss_cold_bcs ff_cold_wcs ff_hot_wcs ff_hot_low ss_cold_high
@@ -78,6 +78,15 @@ layout:
 # pictures of the drawn blocks for the notes
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/png.py
+
+# the kit's antenna rules on each drawn block, one block at a time on one thread
+antenna: layout
+	$(PYTHON) layout/antenna.py
+
+# input impedance of the drawn front end with wire resistance, outside ci
+ZIN_RC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs
+zin-rc: layout
+	signoff sim benches/blocks/frontend_rc.toml frontend_zin --corner $(ZIN_RC_CORNERS) -j 2
 
 clean:
 	rm -rf build
