@@ -108,6 +108,6 @@ xcfn nbf vss cap_cmim w=40u l=40u  $ 2.4 pf
 xrfp1 pb_mir pbm vss rppd w=0.5u l=96u b=0  $ 50 kohm
 xrfp2 pbm pbf vss rppd w=0.5u l=96u b=0  $ 50 kohm, in series for 100 kohm
 xcfp vdd pbf cap_cmim w=40u l=40u  $ 2.4 pf, referred to vdd like the pmos gates
-xdpbf vss pbf dantenna w=0.78u l=0.78u  $ antenna diode, xvcnp's 4 um2 gate alone is far too small for the filter's plates
+xcpbf vdd pbf vdd vdd sg13_lv_pmos w=10u l=2u ng=2  $ 20 um2 of gate on pbf for the antenna rule, whose only other gate is xvcnp's 4 um2 under two 40 um plates
 
 .ends obl_mirror

@@ -335,18 +335,18 @@ class Trunks:
     def __init__(self, block, nets, x, pitch=0.8):
         self.block, self.x, self.points = block, {net: x + i * pitch for i, net in enumerate(nets)}, {}
 
-    def tap(self, net, y, metal):
+    def tap(self, net, y, metal, rows=1):
         """Via from metal 2 or 4 onto the trunk."""
         x = self.x[net]
-        self.block.via(x, y, min(metal, 3), max(metal, 3))
+        self.block.via(x, y, min(metal, 3), max(metal, 3), rows=rows)
         self.points.setdefault(net, []).append(y)
 
-    def near(self, net, x, y, low=2):
+    def near(self, net, x, y, low=2, rows=1):
         """Metal-2 stub from a point on metal low to the trunk."""
         if low < 2:
             self.block.via(x, y, low, 2)
         self.block.hwire(2, min(x, self.x[net]) - 0.2, max(x, self.x[net]) + 0.2, y)
-        self.tap(net, y, 2)
+        self.tap(net, y, 2, rows)
 
     def far(self, net, x, y, low, rise=None):
         """Metal-4 stub from a point on metal low (optionally up a metal-3 riser first) to the trunk."""
@@ -455,12 +455,6 @@ def mirror():
         point = b.mim_top(cx, cy, side, at + 4, 4, left=True)
         trunks.far(top, point.x, point.y, 4)
 
-    # antenna diode on pbf, under the lead of xcfp's bottom plate
-    b.place(b.pcell("dantenna", w="0.78u", l="0.78u"), 103.61, 8.0)
-    b.box(METAL[1], 103.7, 8.09, 104.3, 8.69)
-    b.via(104.0, 8.39, 1, 4)
-    b.vwire(4, 104.0, 8.39, 14.0)
-
     # level shift and bias devices
     y = 57.0
     y = row(b, trunks, left, y, "vss", [("nmos", 6, 1, 3, "gm", "nbf", "vss"), ("nmos", 8, 1, 4, "pcd", "nbf", "vss")],
@@ -507,7 +501,7 @@ def mirror():
             if index % 2 == 0 or letter == "x":
                 b.box(METAL[1], strip - 0.08, unit_y - 1.0, strip + 0.08, unit_y)
             else:
-                height = unit_y + 0.6 + 0.8 * "iabcd".index(letter)
+                height = unit_y + 0.55 + 1.0 * "iabcd".index(letter)
                 b.box(METAL[1], strip - 0.2, height - 0.2, strip + 0.2, height + 0.2)
                 b.via(strip, height, 1, 2)
                 reach[drains[letter]] = strip
@@ -529,7 +523,7 @@ def mirror():
             b.via(middle, bar, 1, 2)
             reach["gm"] = middle
     for index, letter in enumerate("iabcd"):
-        trunks.near(drains[letter], reach[drains[letter]], unit_y + 0.6 + 0.8 * index)
+        trunks.near(drains[letter], reach[drains[letter]], unit_y + 0.55 + 1.0 * index, rows=2)
     trunks.near("gm", reach["gm"], unit_y + 5.68)
 
     # cancellation sources and their reference, in the same well
@@ -540,7 +534,8 @@ def mirror():
     sources.append(("pmos", 32, 2, 4, "pcd", "pcd", "vdd"))
     for letter in "yx":
         sources.append(("pmos", 56, 2, 7, letter + "p", "pcf", "vdd"))
-    sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"), sources[0]]
+    sources += [("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 2, 1, "yp", "pcf", "vdd"), ("pmos", 4, 1, 1, "vcs", "pbf", "vdd"),
+                ("pmos", 10, 2, 2, "vdd", "pbf", "vdd"), sources[0]]
     row(b, trunks, left + 1.5, y, "vdd", sources, {"xp": 0.6, "yp": 1.4, "pcd": 2.2, "vcs": 3.0}, ["pcf", "pcd", "pbf"])
 
     # supply plates on top metal 1: vdd over the well, vss over the fold and the sinks
