@@ -428,7 +428,7 @@ def mirror():
 
     # long filter and bias resistors, vertical segments
     ends = {}
-    chains = [("nb_in", "nbf", [48] * 4), ("pb_mir", "pbf", [48] * 4), ("pcd", "pcf", [48] * 4), ("vcs", "vcn", [17, 17])]
+    chains = [("nb_in", "nbf", [48] * 4), ("pb_mir", "pbf", [48] * 4), ("pcd", "pcf", [48] * 4), ("vcs", "vcn", [13.5, 13.5])]
     x = left
     for start, finish, lengths in chains:
         segments = []
@@ -470,7 +470,7 @@ def mirror():
     y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.4}, ["nbf"]) + 2.5
     cascodes = [("nmos", 10, 1, 2, "vss", "vss", "vss")]
     for letter in "xyyx":
-        cascodes.append(("nmos", 15, 1, 3, "xn", "vcs", "cxn") if letter == "x" else ("nmos", 16, 1, 4, "yn", "vcs", "cyn"))
+        cascodes.append(("nmos", 15, 0.5, 3, "xn", "vcs", "cxn") if letter == "x" else ("nmos", 16, 1, 4, "yn", "vcs", "cyn"))
     cascodes.append(cascodes[0])
     y = row(b, trunks, left, y, "vss", cascodes, {"xn": 0.6, "cxn": 1.4, "yn": 2.2, "cyn": 3.0}, ["vcs"]) + 2.5
 
