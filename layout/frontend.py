@@ -369,7 +369,7 @@ class Trunks:
             self.block.vwire(3, self.x[net], min(ys) - 0.2, max(ys) + 0.2)
 
 
-def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
+def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8, cuts=1):
     """Transistors side by side over one tap strip, with source and drain nets on metal-2 bars
     at the given heights and gate nets on metal-2 buses above. A part whose three nets are
     the tap's is a dummy. Returns the height of the row's top."""
@@ -405,7 +405,7 @@ def row(b, trunks, x, y, tap, parts, heights, buses, gap=0.8):
         b.via(middle, bus, 1, 2)
         reach[gate, "gate"] = max(reach.get((gate, "gate"), middle), middle)
     for net, height in heights.items():
-        trunks.near(net, reach[net], y + height)
+        trunks.near(net, reach[net], y + height, rows=cuts)
     for index, gate in enumerate(buses):
         trunks.near(gate, reach[gate, "gate"], top + 0.68 + 0.8 * index)
     return top + 0.68 + 0.8 * len(buses)
@@ -467,20 +467,20 @@ def mirror():
     for letter, fingers in zip("xyxyyxyx", (4, 5, 4, 4, 4, 4, 5, 4)):
         sinks.append(("nmos", 2 * fingers, 1, fingers, "c" + letter + "n", "nbf", "vss"))
     sinks.append(sinks[0])
-    y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.4}, ["nbf"]) + 2.5
+    y = row(b, trunks, left, y, "vss", sinks, {"cxn": 0.6, "cyn": 1.6}, ["nbf"], cuts=2) + 2.5
     cascodes = [("nmos", 10, 1, 2, "vss", "vss", "vss")]
     for letter in "xyyx":
         cascodes.append(("nmos", 15, 0.5, 3, "xn", "vcs", "cxn") if letter == "x" else ("nmos", 16, 1, 4, "yn", "vcs", "cyn"))
     cascodes.append(cascodes[0])
-    y = row(b, trunks, left, y, "vss", cascodes, {"xn": 0.6, "cxn": 1.4, "yn": 2.2, "cyn": 3.0}, ["vcs"]) + 2.5
+    y = row(b, trunks, left, y, "vss", cascodes, {"xn": 0.6, "cxn": 1.6, "yn": 2.6, "cyn": 3.6}, ["vcs"], cuts=2) + 2.5
 
     # fold and its cascodes, each pair common-centroid
     fold = {"a": ("fxs", "fx", "vss"), "b": ("fxo", "fx", "vss"), "c": ("fys", "fy", "vss"), "d": ("fyo", "fy", "vss")}
     y = row(b, trunks, left, y, "vss", halves("nmos", 96, 1, 12, fold, "acbddbca"),
-            {"fxs": 0.6, "fxo": 1.4, "fys": 2.2, "fyo": 3.0}, ["fx", "fy"]) + 2.5
+            {"fxs": 0.6, "fxo": 1.6, "fys": 2.6, "fyo": 3.6}, ["fx", "fy"], cuts=2) + 2.5
     cascode = {"a": ("fx", "vcn", "fxs"), "b": ("xp", "vcn", "fxo"), "c": ("fy", "vcn", "fys"), "d": ("yp", "vcn", "fyo")}
     y = row(b, trunks, left, y, "vss", halves("nmos", 96, 0.5, 12, cascode, "acbddbca"),
-            {"fx": 0.6, "xp": 1.4, "fy": 2.2, "yp": 3.0, "fxs": 3.8, "fxo": 4.6, "fys": 5.4, "fyo": 6.2}, ["vcn"]) + 3.0
+            {"fx": 0.6, "xp": 1.6, "fy": 2.6, "yp": 3.6, "fxs": 4.6, "fxo": 5.6, "fys": 6.6, "fyo": 7.6}, ["vcn"], cuts=2) + 3.0
 
     # unit array, common-centroid: input units i, copies a to d, dummies x at both ends and in the middle
     order = "x i a c d b b i d x c i a a c d b i x"
