@@ -102,29 +102,32 @@ class Block:
     def cmim(self, x, y, side):
         self.place(self.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, y)
 
-    def mim_top(self, x, y, side, at, down_to, left=False):
+    def mim_top(self, x, y, side, at, down_to, left=False, cols=1, rows=1):
         """Top plate led out to one side at height at and down to metal down_to. Returns the via's place."""
         sign, edge = (-1, x) if left else (1, x + side)
-        self.box(METAL[6], edge - sign, y + at - 1, edge + sign * 3.6, y + at + 1)
+        # the lead is as tall as the top via's pad, to leave no notch beside the plate
+        half = max(1.0, ((rows + 1) // 2 - 1) * 0.42 + 0.9)
+        reach = max(3.6, 2.7 + ((cols + 1) // 2 - 1) * 0.42 + 0.9)
+        self.box(METAL[6], edge - sign, y + at - half, edge + sign * reach, y + at + half)
         self.box(METAL[5], edge + sign * 1.7, y + at - 0.8, edge + sign * 3.6, y + at + 0.8)
         point = db.DPoint(edge + sign * 2.7, y + at)
-        self.via(point.x, point.y, down_to, 6)
+        self.via(point.x, point.y, down_to, 6, cols, rows)
         return point
 
-    def mim_bottom(self, x, y, side, at, down_to, left=True):
+    def mim_bottom(self, x, y, side, at, down_to, left=True, cols=1, rows=1):
         """Bottom plate led out to one side at height at and down to metal down_to. Returns the via's place."""
         sign, edge = (-1, x) if left else (1, x + side)
         self.box(METAL[5], edge, y + at - 0.5, edge + sign * 2.6, y + at + 0.5)
         point = db.DPoint(edge + sign * 2.0, y + at)
-        self.via(point.x, point.y, down_to, 5)
+        self.via(point.x, point.y, down_to, 5, cols, rows)
         return point
 
-    def link(self, x, y, trunk, low=2):
+    def link(self, x, y, trunk, low=2, cols=1, rows=1):
         """Metal-2 stub from a point on metal low to the metal-3 trunk at x = trunk."""
         if low < 2:
-            self.via(x, y, low, 2)
-        self.hwire(2, min(x, trunk) - 0.2, max(x, trunk) + 0.2, y)
-        self.via(trunk, y, 2, 3)
+            self.via(x, y, low, 2, cols, rows)
+        self.hwire(2, min(x, trunk) - 0.2, max(x, trunk) + 0.2, y, 0.4 if rows == 1 else 0.81)
+        self.via(trunk, y, 2, 3, 2 if rows > 1 else 1, rows)
 
     # taps
 
@@ -239,12 +242,13 @@ def rcg():
     b.via(second[0].x, ysg, 1, 2)
     b.vwire(2, second[0].x, ysg, second[0].y)
 
-    # filter capacitor, top plate on nbf, bottom plate to the ring
+    # filter capacitor, both plates led out at its lower left corner, next to the sink's gate
+    # and to the return strap, so that no wire of any length sits in series with the capacitor
     b.cmim(52, 6, 73)
-    b.mim_bottom(52, 6, 73, 70, 1)
-    b.vwire(1, 50, 76, height - 0.3)
-    b.mim_top(52, 6, 73, 4, 2)
-    b.hwire(2, second[0].x - 0.2, 52 + 73 + 2.7, 6 + 4)
+    bottom = b.mim_bottom(52, 6, 73, 0, 3, cols=3, rows=2)
+    b.box(METAL[3], sink.right - 0.5, ysv - 0.65, bottom.x + 0.7, ysv + 0.35)
+    top = b.mim_top(52, 6, 73, 2.6, 2, left=True, cols=2, rows=2)
+    b.hwire(2, second[0].x - 0.2, top.x + 0.4, top.y, 0.81)
     b.write()
 
 
@@ -252,15 +256,15 @@ def regamp():
     b = Block("obl_regamp")
     width, height = 195.0, 80.0
     b.ring(0, 0, width, height)
-    trunk_out, trunk_in, trunk_pgate = 39.5, 41.0, 42.5
+    trunk_out, trunk_in, trunk_pgate = 39.5, 41.3, 43.1
 
     # input device
     amp = b.mos("nmos", 4, 4, 162, 0.5, 12)
     yv = amp.strap(amp.sources(), 0.6, x1=0.3, rows=2, width=0.81)
     yd = amp.strap(amp.drains(), 7, x2=trunk_out, rows=2, width=0.81)
     b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
-    yamp = amp.gate(x2=amp.right + 0.4)
-    b.link(amp.right + 0.2, yamp, trunk_in, low=1)
+    yamp = amp.gate(x2=amp.right + 1.4)
+    b.link(amp.right + 0.8, yamp, trunk_in, low=1, cols=3, rows=2)
 
     # amplifier's return on a metal-3 strap over its source bar, pin at its left end
     b.box(METAL[3], 0.1, yv - 0.5, amp.right, yv + 0.5)
@@ -278,8 +282,8 @@ def regamp():
         b.via(2.3, ys, 1, 2)
         yd = load.strap(load.drains(), 3, x2=trunk_out, rows=2, width=0.81)
         b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
-        yg = load.gate(x2=load.right + 0.4)
-        b.link(load.right + 0.2, yg, trunk_pgate, low=1)
+        yg = load.gate(x2=load.right + 1.4)
+        b.link(load.right + 0.8, yg, trunk_pgate, low=1, cols=3, rows=2)
         b.vias_along(load.strips[0], load.strips[-1], ys, 2, 3, 1.0, rows=2)
         sources.append(ys)
 
@@ -301,10 +305,10 @@ def regamp():
 
     # coupling capacitor, top plate on in, bottom plate on pgate
     b.cmim(60, 5, 67)
-    bottom = b.mim_bottom(60, 5, 67, 10, 2)
-    b.link(bottom.x, bottom.y, trunk_pgate)
-    top = b.mim_top(60, 5, 67, 60, 2, left=True)
-    b.link(top.x, top.y, trunk_in)
+    bottom = b.mim_bottom(60, 5, 67, 10, 2, cols=3, rows=2)
+    b.link(bottom.x, bottom.y, trunk_pgate, rows=2)
+    top = b.mim_top(60, 5, 67, 60, 2, left=True, cols=4, rows=3)
+    b.link(top.x, top.y, trunk_in, rows=2)
 
     # compensation capacitor, top plate on comp, bottom plate to the ring
     b.cmim(136, 5, 51)
@@ -318,10 +322,10 @@ def regamp():
 
     # trunks
     b.vwire(3, trunk_out, 4 + 7 - 0.5, 33 + 0.5, 1.0)
-    b.vwire(3, trunk_in, yamp, 65, 0.4)
-    b.vwire(3, trunk_pgate, segments[3][0].y, 34.7, 0.4)
+    b.vwire(3, trunk_in, yamp - 0.5, 65.5, 1.2)
+    b.vwire(3, trunk_pgate, segments[3][0].y - 0.3, 35.2, 0.81)
     b.label("out", 3, trunk_out, 20)
-    b.label("in", 3, trunk_in, 40)
+    b.label("in", 3, trunk_in, yamp)
 
     # nb_amp reaches no device of this block
     b.hwire(3, 6, 9, 2)

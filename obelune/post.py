@@ -405,7 +405,8 @@ def cg_fingers(name, cell="obl_rcg", gate="gate"):
         elif words[0].lower() == ".ends":
             inside = False
         elif inside and words[0].lower().startswith("x") and len(words) > 5:
-            if words[2] == gate and "sg13_lv_nmos" in words:
+            # with wire resistance the net's pieces are named gate__*
+            if (words[2] == gate or words[2].startswith(gate + "__")) and "sg13_lv_nmos" in words:
                 fingers.add(words[0].lower())
     if not fingers:
         raise PostError(f"{path}: no nmos of {cell} with its gate on {gate}")

@@ -238,6 +238,26 @@ def test_extracted_fingers_split_by_their_gate(tmp_path, capsys):
         assert printed[f"noise_{block}_pa"] == pytest.approx(share, rel=1e-5)
 
 
+def test_fingers_on_pieces_of_a_resistive_gate_net_split_the_same(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text(raw_text(vectors(extracted_devices())))
+    netlist = RCG_NETLIST.replace(" gate in vss", " gate__label4xt0 in vss").replace("X7 in nbf", "X7 in__label0xt3 nbf")
+    (tmp_path / "cells.spice").write_text(netlist)
+    status = post.main(["noise", "--file", str(tmp_path / "noise.raw"), "--netlist", str(tmp_path / "cells.spice")])
+    captured = capsys.readouterr()
+    assert status == 0, captured.err
+    printed = {key: float(value) for key, value in
+               (line.split(" = ") for line in captured.out.splitlines() if " = " in line)}
+    for block, share in BLOCKS.items():
+        assert printed[f"noise_{block}_pa"] == pytest.approx(share, rel=1e-5)
+
+
+def test_net_named_like_the_gate_is_not_the_gate(tmp_path, capsys):
+    (tmp_path / "noise.raw").write_text(raw_text(vectors(extracted_devices())))
+    (tmp_path / "cells.spice").write_text(RCG_NETLIST.replace(" gate in vss", " gate_b in vss"))
+    status = post.main(["noise", "--file", str(tmp_path / "noise.raw"), "--netlist", str(tmp_path / "cells.spice")])
+    assert status == 1 and "gate" in capsys.readouterr().err
+
+
 def test_extracted_fingers_without_the_netlist_fall_to_the_sink(tmp_path, capsys):
     (tmp_path / "noise.raw").write_text(raw_text(vectors(extracted_devices())))
     status, printed, _, _ = run(capsys, tmp_path, "noise.raw")
