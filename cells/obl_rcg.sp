@@ -8,6 +8,6 @@ xsink in nbf vss vss sg13_lv_nmos w=50u l=1u ng=25  $ 25 units of the nb line, g
 
 * gate filter, corner near 400 khz
 xrf nb_in nbf vss rppd w=0.5u l=96u b=0  $ 50 kohm, sized with the capacitor for settling within a microsecond
-xcf nbf vss cap_cmim w=73u l=73u  $ 8 pf, holds the filtered resistor noise near 1 nv at 10 mhz
+xcf vss nbf vss vss sg13_lv_nmos w=72u l=10u ng=6  $ 8 pf mos capacitor, nbf sits near 0.45 v, holds the filtered resistor noise near 1 nv at 10 mhz
 
 .ends obl_rcg
