@@ -205,7 +205,7 @@ class Mos:
 
 def rcg():
     b = Block("obl_rcg")
-    width, height = 131.0, 84.0
+    width, height = 118.0, 64.0
     b.ring(0, 0, width, height)
 
     # common-gate device over the input sink
@@ -242,13 +242,15 @@ def rcg():
     b.via(second[0].x, ysg, 1, 2)
     b.vwire(2, second[0].x, ysg, second[0].y)
 
-    # filter capacitor, both plates led out at its lower left corner, next to the sink's gate
-    # and to the return strap, so that no wire of any length sits in series with the capacitor
-    b.cmim(52, 6, 73)
-    bottom = b.mim_bottom(52, 6, 73, 0, 3, cols=3, rows=2)
-    b.box(METAL[3], sink.right - 0.5, ysv - 0.65, bottom.x + 0.7, ysv + 0.35)
-    top = b.mim_top(52, 6, 73, 2.6, 2, left=True, cols=2, rows=2)
-    b.hwire(2, second[0].x - 0.2, top.x + 0.4, top.y, 0.81)
+    # filter capacitor, an nmos on vss beside the resistors, gate joined to the sink's
+    cap = b.mos("nmos", 52, 7, 72, 10, 6)
+    yc = cap.strap(cap.strips, 0.5, x1=49.9)
+    b.via(50.45, yc, 2, 3, cols=2)
+    b.box(METAL[3], sink.right - 0.5, ysv - 0.65, 51.0, ysv + 0.35)
+    b.box(METAL[3], 49.9, ysv - 0.65, 51.0, yc + 0.3)
+    ycg_cap = cap.gate(x1=second[0].x - 0.2)
+    b.via(second[0].x, ycg_cap, 1, 2)
+    b.vwire(2, second[0].x, second[0].y, ycg_cap)
     b.write()
 
 
