@@ -64,7 +64,7 @@ Figures from one `signoff run signoff/obelune.toml` (the run of `make test` in `
 | model against transistors, peak of a 4 pC event, worst of three codes (%) | at most 3 | 1.45 | 2.04 | 2.08 | 1.05 | 0.37 |
 | least step of the model's peaking time from code to code (% of code 3) | at least 3 | 7.1 | 6.4 | 6.3 | 7.6 | 5.6 |
 
-The drawn front end alone (`signoff run signoff/frontend.toml`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.8, 25.6, 29.1 and 12.3 Ohm at tt, ss_cold, ss_hot and ff_cold against 30.
+The drawn front end alone (`signoff run signoff/frontend.toml` of 26e62c1, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.8, 25.7, 29.2 and 12.4 Ohm at tt, ss_cold, ss_hot and ff_cold against 30. `make antenna` runs the kit's antenna rules on the three drawn blocks, and `make zin-rc` the same row with wire resistance extracted, which the sign-off leaves out (figures in the layout note).
 
 Every row of the specification and of the project is met. The stretch noise row (16.9 against 12 pA/rtHz) gates nothing. The closest margins are the input impedance at ss_hot (29.1 Ohm against 30), the full scale at the chosen code at ff, 85 C and 1.08 V (301.4 mV against 300), the least idle Vds at ss_cold (21.0 mV against 20) and the linearity at ss_cold (0.94% against 1%).
 

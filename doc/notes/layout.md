@@ -4,17 +4,19 @@ The three blocks of the front end are drawn by `layout/frontend.py` with klayout
 
 Every block has a substrate ring (p+ tap, on vss) at its edge. PMOS devices sit in an n-well with its own n+ tap ring on vdd, and every row of transistors in the mirror outside the unit array has a tap strip of its own under it. Device terminals are joined by metal-2 bars across the fingers, and nets between rows run on metal-3 lines. Capacitor plates are brought out beside each cmim and taken down to metal 2 or metal 4. Resistors are straight rppd bars, and the long ones are split into equal segments in series. Every port is labelled on metal in the top cell with the schematic's name.
 
+The supply and every branch current reach their devices on wide metal with arrays of cuts. The supply pins sit on straps beside the arrays they feed: metal 3 over the source bars in obl_rcg and obl_regamp, and top metal 1 over the unit array and over the fold and sink rows in obl_mirror, with a stack of vias down to every resistor head and every few microns of each tap strip. Each path is sized from the kit's DC current-density limits at the largest current the corners give, which is at the fast process, 85 C and 1.32 V (see Supply and current paths below).
+
 ## obl_rcg
 
 ![obl_rcg](../img/layout_obl_rcg.png)
 
-The common-gate device xcg (26 fingers of 10u/0.25u) sits above the input sink xsink (25 fingers of 2u/1u) at the lower left. The sink's gate filter xrf is drawn as two 48 um rppd segments beside them, and the 8 pF filter capacitor xcf fills the right side with its bottom plate tied to the ring. `in` runs on a short metal-3 line between the sink's drain bar and the common-gate device's source bar.
+The common-gate device xcg (26 fingers of 10u/0.25u) sits above the input sink xsink (25 fingers of 2u/1u) at the lower left. `in` is a metal-3 plate over the sink's drain bar and the common-gate device's source bar, joined to both along their length, with its pin at the left end. The sink's sources return on a metal-3 strap under the plate, where the vss pin is. The gate filter xrf is drawn as two 48 um rppd segments beside the devices, and the 8 pF filter capacitor xcf is an nmos of six 12u/10u fingers to their right, its gate joined to the sink's gate at the lower resistor head and its channel strapped to the vss strap.
 
 ## obl_regamp
 
 ![obl_regamp](../img/layout_obl_regamp.png)
 
-The input device xamp (12 fingers of 13.5u/0.5u) is placed at the lower left, with the load xload above it as two rows of 22 fingers of 4u/1u in one well. `out`, `in` and the load's gate `pgate` run on metal-3 lines beside the transistors. The 100 kOhm resistor xrb is drawn as four 49 um segments, next to the compensation resistor xrz. The coupling capacitor xcac (6.7 pF) and the compensation capacitor xcc (3.9 pF) are placed side by side on the right. `nb_amp` reaches no device in the schematic, so its label sits on an isolated metal-3 stub.
+The drawing follows the schematic before the supply-rejection change of the input stage, in which the load xload has its sources on vdd (see Open items). The input device xamp (12 fingers of 13.5u/0.5u) is placed at the lower left, with the load above it as two rows of 22 fingers of 4u/1u in one well. The amplifier's sources return on a metal-3 strap with the vss pin at its left end, and a metal-3 plate over the load's source bars carries vdd from its pin beside the well. `out` runs on a 1 um metal-3 trunk, `in` on a 1.2 um trunk whose pin sits at the amplifier's gate, and the load's gate `pgate` on a 0.8 um trunk. The 100 kOhm resistor xrb is drawn as four 49 um segments, next to the compensation resistor xrz. The coupling capacitor xcac (6.7 pF) and the compensation capacitor xcc (3.9 pF) are placed side by side on the right. `nb_amp` reaches no device in the schematic, so its label sits on an isolated metal-3 stub.
 
 ## obl_mirror
 
@@ -32,7 +34,13 @@ A column of 26 metal-3 lines at the left edge carries every net between the rows
 | row 4 | their cascodes xcxnc and xcync |
 | rows 5 and 6 | the fold and its cascodes |
 | row 7 | the degeneration resistors of the unit array |
-| n-well | the unit array, and above it the cancellation sources with their reference xcpd and xvcnp |
+| n-well | the unit array, and above it the cancellation sources with their reference, xvcnp and xcpbf |
+
+vdd arrives on two top-metal-1 straps, one over the supply heads of the 19 degeneration resistors and one over the tap strip of the cancellation sources, joined by columns at both ends of the array. The pin is on the right-hand column, beside the well. Every resistor head has its own stack of eight cuts on each of via 1 to via 4 and two on top via 1, so the units see the same supply to within the strap's drop. vss arrives on a top-metal-1 plate over rows 3 to 6, 29.7 um tall to stay under the 30 um that would need slits, with stacks every 5 um along each tap strip and its pin beside the fold. The metal-3 lines of vdd and vss still serve the smaller currents of rows 1 and 2 and the capacitor plates, and each is tied up to its plate.
+
+The bars that carry the copies, the fold and the cancellation currents are 1 um apart, so that two cuts take each of them onto its metal-3 line.
+
+The antenna rules need more gate on pbf than xvcnp's 4 um² under xcfp's two 40 um plates, whichever plate is on pbf. xcpbf, a 10u/2u PMOS with its gate on pbf and its channel on vdd, adds 20 um² of gate and a little capacitance to the filter, which is referred to vdd like the rest of it.
 
 ### Matching
 
@@ -42,30 +50,91 @@ The 16 PMOS units and 3 dummies form one row of 19 slots at a 6.6 um pitch, and 
 
 Every group has its centroid on the middle slot. A group of three units can only share a centroid with the others if the row has a middle slot, so that slot holds a dummy (x) like the two ends. The groups a and b are mirror images of each other about the middle, as are c and d, so the two halves of each node pair also have equal second moments.
 
-Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of six fingers. The halves are placed in the order a c b d d b c a, with a to d for xfxd, xfxo, xfyd and xfyo, and the cascode row above follows the same order. Dummies close both rows. The cancellation sinks are interleaved as x y x y y x y x, where xcxn is drawn as four pieces of four fingers and xcyn as pieces of five, four, four and five fingers. Their cascodes follow the order x y y x. In the well, the PMOS cancellation sources are drawn as halves in the order x y, the reference xcpd, then y x, with the trim devices, xvcnp and dummies at the ends.
+Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of six fingers. The halves are placed in the order a c b d d b c a, with a to d for xfxd, xfxo, xfyd and xfyo, and the cascode row above follows the same order. Dummies close both rows. The cancellation sinks are interleaved as x y x y y x y x, where xcxn is drawn as four pieces of four fingers and xcyn as pieces of five, four, four and five fingers. Their cascodes follow the order x y y x. In the well, the PMOS cancellation sources are drawn as halves in the order x y, the reference xcpd, then y x, with the trim devices, xvcnp, xcpbf and dummies at the ends.
+
+## Supply and current paths
+
+Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 2de8e64, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 724 uA through xamp and its load, 2117 uA from the mirror's vdd and 1796 uA into its vss. Widths and cut counts are those that the script draws.
+
+| block | net | segment | layer | current (uA) | width (um) | limit (mA) | cuts | current a cut (uA) |
+|---|---|---|---|---|---|---|---|---|
+| obl_rcg | vss | sink source bar | metal 2 | 361 | 0.70 | 1.40 | 13 via 1 | 28 |
+| obl_rcg | vss | strap to the pin | metal 3 | 361 | 1.00 | 2.00 | 35 via 2 | 10 |
+| obl_rcg | in | sink drain bar | metal 2 | 361 | 0.70 | 1.40 | 13 via 1, 35 via 2 | 28, 10 |
+| obl_rcg | in | common-gate source bar | metal 2 | 361 | 0.81 | 1.62 | 28 via 1, 34 via 2 | 13, 11 |
+| obl_rcg | in | plate to the pin | metal 3 | 361 | 7.6 | 15 | | |
+| obl_rcg | drain | common-gate drain bar to the pin | metal 2 | 361 | 0.81 | 1.62 | 26 via 1 | 14 |
+| obl_regamp | vss | amplifier source bar | metal 2 | 724 | 0.81 | 1.62 | 14 via 1, 22 via 2 | 52, 33 |
+| obl_regamp | vss | strap to the pin | metal 3 | 724 | 1.00 | 2.00 | | |
+| obl_regamp | out | amplifier drain bar | metal 2 | 724 | 0.81 | 1.62 | 12 via 1, 4 via 2 | 60, 181 |
+| obl_regamp | out | trunk | metal 3 | 724 | 1.00 | 2.00 | | |
+| obl_regamp | out | load drain bar, each row | metal 2 | 362 | 0.81 | 1.62 | 22 via 1, 4 via 2 | 16, 91 |
+| obl_regamp | vdd | load source bar, each row | metal 2 | 362 | 0.81 | 1.62 | 24 via 1, 62 via 2 | 15, 6 |
+| obl_regamp | vdd | plate to the pin | metal 3 | 724 | 8.5 | 17 | | |
+| obl_mirror | vdd | straps, 2.7 and 7.5 um, joined by 4.5 and 6 um columns | top metal 1 | 2117 | 2.7 | 40 | | |
+| obl_mirror | vdd | each degeneration resistor's head | via stack | 95 | | | 8 on via 1 to 4, 2 top via 1 | 12, 48 |
+| obl_mirror | vdd | each unit's source, from its resistor | metal 2 | 95 | 0.81 | 1.62 | 2 via 1 at each end | 48 |
+| obl_mirror | vdd | tap strip of the cancellation sources | metal 1 | 577 in all, 25 a stack | 0.60 | 0.60 | 23 stacks of 3 on via 1 to 4, 2 top via 1 | 8, 13 |
+| obl_mirror | vdd | drain of xsf, on the metal-3 line | metal 3 | 49 | 0.40 | 0.80 | 1 a level | 49 |
+| obl_mirror | vss | plate over rows 3 to 6 | top metal 1 | 1665 | 29.7 | 446 | | |
+| obl_mirror | vss | fold tap strip | metal 1 | 1156 in all, 68 a stack | 0.60 | 0.60 | 17 stacks of 3 on via 1 to 4, 2 top via 1 | 23, 34 |
+| obl_mirror | vss | cancellation sink tap strip | metal 1 | 509 in all, 39 a stack | 0.60 | 0.60 | 13 stacks of 3 on via 1 to 4, 2 top via 1 | 13, 20 |
+| obl_mirror | vss | rows 1 and 2 to the metal-3 line and up to the plate | metal 2, metal 3 | 131 | 0.40 | 0.80 | 1 a level | 131 |
+| obl_mirror | drain | input units' drain bar | metal 2 | 361 | 0.40 | 0.80 | 8 via 1, 2 via 2 | 45, 181 |
+| obl_mirror | xn, fx, yn, fy | copies' drain bars | metal 2 | 279 to 285 | 0.40 | 0.80 | 6 via 1, 2 via 2 | 48, 143 |
+| obl_mirror | fx, xp, fy, yp, fxs to fyo | fold and cascode bars | metal 2 | 285 to 293 | 0.40 | 0.80 | 6 or 8 via 1, 2 via 2 | 49, 147 |
+| obl_mirror | xn, cxn, yn, cyn | cancellation sink and cascode bars | metal 2 | 242 to 268 | 0.40 | 0.80 | 2 via 2 | 134 |
+| obl_mirror | xp, yp | cancellation source bars | metal 2 | 239, 256 | 0.40 | 0.80 | 1 via 2 | 256 |
+
+A tap strip carries only the current of the devices between two stacks, at most about 70 uA on the fold's. The cancellation sources' bars reach their metal-3 lines with one cut each, at 64% of its limit, since their row keeps its bars 0.8 um apart. The `in` plate and the vss strap of obl_rcg reach their pins at the left edge. The level of the input stage joins the pins of obl_rcg and obl_regamp, so the wire between them is the level's to draw.
 
 ## Results
 
-From `signoff run signoff/frontend.toml` on the extracted layout, with capacitance-only parasitics. Device counts are those that LVS compares after merging parallel devices and series resistors. The drawn instances, with halves and dummies, are 5, 10 and 110.
+From `signoff run signoff/frontend.toml` on the extracted layout, with capacitance-only parasitics, at revision 26e62c1. Device counts are those that LVS compares after merging parallel devices and series resistors.
 
 | block | size (um) | area (um²) | devices | DRC | LVS | wiring capacitance (fF) |
 |---|---|---|---|---|---|---|
-| obl_rcg | 131 x 84 | 11047 | 4 | clean | match | 105 |
-| obl_regamp | 195 x 80 | 15655 | 6 | clean | match | 199 |
-| obl_mirror | 200 x 156 | 31267 | 69 | clean | match | 1187 |
+| obl_rcg | 118 x 64 | 7588 | 4 | clean | match | 178 |
+| obl_regamp | 195 x 80 | 15655 | 6 | clean | match | 213 |
+| obl_mirror | 200 x 158 | 31568 | 71 | clean | match | 1209 |
 
 The row frontend_input_impedance is measured by the frontend_zin bench (`benches/frontend_zin.sp`). The bench holds obl_bias from the schematic, the stage level with the extracted obl_rcg and obl_regamp, the extracted obl_mirror with `sense` joined to `drain`, and the schematic biquad and buffer with their 2 pF loads, driven by the SiPM with all pixels unfired. It prints a failing figure when `in`, the supply current, the common-gate current or the amplifier current is out of range. The stage level still adds its estimated wire loads between the two leaves (100 fF on `in`, 40 fF on `gate`).
 
 | largest \|Zin\|, 1 kHz to 30 MHz (Ohm) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| extracted layout (signoff run of 854d752, frontend_zin) | 18.75 | 25.63 | 29.08 | 12.33 |
-| extracted layout, before the mirror's follower sink went to three fingers (signoff run, frontend_zin) | 18.11 | 24.70 | 27.87 | 12.07 |
-| schematic, before that change (signoff sim --schematic, frontend_zin) | 17.56 | 23.87 | 27.00 | 11.72 |
+| extracted layout, capacitance only (signoff run of 26e62c1, frontend_zin) | 18.81 | 25.70 | 29.16 | 12.38 |
+| extracted layout of the first drawing, capacitance only (signoff run of 854d752, frontend_zin) | 18.75 | 25.63 | 29.08 | 12.33 |
 | limit | 30 | 30 | 30 | 30 |
 
-Before the follower change the layout's wiring added about 0.9 Ohm at ss_hot. With three follower fingers the margin there is 0.9 Ohm. The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must.
+The common-gate device's Vds at ss_hot is 393 mV in the same run.
 
-Not run on the extracted layout: mismatch, resistance of the wires (parasitics "c"), antenna and density rules, and the obl_bias, shaper and buffer blocks, which every bench of `signoff/obelune.toml` simulates from their schematics. Those benches simulate obl_rcg, obl_regamp and obl_mirror from their extracted layouts.
+The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must.
+
+### Wire resistance
+
+`benches/blocks/frontend_rc.toml` is the front end of `signoff/frontend.toml` with `parasitics = "rc"` and the project's corner ss_hot_bcs, and `benches/blocks/obelune_rc.toml` is the sign-off configuration with the three drawn blocks at "rc". Both are for design only, and the sign-off keeps capacitance-only extraction. `make zin-rc` runs the frontend_zin bench of the first at tt, ss_cold, ss_hot, ff_cold and ss_hot_bcs.
+
+| largest \|Zin\|, 1 kHz to 30 MHz (Ohm), extracted "rc" | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| frontend_zin, `make zin-rc` at 26e62c1 | 18.75 | 25.40 | 28.92 | 12.44 | 22.83 |
+| frontend_zin, first drawing (ss_hot alone at 7f578f2) | | | 38.15 | | |
+| limit | 30 | 30 | 30 | 30 | 30 |
+
+With wire resistance the common-gate device keeps 391 mV of Vds at ss_hot (313 mV with the first drawing), against 393 mV with capacitance only, and the figures are within 0.3 Ohm of the capacitance-only run.
+
+The sign-off copy with wire resistance gives the same input impedance from its zin bench (`signoff sim benches/blocks/obelune_rc.toml zin --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs -j 1 --samples 0` at 26e62c1: 18.75, 25.40, 28.92, 12.44 and 22.83 Ohm). Its noise bench at ss_hot (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`, 26e62c1) gives 17.50 pA/rtHz at 10 MHz with 100 pF, against 17.25 with capacitance only (`signoff sim signoff/obelune.toml noise --corner ss_hot --samples 0`, same revision) and the specification's 20. In both the input sink's share is about 7.1 to 7.3 pA/rtHz, where it was 6.4 with the 8 pF cmim filter capacitor (17.15 in all, extracted "rc", 2de8e64).
+
+Magic's resistance extraction splits each net into pieces named NET__*, so the noise post takes every piece of `gate` as the common-gate device's gate. With the supply straps in place but the signal paths not yet widened (revision 3ec64b1, same command) the input noise was 17.7 pA/rtHz, and the noise bench's worst wires were the amplifier's `in` trunk and the top-plate via of xcac (30 and 47 Ohm, 3.3 and 1.6 pA/rtHz at 10 MHz), wires on vss and nbf in obl_rcg (1.7 and 1.8 pA/rtHz), where the sink filter's capacitor returned to vss through the 0.6 um ring and reached the sink's gate over an 80 um metal-2 line, and the via stack of xcac's bottom plate on `pgate` (1.5 pA/rtHz). Together the wires made 5.3 pA/rtHz of the 17.7 in quadrature. The trunks were widened, the plate leads given via arrays and the filter capacitor's terminals led out beside the sink's gate and the vss strap, which gave 17.1 pA/rtHz (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`, revision 2de8e64, before the filter capacitor became a MOS capacitor).
+
+### Antenna rules
+
+`make antenna` runs the kit's KLayout antenna deck (`run_drc.py --antenna_only --mp=1`) on each drawn block, one at a time, with its run folders under `build/antenna/`, and fails on any violation, on a missing or unreadable report and on a deck that stops. At 26e62c1 all three blocks are clean (`make antenna`). With the first drawing obl_mirror failed Ant.b on metal 5, top metal 1 and top metal 2 at the gate of xvcnp, and the same script reports those three rules on it.
+
+Not run on the extracted layout: mismatch and density rules, and the obl_bias, shaper and buffer blocks, which every bench of `signoff/obelune.toml` simulates from their schematics. Those benches simulate obl_rcg, obl_regamp and obl_mirror from their extracted layouts.
+
+## Open items
+
+The frontend branch has a new obl_regamp (a vdd current source with a 40 pF MOS capacitor on pb_amp, the load on a source held by a 150 pF MOS capacitor, a split bias resistor and a MOS compensation capacitor) and a changed obl_bias. obl_regamp is still drawn and simulated here as before that change.
 
 ## Failures met
 
@@ -76,3 +145,9 @@ Not run on the extracted layout: mismatch, resistance of the wires (parasitics "
 | xp, yp and vdd shorted in the mirror | the well tie of the unit array ran on metal 2 at the height of the cancellation sources' xp bar | the tie moved below the unit row |
 | every PCell misplaced, areas up to twice as large | `DTrans(x, y)` with integer coordinates is read as rotation and mirror | placements are given as a `DVector` |
 | pictures without colour or upper metals | the monochrome flag of `save_image_with_options` was set | colour output |
+| largest Zin 25.1 / 32.6 / 38.2 / 16.9 Ohm at tt / ss_cold / ss_hot / ff_cold with wire resistance (frontend_zin, extracted "rc") | the mirror's vdd came on one 0.4 um metal-3 line from its far end, and the degeneration resistors hung on a 0.3 um metal-1 bar fed from one end, so their supply ends sat 54 to 71 mV low at ss_hot and the common-gate device lost 80 mV of Vds; single cuts in the stage's and amplifier's current paths | top-metal supply straps with a via stack on every resistor head and along every tap strip, metal-3 straps and plates with via arrays in the stage and amplifier |
+| Ant.b on metal 5, top metal 1 and top metal 2 at the gate of xvcnp | xcfp's 40 um plates on pbf, whose only gate was 4 um² | 20 um² of PMOS gate on pbf (xcpbf); swapping the plates would not do, since the top plate is 39 um square as well |
+| Magic's resistance extraction of obl_mirror stopped with a segmentation fault | a dantenna diode on pbf, first tried as the antenna fix | the gate area of xcpbf in its place |
+| TM1 slit rule on the mirror's vdd plate | one top-metal-1 plate 36 um tall over the well | two straps joined at both ends |
+| metal-2 notches on the wide bars | two-row via pads 0.81 um tall on 0.80 um bars | bars 0.81 um wide |
+| top-metal-1 notch at xcac's top-plate lead | a via array whose pad was taller than the 2 um lead | the lead is as tall as the pad |
