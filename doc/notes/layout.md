@@ -54,7 +54,7 @@ Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of s
 
 ## Supply and current paths
 
-Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 2de8e64, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 724 uA through xamp and its load, 2117 uA from the mirror's vdd and 1796 uA into its vss. Widths and cut counts are those that the script draws.
+Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 3ec64b1, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 724 uA through xamp and its load, 2117 uA from the mirror's vdd and 1796 uA into its vss. Widths and cut counts are those that the script draws.
 
 | block | net | segment | layer | current (uA) | width (um) | limit (mA) | cuts | current a cut (uA) |
 |---|---|---|---|---|---|---|---|---|
