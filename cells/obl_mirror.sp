@@ -71,7 +71,7 @@ xfyoc yp vcn fyo vss sg13_lv_nmos w=96u l=0.5u ng=12  $ cascode, matched to xfyd
 * which holds x near zero. The shortfall is the same on the p and n sides of
 * a pair, so the mirror puts no common-mode current into the cmfb loops.
 xcxn cxn nbf vss vss sg13_lv_nmos w=32u l=1u ng=16  $ 16 fingers of the bias convention, 150 ua
-xcxnc xn vcs cxn vss sg13_lv_nmos w=30u l=1u ng=6  $ cascode, density of the line
+xcxnc xn vcs cxn vss sg13_lv_nmos w=30u l=0.5u ng=6  $ cascode, short for a low vdsat, since xn rests low
 xcyn cyn nbf vss vss sg13_lv_nmos w=36u l=1u ng=18  $ 18 fingers, 170 ua
 xcync yn vcs cyn vss sg13_lv_nmos w=32u l=1u ng=8  $ cascode, density of the line
 xcxp xp pcf vdd vdd sg13_lv_pmos w=112u l=2u ng=14  $ 150 ua in 8u/2u units, l = 2 um for about 140 kohm
@@ -93,7 +93,7 @@ xccp vdd pcf cap_cmim w=40u l=40u  $ 2.4 pf, filters the diode's noise near 700 
 * 18 kohm above vcn. The bias current rises with temperature and the low
 * resistor corner as the devices' vdsat does, so the drops follow it.
 xvcnp vcs pbf vdd vdd sg13_lv_pmos w=4u l=1u  $ 10 ua by the bias convention
-xrvcs vcs vcn vss rppd w=0.5u l=34u b=0  $ 18 kohm, 0.18 v more for the cancellation sinks, whose density is the line's
+xrvcs vcs vcn vss rppd w=0.5u l=27u b=0  $ 14.4 kohm, 0.14 v more for the cancellation sinks, whose density is the line's
 xrvcn vcn vcnd vss rppd w=0.5u l=22.5u b=0  $ 12 kohm, the wide fold devices need less vds than the line density
 xvcnd vcnd vcnd vss vss sg13_lv_nmos w=2u l=1u  $ density of the bias convention
 xcvcn vcn vss cap_cmim w=20u l=20u  $ 0.6 pf, holds vcn against kickback
