@@ -25,13 +25,13 @@ xregamp in ga nb_amp pb_amp vdd vss obl_regamp
 xwin in vss cparasitic c=100f
 xwgate gb vss cparasitic c=40f
 xmirror drain sense xp xn yp yn nb_in pb_mir vdd vss obl_mirror
-xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9
-xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9
-xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9
-xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=7.5u
-xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=7.5u
+xgf1 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
+xgf2 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
+xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
+xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
+xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=49.2u lload=1u nt=10
-xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=16u
+xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u
 xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb wsense=24u wref=24u lload=1u
 xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
 xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5
@@ -49,9 +49,9 @@ xwoutn outn vss cparasitic c=30f
 
 vsupply1 vdd1 0 {vdd}
 vsupply2 vdd2 0 {vdd}
-vdrive0 drive0 0 {vdd * bit0}
-vdrive1 drive1 0 {vdd * bit1}
-vdrive2 drive2 0 {vdd * bit2}
+vdrive0 drive0 0 {vddd * bit0}
+vdrive1 drive1 0 {vddd * bit1}
+vdrive2 drive2 0 {vddd * bit2}
 rtrim0 drive0 trim0 1k
 rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k

@@ -19,7 +19,7 @@ xrnb sd tn vss rppd w=1u l={ldeg} b=0 $ as xrpa
 xtn tn nbt vss vss sg13_lv_nmos w=64u l=2u ng=4 $ as xtp
 
 * diode mirrored by every load on the pair
-xd cmc cmc vdd vdd sg13_lv_pmos w={12.5 * lload} l={lload} ng=2 $ about 20 ua from the inner halves and 8 to 21 ua from the slow path, so each load finger carries near 10 ua
+xd cmc cmc vdd vdd sg13_lv_pmos w={27.5 * lload} l={lload} ng=2 $ about 20 ua from the inner halves and the slow path's half share, so each load finger carries near 10 ua and cs rests near vcm
 
 * slow path
 * The outer halves drain into cs against a source of their sum at balance, so

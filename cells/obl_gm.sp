@@ -12,7 +12,7 @@ xt1 sp nbt vss vss sg13_lv_nmos w={nt * 16u} l=2u ng={nt} $ 5 ua per 16u/2u fing
 xt2 sn nbt vss vss sg13_lv_nmos w={nt * 16u} l=2u ng={nt} $ as xt1
 
 * loads from the common-mode loop
-xl1 outp cmc vdd vdd sg13_lv_pmos w={nt * 2 * lload} l={lload} ng={nt / 2} $ fingers of the cmfb diode at 10 ua each, so the loads carry the tails
-xl2 outn cmc vdd vdd sg13_lv_pmos w={nt * 2 * lload} l={lload} ng={nt / 2} $ as xl1
+xl1 outp cmc vdd vdd sg13_lv_pmos w={nt * 4 * lload} l={lload} ng={nt / 2} $ fingers of the cmfb diode at 10 ua each, so the loads carry the tails; w/l of 8 a finger keeps cmc high enough for the cmfb's inner halves at 1.08 v
+xl2 outn cmc vdd vdd sg13_lv_pmos w={nt * 4 * lload} l={lload} ng={nt / 2} $ as xl1
 
 .ends obl_gm

@@ -3,13 +3,13 @@
 .subckt obl_biquad xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd vss
 
 * gm_f, y to x, negative feedback, three units
-xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9
-xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9
-xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9
+xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
+xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
+xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
 
 * gm_2, x to y, two units
-xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=7.5u
-xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=7.5u
+xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
+xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 
 * gm_q, y to y, damping, one unit
 xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=49.2u lload=1u nt=10
@@ -17,7 +17,7 @@ xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=49.2u lload=1u nt=10
 * common-mode loops, one per node pair
 * The x loop's narrower inner halves settle x 10 to 30 mV below vcm, which
 * keeps gm_2's pair out of triode under the low side of y.
-xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=16u
+xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u
 xcmy yp yn vcm cmcy nbty nb_cm vdd vss obl_cmfb wsense=24u wref=24u lload=1u
 
 * integrating capacitors
