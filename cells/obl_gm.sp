@@ -1,7 +1,7 @@
 .subckt obl_gm inp inn outp outn cmc nbt vdd vss ldeg=70u lload=0.5u nt=6 wf=15u
 
 * input pair, drains crossed so that inp raises the current into outp
-xm1 outn inp sp vss sg13_lv_nmos w={nt * wf} l=0.5u ng={nt * 3} $ 15u a tail finger for weak inversion and a low vgs, which leaves the tail its headroom under the low side of y. gm_2 takes 7.5u, since its gates are on x and a higher vgs keeps it out of triode under the low side of y
+xm1 outn inp sp vss sg13_lv_nmos w={nt * wf} l=0.5u ng={nt * 3} $ 15u a tail finger for weak inversion and a low vgs, which leaves the tail its headroom under the low side of y. gm_f takes 12u and gm_2 3.75u, since their devices whose gate sits above their drain need a higher vgs to stay above vdsat
 xm2 outp inn sn vss sg13_lv_nmos w={nt * wf} l=0.5u ng={nt * 3} $ matched to xm1
 
 * degeneration

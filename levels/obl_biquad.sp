@@ -15,8 +15,10 @@ xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=49.2u lload=1u nt=10
 
 * common-mode loops, one per node pair
-* The x loop's narrower inner halves settle x 10 to 30 mV below vcm, which
-* keeps gm_2's pair out of triode under the low side of y.
+* The x loop's wider inner halves settle x about 20 mV above vcm, where
+* gm_f's device on the high side of y and the mirror's cascode on xn keep
+* their vds. gm_2's narrow pair leaves its own drain on the low side of y
+* enough vds for that.
 xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u
 xcmy yp yn vcm cmcy nbty nb_cm vdd vss obl_cmfb wsense=24u wref=24u lload=1u
 
