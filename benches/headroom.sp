@@ -3,8 +3,9 @@ obelune headroom: vds above vdsat at idle, input stage and every tail, fold and 
 .include sipm.sp
 
 vsupply vdd 0 {vdd}
-rtrim0 vdd trim0 1k
-rtrim1 vdd trim1 1k
+vdigital vddd 0 {vddd}
+rtrim0 vddd trim0 1k
+rtrim1 vddd trim1 1k
 rtrim2 trim2 0 1k
 
 vcathode cathode 0 {sipm_vbd + sipm_vov + 0.3}
@@ -40,6 +41,16 @@ enbf_g rnbf_g 0 xdut.xmirror.nbf 0 1
 xr_cxn rcxn_d rnbf_g 0 0 sg13_lv_nmos w=32u l=1u ng=16  $ as xmirror.xcxn
 ecyn_d rcyn_d 0 xdut.xmirror.cyn 0 1
 xr_cyn rcyn_d rnbf_g 0 0 sg13_lv_nmos w=36u l=1u ng=18  $ as xmirror.xcyn
+evcs_g rvcs_g 0 xdut.xmirror.vcs 0 1
+ecxnc_d rcxnc_d 0 xdut.xn 0 1
+xr_cxnc rcxnc_d rvcs_g rcxn_d 0 sg13_lv_nmos w=30u l=0.5u ng=6  $ as xmirror.xcxnc
+ecync_d rcync_d 0 xdut.yn 0 1
+xr_cync rcync_d rvcs_g rcyn_d 0 sg13_lv_nmos w=32u l=1u ng=8  $ as xmirror.xcync
+evcn_g rvcn_g 0 xdut.xmirror.vcn 0 1
+efxoc_d rfxoc_d 0 xdut.xp 0 1
+xr_fxoc rfxoc_d rvcn_g rfxo_d 0 sg13_lv_nmos w=96u l=0.5u ng=12  $ as xmirror.xfxoc
+efyoc_d rfyoc_d 0 xdut.yp 0 1
+xr_fyoc rfyoc_d rvcn_g rfyo_d 0 sg13_lv_nmos w=96u l=0.5u ng=12  $ as xmirror.xfyoc
 
 .control
 op
@@ -67,7 +78,12 @@ set devices = ( $devices xshaper.xg2a.xt1 xshaper.xg2a.xt2 xshaper.xg2b.xt1 xsha
 set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xshaper.xcmy.xtn )
 set devices = ( $devices xshaper.xcmx.xta1 xshaper.xcmx.xta2 xshaper.xcmy.xta1 xshaper.xcmy.xta2 )
 set devices = ( $devices xbuffer.xsp xbuffer.xsn )
-set mirror_devices = ( fxd fxo fyd fyo cxn cyn )
+set devices = ( $devices xshaper.xgf1.xm1 xshaper.xgf1.xm2 xshaper.xgf2.xm1 xshaper.xgf2.xm2 xshaper.xgf3.xm1 xshaper.xgf3.xm2 )
+set devices = ( $devices xshaper.xg2a.xm1 xshaper.xg2a.xm2 xshaper.xg2b.xm1 xshaper.xg2b.xm2 xshaper.xgq.xm1 xshaper.xgq.xm2 )
+set devices = ( $devices xshaper.xcmx.xsp1 xshaper.xcmx.xsn1 xshaper.xcmy.xsp1 xshaper.xcmy.xsn1 )
+set devices = ( $devices xshaper.xcmx.xsp2 xshaper.xcmx.xsn2 xshaper.xcmy.xsp2 xshaper.xcmy.xsn2 )
+set devices = ( $devices xshaper.xcmx.xa1 xshaper.xcmx.xa2 xshaper.xcmy.xa1 xshaper.xcmy.xa2 )
+set mirror_devices = ( fxd fxo fyd fyo cxn cyn cxnc cync fxoc fyoc )
 
 * The sink current is left out of the check on purpose, because its fall is
 * what this bench looks for.

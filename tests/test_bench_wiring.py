@@ -123,12 +123,12 @@ def replicas(deck, top="xdut"):
 def test_headroom_devices_are_nmos_of_the_channel():
     bodies = subcircuits()
     devices = headroom_devices()
-    assert len(devices) == 22
+    assert len(devices) == 46
     for device in devices:
         assert resolve(bodies, device) == "sg13_lv_nmos", device
 
 
-@pytest.mark.parametrize("deck, top, count", [("headroom.sp", "xdut", 8), ("event_spike.sp", "xspike", 2)])
+@pytest.mark.parametrize("deck, top, count", [("headroom.sp", "xdut", 12), ("event_spike.sp", "xspike", 2)])
 def test_replicas_follow_their_devices(deck, top, count):
     bodies = subcircuits()
     found = replicas(deck)
