@@ -3,16 +3,16 @@
 .subckt obl_biquad xp xn yp yn trim0 trim1 trim2 nb_gm nb_cm vcm vdd vss
 
 * gm_f, y to x, negative feedback, three units
-xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
-xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
-xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51u nt=9 wf=12u
+xgf1 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51.7u nt=10 wf=12u
+xgf2 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51.7u nt=10 wf=12u
+xgf3 yn yp xp xn cmcx nbtx vdd vss obl_gm ldeg=51.7u nt=10 wf=12u
 
 * gm_2, x to y, two units
 xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 
 * gm_q, y to y, damping, one unit
-xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=49.2u lload=1u nt=10
+xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=62u lload=1u nt=14
 
 * common-mode loops, one per node pair
 * The x loop's wider inner halves settle x about 20 mV above vcm, where
