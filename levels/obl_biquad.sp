@@ -12,7 +12,7 @@ xg2a xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 xg2b xp xn yp yn cmcy nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 
 * gm_q, y to y, damping, one unit
-xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=62u lload=1u nt=14
+xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=60u lload=1u nt=14
 
 * common-mode loops, one per node pair
 * The x loop's wider inner halves settle x about 20 mV above vcm, where

@@ -88,7 +88,7 @@ vqop qop gycm 0
 vqon qon gycm 0
 xunitf fin fip fop fon gcmcx gnbtx vddb 0 obl_gm ldeg=51.7u nt=10 wf=12u
 xunit2 g2ip g2in g2op g2on gcmcy gnbty vddb 0 obl_gm ldeg=45.5u lload=1u wf=3.75u
-xunitq fin fip qop qon gcmcy gnbty vddb 0 obl_gm ldeg=62u lload=1u nt=14
+xunitq fin fip qop qon gcmcy gnbty vddb 0 obl_gm ldeg=60u lload=1u nt=14
 
 * trim capacitors alone at codes 0, 1, 2 and 4, each node driven from 0.6 v
 vtcm tcm 0 0.6
