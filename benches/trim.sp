@@ -10,9 +10,9 @@ obelune trim: full-scale event at each of the eight trim codes
 .param vin_settled = 0.3
 
 vsupply vdd 0 {vdd}
-vdrive0 drive0 0 {vdd * bit0}
-vdrive1 drive1 0 {vdd * bit1}
-vdrive2 drive2 0 {vdd * bit2}
+vdrive0 drive0 0 {vddd * bit0}
+vdrive1 drive1 0 {vddd * bit1}
+vdrive2 drive2 0 {vddd * bit2}
 rtrim0 drive0 trim0 1k
 rtrim1 drive1 trim1 1k
 rtrim2 drive2 trim2 1k

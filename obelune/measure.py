@@ -191,6 +191,40 @@ def choose_trim(tp_by_code, target):
     return best, times[best], float(span_down), float(span_up)
 
 
+def choose_trim_by_shape(tp_by_code, tail_by_code, target, tp_window, tail_window):
+    """Pick the trim code whose peaking time and tail together sit best in their windows.
+
+    Each code is scored by the larger of |tp - target| / tp_window and
+    |tail| / tail_window, and the least score wins, so a code near the target
+    whose tail leaves its window loses to one a little further away with a
+    small tail. Codes whose scores agree to 1e-9 tie, and a tie goes to the
+    lower code. Returns (code, tp, span_down_pct, span_up_pct) as choose_trim.
+    """
+    codes = sorted(tp_by_code)
+    if codes != list(range(8)) or sorted(tail_by_code) != codes:
+        raise MeasureError(
+            f"need peaking times and tails for codes 0 to 7, got {codes} and {sorted(tail_by_code)}"
+        )
+    if not (tp_window > 0 and tail_window > 0):
+        raise MeasureError("the windows must be positive")
+    times = {code: float(tp_by_code[code]) for code in codes}
+    tails = {code: float(tail_by_code[code]) for code in codes}
+    if not all(np.isfinite(value) and value > 0 for value in times.values()):
+        raise MeasureError("peaking times must be positive numbers")
+    if not all(np.isfinite(value) for value in tails.values()):
+        raise MeasureError("tails must be finite numbers")
+    scores = {
+        code: max(abs(times[code] - target) / tp_window, abs(tails[code]) / tail_window)
+        for code in codes
+    }
+    best = codes[0]
+    for code in codes[1:]:
+        if scores[code] < scores[best] - 1e-9:
+            best = code
+    _, _, span_down, span_up = choose_trim(times, target)
+    return best, times[best], span_down, span_up
+
+
 def worst(values, limit_low=None, limit_high=None):
     """The value with the least margin to the nearer of the limits.
 

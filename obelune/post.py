@@ -164,29 +164,60 @@ def linearity(args):
     peaks = [pulse(t, vout, start, end, args.window)[1] for start, end in zip(args.t_events, ends)]
     charges = np.array(args.charges)
     gain, _ = measure.line_fit(charges, peaks)
-    return {
+    figures = {
         "inl_pct": measure.inl_pct(charges, peaks, args.full_scale_mv * 1e-3),
         "vfs_mv": peaks[int(np.argmax(charges))] * 1e3,
         "gain_mv_pc": gain * 1e3,
     }
+    if args.search_pattern:
+        figures.update(search_agrees(args))
+    return figures
 
 
-def trim(args):
-    if "{code}" not in args.pattern:
+def search_agrees(args):
+    """The deck's own trim search, repeated on its waveforms with the trim bench's rule.
+
+    The deck chooses the code in ngspice before its events. Its choice is
+    read from the choice file and must be the code that the trim post would
+    choose from the same waveforms, or the run fails.
+    """
+    needed = [name for name in ("choice_file", "target", "tp_window", "tail_window") if getattr(args, name) is None]
+    if needed:
+        raise PostError("--search-pattern needs " + ", ".join("--" + name.replace("_", "-") for name in needed))
+    times, _, tails = trim_codes(args.search_pattern, args.search_event, args.window, args.tail_delay)
+    code, tp, _, _ = measure.choose_trim_by_shape(times, tails, args.target, args.tp_window, args.tail_window)
+    chosen = read_named(args.choice_file)
+    if set(chosen) != {"code"}:
+        raise PostError(f"{locate(args.choice_file)}: expected one line with the code")
+    if chosen["code"] != code:
+        raise PostError(f"the deck chose code {chosen['code']:g}, the trim rule chooses code {code} on its waveforms")
+    return {"code_search": code, "tp_search_ns": tp, "tail_search_pct": tails[code]}
+
+
+def trim_codes(pattern, t_event, window, tail_delay):
+    """Peaking time (ns), amplitude (mV) and tail (% of peak) of each code's event."""
+    if "{code}" not in pattern:
         raise PostError("the pattern must contain {code}")
     times = {}
     amplitudes = {}
     tails = {}
     for code in range(8):
-        t, (vout,) = load(args.pattern.format(code=code), "vout")
-        base, amplitude, t_peak = pulse(t, vout, args.t_event, t[-1], args.window)
-        times[code] = (t_peak - args.t_event) * 1e9
+        t, (vout,) = load(pattern.format(code=code), "vout")
+        base, amplitude, t_peak = pulse(t, vout, t_event, t[-1], window)
+        times[code] = (t_peak - t_event) * 1e9
         amplitudes[code] = amplitude * 1e3
-        t_tail = args.t_event + args.tail_delay
+        t_tail = t_event + tail_delay
         if not t_tail < t[-1]:
             raise PostError(f"the tail at {t_tail:g} s falls after the end of the data")
         tails[code] = 100 * (measure.value_at(t, vout, t_tail) - base) / amplitude
-    code, tp, span_down, span_up = measure.choose_trim(times, args.target)
+    return times, amplitudes, tails
+
+
+def trim(args):
+    times, amplitudes, tails = trim_codes(args.pattern, args.t_event, args.window, args.tail_delay)
+    code, tp, span_down, span_up = measure.choose_trim_by_shape(
+        times, tails, args.target, args.tp_window, args.tail_window
+    )
     figures = {
         "tp_untrimmed_ns": times[3],
         "tp_trimmed_ns": tp,
@@ -197,6 +228,7 @@ def trim(args):
         "span_up_pct": span_up,
     }
     figures.update({f"tp_code{index}_ns": times[index] for index in range(8)})
+    figures.update({f"tail_code{index}_pct": tails[index] for index in range(8)})
     return figures
 
 
@@ -496,6 +528,13 @@ def parser():
     line.add_argument("--charges", type=numbers, required=True, help="pC")
     line.add_argument("--full-scale-mv", type=float, required=True, help="the specification's full-scale output")
     line.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
+    line.add_argument("--search-pattern", help="the deck's trim search waveforms, with {code}")
+    line.add_argument("--choice-file", help="the code that the deck's search chose")
+    line.add_argument("--search-event", type=number, default=number("200n"))
+    line.add_argument("--target", type=number, help="ns, as in the trim post")
+    line.add_argument("--tp-window", type=float, help="ns, as in the trim post")
+    line.add_argument("--tail-window", type=float, help="% of peak, as in the trim post")
+    line.add_argument("--tail-delay", type=number, default=number("100n"))
     line.set_defaults(run=linearity)
 
     search = kinds.add_parser("trim", help="peaking time of each trim code")
@@ -504,6 +543,10 @@ def parser():
     search.add_argument("--target", type=number, required=True, help="ns")
     search.add_argument("--window", type=number, default=number(BASELINE_WINDOW))
     search.add_argument("--tail-delay", type=number, default=number("100n"))
+    search.add_argument("--tp-window", type=float, required=True,
+                        help="ns, the peaking time's distance from the target that scores one")
+    search.add_argument("--tail-window", type=float, required=True,
+                        help="% of peak, the tail that scores one")
     search.set_defaults(run=trim)
 
     several = kinds.add_parser("loops", help="worst phase margin of each group of loop gains")

@@ -242,6 +242,89 @@ def test_choose_trim_missing_code_fails():
         measure.choose_trim(times, 20)
 
 
+SMALL_TAILS = {code: 0.5 for code in range(8)}
+
+
+def test_choose_trim_by_shape_known_answer():
+    # code 3 is nearest 20 ns, but its tail of 5.1 % scores 1.7 against 0.45 for code 4
+    times = dict(TIMES)
+    times[4] = 20.9
+    tails = dict(SMALL_TAILS)
+    tails[3] = 5.1
+    code, tp, down, up = measure.choose_trim_by_shape(times, tails, 20, 2, 3)
+    assert (code, tp) == (4, 20.9)
+    assert down == pytest.approx((19.9 - 12) / 19.9 * 100)
+    assert up == pytest.approx((30 - 19.9) / 19.9 * 100)
+
+
+def test_choose_trim_by_shape_small_tails_keep_the_nearest():
+    code, tp, _, _ = measure.choose_trim_by_shape(TIMES, SMALL_TAILS, 20, 2, 3)
+    assert (code, tp) == (3, 19.9)
+
+
+@pytest.mark.parametrize("tails, chosen", [((1.0, -2.0), 3), ((-2.0, 1.0), 4)])
+def test_choose_trim_by_shape_tie_near_target_goes_to_the_smaller_tail(tails, chosen):
+    # 19.5 and 20.5 ns are equally near, so the tails decide, whatever their sign
+    times = dict(TIMES)
+    times[3], times[4] = 19.5, 20.5
+    all_tails = dict(SMALL_TAILS)
+    all_tails[3], all_tails[4] = tails
+    code, tp, _, _ = measure.choose_trim_by_shape(times, all_tails, 20, 2, 3)
+    assert (code, tp) == (chosen, times[chosen])
+
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_choose_trim_by_shape_in_both_orders(order):
+    # the code at 19.98 ns with a 5.1 % tail loses to the one at 20.0 ns with -0.5 %
+    near, far = order
+    times = dict(TIMES)
+    times[near], times[far] = 19.98, 20.0
+    tails = dict(SMALL_TAILS)
+    tails[near], tails[far] = 5.1, -0.5
+    code, tp, _, _ = measure.choose_trim_by_shape(times, tails, 20, 2, 3)
+    assert (code, tp) == (far, 20.0)
+
+
+def test_choose_trim_by_shape_exact_tie_goes_to_lower_code():
+    times = dict(TIMES)
+    times[3], times[4] = 19.0, 21.0
+    code, _, _, _ = measure.choose_trim_by_shape(times, SMALL_TAILS, 20, 2, 3)
+    assert code == 3
+
+
+def test_choose_trim_by_shape_tail_inside_its_window_keeps_the_nearest():
+    # 2.4 % of tail scores 0.8, less than 1.8 ns from the target scores 0.9
+    times = dict(TIMES)
+    times[3], times[4] = 21.8, 23.5
+    tails = dict(SMALL_TAILS)
+    tails[3] = 2.4
+    code, _, _, _ = measure.choose_trim_by_shape(times, tails, 20, 2, 3)
+    assert code == 3
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda times, tails: tails.pop(7),
+        lambda times, tails: times.pop(0),
+        lambda times, tails: tails.__setitem__(2, float("nan")),
+        lambda times, tails: times.__setitem__(2, -1.0),
+    ],
+)
+def test_choose_trim_by_shape_bad_input_fails(change):
+    times, tails = dict(TIMES), dict(SMALL_TAILS)
+    change(times, tails)
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim_by_shape(times, tails, 20, 2, 3)
+
+
+def test_choose_trim_by_shape_needs_positive_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim_by_shape(TIMES, SMALL_TAILS, 20, 0, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim_by_shape(TIMES, SMALL_TAILS, 20, 2, -3)
+
+
 @pytest.mark.parametrize("values", [[0.99, 1.03], [1.03, 0.99]])
 def test_worst_and_farthest_in_both_orders(values):
     assert measure.worst(values, 0.95, 1.05) == 1.03

@@ -194,7 +194,73 @@ def test_linearity_count_mismatch_fails(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
+def search_files(folder, bumped=None):
+    """Search waveforms of the linearity deck: code 3 at 19.9 ns, code 4 at 20.6 ns, one of them bumped."""
+    t = uneven_time(600e-9)
+    for code, tau in enumerate([12.0, 14.5, 17.0, 19.9, 20.6, 25.0, 27.0, 30.0]):
+        vout = -0.2 + shaped(t, 200e-9, tau * 1e-9, 0.35)
+        if code == bumped:
+            vout = vout + shaped(t, 250e-9, 50e-9, 0.04 * 0.35)
+        write(folder / f"search_code{code}.txt", {"time": t, "vout": vout})
+
+
+def linearity_files(folder):
+    t = uneven_time(1.8e-6)
+    starts = [0.2e-6, 0.5e-6, 0.8e-6, 1.1e-6, 1.4e-6]
+    vout = -0.1 + sum(shaped(t, start, 20e-9, peak / 1e3) for start, peak in zip(starts, PEAKS_MV))
+    write(folder / "linearity.txt", {"time": t, "vout": vout})
+    return [
+        "linearity", "--file", "linearity.txt",
+        "--t-events", ",".join(f"{start:g}" for start in starts),
+        "--charges", ",".join(f"{charge:g}" for charge in CHARGES),
+        "--full-scale-mv", "300",
+    ]
+
+
+SEARCH = ["--search-pattern", "search_code{code}.txt", "--choice-file", "choice.txt", "--target", "20",
+          "--tp-window", "2", "--tail-window", "3"]
+
+
+@pytest.mark.parametrize("bumped, chosen", [(3, 4), (4, 3)])
+def test_linearity_search_agrees_with_the_trim_rule(tmp_path, monkeypatch, capsys, bumped, chosen):
+    argv = linearity_files(tmp_path)
+    search_files(tmp_path, bumped)
+    named_file(tmp_path / "choice.txt", "device code", [("code", chosen)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = figures(capsys, argv + SEARCH)
+    assert printed["code_search"] == chosen
+    assert printed["tp_search_ns"] == pytest.approx([19.9, 20.6][chosen - 3], abs=0.2)
+    assert printed["inl_pct"] == pytest.approx(400 / 300, abs=0.02)
+
+
+@pytest.mark.parametrize("bumped, deck_code", [(3, 3), (4, 4), (None, 4)])
+def test_linearity_search_that_disagrees_fails(tmp_path, monkeypatch, capsys, bumped, deck_code):
+    argv = linearity_files(tmp_path)
+    search_files(tmp_path, bumped)
+    named_file(tmp_path / "choice.txt", "device code", [("code", deck_code)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(argv + SEARCH) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "the deck chose" in captured.err
+
+
+def test_linearity_search_missing_input_fails(tmp_path, monkeypatch, capsys):
+    argv = linearity_files(tmp_path)
+    search_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(argv + SEARCH) == 1
+    (tmp_path / "choice.txt").write_text("device code\ncode -1\nother 2\n")
+    assert post.main(argv + SEARCH) == 1
+    named_file(tmp_path / "choice.txt", "device code", [("code", 3)])
+    (tmp_path / "search_code5.txt").unlink()
+    assert post.main(argv + SEARCH) == 1
+    assert post.main(argv + SEARCH[:2] + SEARCH[4:]) == 1
+    assert capsys.readouterr().out == ""
+
+
 TAUS_NS = [12.0, 14.5, 17.0, 19.9, 22.0, 25.0, 27.0, 30.0]
+TRIM = ["trim", "--pattern", "trim_code{code}.txt", "--t-event", "200n", "--target", "20",
+        "--tp-window", "2", "--tail-window", "3"]
 AMPLITUDES_MV = [250.0, 280.0, 310.0, 340.0, 370.0, 400.0, 430.0, 460.0]
 
 
@@ -204,7 +270,7 @@ def test_trim_known_answer(tmp_path, monkeypatch, capsys):
         vout = 0.05 + shaped(t, 200e-9, tau * 1e-9, AMPLITUDES_MV[code] / 1e3)
         write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": vout})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = ["trim", "--pattern", "trim_code{code}.txt", "--t-event", "200n", "--target", "20"]
+    argv = TRIM
     printed = figures(capsys, argv)
     assert printed["code"] == 3
     assert printed["tp_trimmed_ns"] == pytest.approx(19.9, abs=0.2)
@@ -228,7 +294,7 @@ def test_trim_full_scale_follows_the_chosen_code(tmp_path, monkeypatch, capsys, 
         vout = -0.2 + shaped(t, 200e-9, tau * 1e-9, AMPLITUDES_MV[code] / 1e3)
         write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": vout})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = ["trim", "--pattern", "trim_code{code}.txt", "--t-event", "200n", "--target", "20"]
+    argv = TRIM
     printed = figures(capsys, argv)
     assert printed["code"] == chosen
     assert printed["vpk_trimmed_mv"] == pytest.approx(AMPLITUDES_MV[chosen], abs=0.5)
@@ -236,12 +302,45 @@ def test_trim_full_scale_follows_the_chosen_code(tmp_path, monkeypatch, capsys, 
     assert printed["tail_trimmed_pct"] == pytest.approx(100 * x * x * np.exp(2 * (1 - x)), abs=0.01)
 
 
+@pytest.mark.parametrize("bumped, chosen", [(3, 4), (4, 3)])
+def test_trim_tail_moves_the_choice(tmp_path, monkeypatch, capsys, bumped, chosen):
+    # a late bump that peaks 100 ns after the event leaves 4 % of tail on one code
+    t = uneven_time(600e-9)
+    taus = [12.0, 14.5, 17.0, 19.9, 20.6, 25.0, 27.0, 30.0]
+    for code, tau in enumerate(taus):
+        amplitude = AMPLITUDES_MV[code] / 1e3
+        vout = -0.2 + shaped(t, 200e-9, tau * 1e-9, amplitude)
+        if code == bumped:
+            vout = vout + shaped(t, 250e-9, 50e-9, 0.04 * amplitude)
+        write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": vout})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    printed = figures(capsys, TRIM)
+    assert printed["code"] == chosen
+    assert printed["tp_trimmed_ns"] == pytest.approx(taus[chosen], abs=0.2)
+    assert printed["vpk_trimmed_mv"] == pytest.approx(AMPLITUDES_MV[chosen], abs=0.5)
+    for code, tau in enumerate(taus):
+        x = 100 / tau
+        expected = 100 * x * x * np.exp(2 * (1 - x)) + (4.0 if code == bumped else 0.0)
+        assert printed[f"tail_code{code}_pct"] == pytest.approx(expected, abs=0.02)
+    assert printed["tail_trimmed_pct"] == pytest.approx(printed[f"tail_code{chosen}_pct"])
+
+
+def test_trim_without_windows_fails(tmp_path, monkeypatch, capsys):
+    t = uneven_time(600e-9)
+    for code, tau in enumerate(TAUS_NS):
+        write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": shaped(t, 200e-9, tau * 1e-9, 0.3)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        post.main(TRIM[:-4])
+    assert capsys.readouterr().out == ""
+
+
 def test_trim_missing_code_fails(tmp_path, monkeypatch, capsys):
     t = uneven_time(600e-9)
     for code in range(7):
         write(tmp_path / f"trim_code{code}.txt", {"time": t, "vout": shaped(t, 200e-9, 20e-9, 0.3)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    argv = ["trim", "--pattern", "trim_code{code}.txt", "--t-event", "200n", "--target", "20"]
+    argv = TRIM
     assert post.main(argv) == 1
     assert "trim_code7.txt" in capsys.readouterr().err
 
