@@ -1,4 +1,4 @@
-obelune headroom: vds above vdsat at idle, input stage and every tail, fold and sink
+obelune headroom: vds above vdsat at idle, input stage, every tail, pair, fold, sink and cascode
 .include channel.inc
 .include sipm.sp
 
@@ -71,8 +71,9 @@ let y_cm_mv = (v(xdut.yp) + v(xdut.yn)) * 500
 let out_cm_mv = (v(outp) + v(outn)) * 500
 let idd_ua = -i(vsupply) * 1e6
 
-* nmos tails and sinks of the undrawn blocks, by path below xdut, and the
-* mirror's folds and sinks by their replicas
+* nmos tails, pairs, sense halves and slow pairs of the undrawn blocks, by
+* path below xdut, and the mirror's folds, sinks and output cascodes by their
+* replicas. The diode halves' cascodes run in triode by design and are left out.
 set devices = ( xshaper.xgf1.xt1 xshaper.xgf1.xt2 xshaper.xgf2.xt1 xshaper.xgf2.xt2 xshaper.xgf3.xt1 xshaper.xgf3.xt2 )
 set devices = ( $devices xshaper.xg2a.xt1 xshaper.xg2a.xt2 xshaper.xg2b.xt1 xshaper.xg2b.xt2 xshaper.xgq.xt1 xshaper.xgq.xt2 )
 set devices = ( $devices xshaper.xcmx.xtp xshaper.xcmx.xtn xshaper.xcmy.xtp xshaper.xcmy.xtn )
