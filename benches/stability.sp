@@ -31,7 +31,7 @@ xgf3 yn yp xp xn cxb nbtx vdd vss obl_gm ldeg=51.7u nt=10 wf=12u
 xg2a xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 xg2b xp xn yp yn cyb nbty vdd vss obl_gm ldeg=45.5u lload=1u wf=3.75u
 xgq yn yp yp yn cyb nbty vdd vss obl_gm ldeg=60u lload=1u nt=14
-xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u
+xcmx xp xn vcm cxa nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u ldeg=12u
 xcmy yp yn vcm cya nbty nb_cm vdd vss obl_cmfb wsense=24u wref=24u lload=1u
 xcapx xp xn trim0 trim1 trim2 vdd vss obl_trimcap cunit=3.2p cfixed=0.92p w2=3.5
 xcapy yp yn trim0 trim1 trim2 vdd vss obl_trimcap cunit=0.443p cfixed=0.193p w2=3.5

@@ -18,8 +18,9 @@ xgq yn yp yp yn cmcy nbty vdd vss obl_gm ldeg=60u lload=1u nt=14
 * The x loop's wider inner halves settle x about 20 mV above vcm, where
 * gm_f's device on the high side of y and the mirror's cascode on xn keep
 * their vds. gm_2's narrow pair leaves its own drain on the low side of y
-* enough vds for that.
-xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u
+* enough vds for that. The wider inner halves also raise the fast path's
+* gm, so the x loop's sense pairs take 3.1 kohm a side to keep its margin.
+xcmx xp xn vcm cmcx nbtx nb_gm vdd vss obl_cmfb wsense=24u wref=34u ldeg=12u
 xcmy yp yn vcm cmcy nbty nb_cm vdd vss obl_cmfb wsense=24u wref=24u lload=1u
 
 * integrating capacitors
