@@ -241,7 +241,7 @@ The code is trim2·4 + trim1·2 + trim0. Each bit switches cap_cmim units from e
 | 6 | 1 1 0 | 5.5 |
 | 7 | 1 1 1 | 6.5 |
 
-The trim search takes the code whose peaking time lies nearest 20 ns, and the lower code on a tie. The tables below come from the trim bench's run folders of the sign-off run of e8bb7e4 (extracted front end), read with the measurements of the trim post (`trim_code0.txt` to `trim_code7.txt`, peak above the 50 ns baseline before the event, parabola through the largest sample). The chosen code is in bold. The last column is ff_cold at 85 C and 1.08 V.
+The trim search scores each code by the larger of its peaking time's distance from 20 ns as a share of 2 ns and its output 100 ns after the event as a share of 3% of the peak, and takes the code with the least score, the lower code on a tie. A code near 20 ns whose tail leaves the 3% window therefore loses to a neighbour a little further from 20 ns with a small tail. The tables below come from the trim bench's run folders of the sign-off run of e8bb7e4 (extracted front end), read with the measurements of the trim post (`trim_code0.txt` to `trim_code7.txt`, peak above the 50 ns baseline before the event, parabola through the largest sample). The chosen code is in bold, chosen in that run on the peaking time alone. That run printed no tail for the codes it did not choose. The last column is ff_cold at 85 C and 1.08 V.
 
 Peaking time (ns):
 

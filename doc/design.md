@@ -12,9 +12,9 @@ obl_biquad is a two-integrator gm-C loop on the node pairs x and y. With G the c
 
 | transconductor | connection | instances of obl_gm | tails |
 |---|---|---|---|
-| gm_f | y to x, inputs crossed | 3, rppd of 51 um | 45 uA |
-| gm_2 | x to y | 2, rppd of 45.5 um, 7.5 um of pair per tail finger | 30 uA |
-| gm_q | y to y, inputs crossed | 1, rppd of 49.2 um | 50 uA |
+| gm_f | y to x, inputs crossed | 3, rppd of 51.7 um, 12 um of pair per tail finger | 50 uA |
+| gm_2 | x to y | 2, rppd of 45.5 um, 3.75 um of pair per tail finger | 30 uA |
+| gm_q | y to y, inputs crossed | 1, rppd of 60 um | 70 uA |
 
 The zero tau_z = C_1/(2 G_2 + g_x) cancels the sensor's recovery pole, so each event gives the biquad's own response, which peaks near 20 ns. C_1 is sized with g_x included. g_x varies with the corner, so tau_z lies at 37 to 41 ns at the chosen codes, and the poles are set slightly underdamped, so that the tails of the two errors cancel near 100 ns after the event. obl_gm is a degenerated NMOS pair in weak inversion with its tails on a local low-density line and PMOS loads driven by the pair's obl_cmfb, one common-mode loop for each node pair. obl_trimcap switches cap_cmim units of weight 1, 2 and 3.5 from each node to vss, so every switch sees the full supply on its gate and each node keeps grounded capacitance for its common-mode loop. obl_buffer holds two NMOS followers with their bodies on vss and 100 uA sinks, loaded by 2 pF each.
 
@@ -24,7 +24,7 @@ A static differential current into x sets the idle voltage of y (y = I_x/G_f at 
 
 Each node pair has one obl_cmfb. Two sense pairs compare the nodes with vcm. Their inner halves, on vcm, drain into a PMOS diode on `cmc`, which the transconductors' loads copy: this is the fast path, whose crossover and margin are those of a one-pole loop with the node pair's capacitance. Their outer halves, on the nodes, drain into a node `cs` against a PMOS source equal to their sum at balance, so `cs` integrates the common-mode error on 4.9 pF. A degenerated pair compares `cs` with vcm and steers up to 30 uA of extra current into the diode. This slow path meets the fast one near 2 MHz, a decade below the loop's crossover, and raises the least DC loop gain of the two loops from 3.5 to 10 (fast path alone, the sign-off run before this change) to 28 to 68 over the corners (stability bench, signoff run), at a margin of 59 deg or more.
 
-vcm is a divider of vdd, 0.52·vdd, from fifteen rppd units of 25 kOhm with a shorter last unit (365 kOhm, 3.3 uA at 1.2 V, 91 kOhm seen from vcm, which with 1 pF filters it near 1.7 MHz). At 1.08 V and 85 C the idle y pair must fit between the fold's cascode below yp and the mirror's PMOS copy above yn with about 50 mV on each side, at a common mode near 0.56 V within about 20 mV (operating points of the channel, scratch deck, schematic shaper with the front end extracted). The PMOS limit moves with the supply, and the divider follows it, where the earlier reference (an NMOS diode plus 10 uA in 14 kOhm) rose by 100 mV from tt to ss_hot_bcs and pushed yn's copy into triode once the loop was accurate. The y loop settles on vcm. The x loop's inner halves are 18 um wide against the outer 24 um, so x settles 10 to 30 mV below vcm (the difference of two gate voltages, which follows the inversion level), and gm_2's pair, whose gates are on x and drains on y, keeps its Vds under the low side of y at ff, 85 C and 1.08 V. gm_2's pair has 7.5 um per tail finger against 15 um in the other units, so its higher Vgs leaves it more Vds there. The slow path's pair drains its vcm side into vdd and its `cs` side into the diode, so a high common mode pulls `cs` down, takes current out of the diode and raises `cmc`. The stability bench opens both paths together at `cmc`, between the diode and the loads.
+vcm is a divider of vdd, 0.52·vdd, from fifteen rppd units of 25 kOhm with a shorter last unit (365 kOhm, 3.3 uA at 1.2 V, 91 kOhm seen from vcm, which with 1 pF filters it near 1.7 MHz). At 1.08 V and 85 C the idle y pair must fit between the fold's cascode below yp and the mirror's PMOS copy above yn with about 50 mV on each side, at a common mode near 0.56 V within about 20 mV (operating points of the channel, scratch deck, schematic shaper with the front end extracted). The PMOS limit moves with the supply, and the divider follows it, where the earlier reference (an NMOS diode plus 10 uA in 14 kOhm) rose by 100 mV from tt to ss_hot_bcs and pushed yn's copy into triode once the loop was accurate. The y loop settles on vcm. The x loop's inner halves are 34 um wide against the outer 24 um, with 3.1 kOhm a side for its margin, so x settles about 20 mV above vcm (the difference of two gate voltages, which follows the inversion level). There gm_f's device whose gate is on the high side of y keeps its Vds over xn, as does the mirror's cascode on xn. gm_2's pair, whose gates are on x and drains on y, has 3.75 um per tail finger and gm_f's 12 um, against 15 um in gm_q, so their higher Vgs leaves them the Vds that the y offset takes. The PMOS loads run at a W/L of 8 a finger, so `cmc` sits high enough above vcm for the sense pairs' inner halves and the slow pair, whose drains are on it. The CMFB diode is sized so that the slow path carries half its range at balance and `cs` rests near vcm, where the outer halves keep their Vds. The slow path's pair drains its vcm side into vdd and its `cs` side into the diode, so a high common mode pulls `cs` down, takes current out of the diode and raises `cmc`. The stability bench opens both paths together at `cmc`, between the diode and the loads.
 
 ## Bias
 
@@ -43,7 +43,7 @@ A constant-gm reference holds gm, not current. The line currents therefore fall 
 
 ## Trim
 
-Code 3 is the untrimmed setting. The capacitance of each node is its parasitics, a fixed part near 30% of code 3 and 0 to 6.5 switched units, so that the trim spans 36 to 43% of the peaking time each way. Because the zero moves with C_1 while the sensor's pole stays, the peaking time changes less than the capacitance, and the tail after the event changes from code to code. The trim bench runs all eight codes and chooses the one nearest 20 ns, and the rows on the gain, the tail and the peaking time are judged at that code.
+Code 3 is the untrimmed setting. The capacitance of each node is its parasitics, a fixed part near 30% of code 3 and 0 to 6.5 switched units, so that the trim spans 36 to 43% of the peaking time each way. Because the zero moves with C_1 while the sensor's pole stays, the peaking time changes less than the capacitance, and the tail after the event changes from code to code. The trim bench runs all eight codes and scores each by the larger of its peaking time's distance from 20 ns as a share of 2 ns and its tail 100 ns after the event as a share of 3% of the peak. The code with the least score is chosen, the lower code on a tie, and the rows on the gain, the tail and the peaking time are judged at that code.
 
 ## Power
 
@@ -59,11 +59,11 @@ Every bench but the model bench is a plain ngspice deck in `benches/`, run by `s
 | noise | .noise with a plain 100 pF and with the SiPM, resistors silent | in_10meg_pa, a figure for each block and the three largest devices |
 | stability | .ac loop gain by double injection between leaves, both sources, the mirror's input loop, common-mode loops at codes 0 and 7 | pm_input_deg, pm_input_c100p_deg, pm_mirror_deg, pm_cmfb_deg, cm_gain_min, cm_error_mv |
 | event | power-up, a full-scale event at 15 us once settled, pairs 100 ns and 50 ns apart | vpk_fs_mv, baseline_mv, baseline_slope_mv_us, tp_ns, tail_pct, iin_pk_ua, q_in_pc, vpk_second_mv, iin_pk_pair_ua |
-| linearity | trim search, then seven events from 0.25 to 4 pC at the chosen code | code, inl_pct (of 300 mV), vfs_mv, gain_mv_pc |
-| trim | transient at each code | tp_trimmed_ns, code, vpk_trimmed_mv, tail_trimmed_pct, span_down_pct, span_up_pct, tp of every code |
+| linearity | trim search, then 18 events from 0.05 to 4 pC at the chosen code; the post repeats the search on its waveforms and fails when the codes differ | code, inl_pct (of 300 mV), vfs_mv, gain_mv_pc, code_search |
+| trim | transient at each code | tp_trimmed_ns, code, vpk_trimmed_mv, tail_trimmed_pct, span_down_pct, span_up_pct, tp and tail of every code |
 | power | power-up, idle average from 14 to 15 us | p_mw |
 | startup | bias alone, 1 us and 1 ms ramps against a forced-on operating point | iref_ratio |
-| headroom | operating point | sink_margin_mv, cg_margin_mv, idle_margin_mv over 28 named devices |
+| headroom | operating point | sink_margin_mv, cg_margin_mv, idle_margin_mv over 56 named devices |
 | event_spike | two channels, the stated sensor and one with Cq = 2 fF | charge_ratio, iin_pk_spike_ua |
 | model | command: block runs of the front end, shaper, transconductors, trim cell and buffer, the fit of the Verilog-A model, the model at every code, then the transistors and the model on one 4 pC event at code 3, the model's chosen code and the code below it | err_pct, the fitted parameters, tp_step_min_pct, time_ratio |
 

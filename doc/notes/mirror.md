@@ -6,7 +6,7 @@ The mirror takes the drain current of the input stage, I_B - i, in a PMOS diode 
 
 DC cancellation sinks and sources remove most of k·I_B at each node and leave the static offsets that the shaper needs (y near -180 mV differential, x near 0). The shortfall is the same on the p and n side of each pair, so the cancellation puts no common-mode current into the CMFB loops. Every NMOS device of the mirror, the cancellation sinks and the local reference of the PMOS sources among them, hangs on nb_in, the input sink's own line. An error of that line's diode then moves I_B and the cancellation in the same proportion.
 
-The integrating nodes must see a high resistance, because the conductance at x adds to G_2 and moves the shaper's zero. The NMOS fold and the NMOS cancellation sinks are cascoded. The fold devices are wide (96u/1u, about 2 uA/um), so their Vdsat stays near 0.15 V, and their cascodes are 96u/0.5u on `vcn`, one diode Vgs plus 10 uA in 12 kOhm. The cancellation sinks keep the line's density, so their cascodes sit on `vcs`, 10 uA in 18 kOhm above `vcn`. The bias current rises when hot and at the low resistor corner, as the devices' Vdsat does. The diode half of each fold takes its gate above its own cascode, and that cascode runs in triode, which only shifts the diode half's Vds.
+The integrating nodes must see a high resistance, because the conductance at x adds to G_2 and moves the shaper's zero. The NMOS fold and the NMOS cancellation sinks are cascoded. The fold devices are wide (96u/1u, about 2 uA/um), so their Vdsat stays near 0.15 V, and their cascodes are 96u/0.5u on `vcn`, one diode Vgs plus 10 uA in 12 kOhm. The cancellation sinks keep the line's density, so their cascodes sit on `vcs`, 10 uA in 14.4 kOhm above `vcn`. The cascode on xn is 0.5 um long, because xn rests about 100 mV below yn and must hold both the sink's and the cascode's Vdsat. The bias current rises when hot and at the low resistor corner, as the devices' Vdsat does. The diode half of each fold takes its gate above its own cascode, and that cascode runs in triode, which only shifts the diode half's Vds.
 
 PMOS cascodes are left out. The n side of y rests about 100 mV above its common mode, and at 1.08 V and 85 C that leaves the copy only its Vdsat.
 
@@ -18,12 +18,12 @@ The follower's gate and the bypass xcb sit on the port `sense`, which the channe
 |---|---|---|
 | input and copy units | 20u/1u, 4 fingers, 280 Ohm degeneration | 60 uA at gm/Id near 7, output resistance of 1 um |
 | fold, both halves | 96u/1u, 12 fingers, cascode 96u/0.5u | 1:1, about 190 uA at a low Vdsat |
-| NMOS cancellation sinks | 16 and 18 fingers of 2u/1u, cascodes on `vcs` | offsets of x and y, at the input sink's density |
+| NMOS cancellation sinks | 16 and 18 fingers of 2u/1u, cascodes on `vcs` (30u/0.5u on xn, 32u/1u on yn) | offsets of x and y, at the input sink's density; the short cascode on xn saturates with less Vds |
 | PMOS cancellation sources | 14 units of 8u/2u on each of xp and yp, 1 and 3 fine units | l = 2 um for output resistance |
 | local PMOS reference | 40 uA from four 2u/1u fingers into four 8u/2u units | matching of the sources' common gate |
 | xcb | 1.1 pF | balances the regulation loop's margin with the sensor and with 100 pF |
 | follower sink | three fingers of 2u/1u, 30 uA | a faster follower raised the input loop's crossover and cost margin |
-| vcn and vcs | 10 uA, 12 kOhm and 18 kOhm, 2u/1u diode | Vds of the fold and of the cancellation sinks |
+| vcn and vcs | 10 uA, 12 kOhm and 14.4 kOhm, 2u/1u diode | Vds of the fold and of the cancellation sinks and their cascodes |
 
 ## Results
 
@@ -48,8 +48,10 @@ Over 20 mismatch samples at tt the operating point gave a y baseline of -274 to 
 | fold and cancellation sinks 12 to 34 mV below Vdsat at ss_hot and ss_hot_bcs, output cascode on yp 40 mV below at ff, 85 C, 1.08 V | `vcn` gave a fixed 0.2 V against a Vdsat of 0.23 to 0.25 V, and yp rests low | wide fold devices, `vcn` lowered, the cancellation sinks on `vcs` |
 | common mode of x and y 40 to 50 mV below vcm at tt | the cancellation sinks carried their full finger current once in saturation, so each pair took about 8 uA of common-mode current | fine steps moved from the NMOS sinks to the PMOS sources, equal shortfall on both sides |
 | input loop margin 54.6 deg at ss_cold_bcs (make crossings, extracted) | the follower's 40 uA sink put its pole high and raised the loop's crossover | follower sink of three fingers, 30 uA, which gave 57.4 deg there on the schematic |
+| x cancellation cascode (xcxnc) 24.5 mV below Vdsat at ss_hot_bcs and 54.0 mV below at ff, 85 C, 1.08 V once the headroom bench read it (schematic, 7f578f2) | the 30u/1u cascode at 200 to 220 uA needs a Vdsat of 246 to 252 mV, and with the sink's 237 mV the pair needed 523 mV of the 508 mV at xn at ss_hot_bcs | xcxnc at 30u/0.5u (Vdsat near 205 mV at ff, 85 C) and vcs 14.4 kOhm above vcn, with the shaper's x common mode raised about 20 mV; least margin of the mirror's devices 21.4 mV (ss_cold fold, ss_hot_bcs y sink), 29.3 mV or more on xcxnc, at ff, 85 C, 1.08 V (headroom bench, schematic) |
 
 ## Open points
 
+- Two drawn devices changed after the layout was drawn: xcxnc from 30u/1u to 30u/0.5u (six fingers) and xrvcs from l = 34 um to 27 um. Until `layout/frontend.py` follows, the mirror is simulated from its schematic (`--schematic`), and every figure of the headroom, linearity and trim notes that follows the change is a schematic figure.
 - xn and yn stay near 60 kOhm at tt and 28 kOhm at ss_hot, where the 1 um PMOS copies run close to Vdsat (mirror_ac block bench). The common-mode loops' slow path in obl_cmfb carries their DC gain, so this no longer limits it.
 - The mirror's noise was not reduced. Heavier degeneration of the units costs the headroom that the copies lack at ss_hot.
