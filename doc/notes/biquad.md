@@ -163,13 +163,13 @@ Trim bench at the present cells (`signoff sim signoff/obelune.toml trim --corner
 | tt, 85 C, 1.08 V | 3 | 21.27 | -0.79 | 340.7 | 8.46, 7.75, 5.14, -0.79, -2.89, -4.00, -1.70, 2.76 |
 | ff, 85 C, 1.08 V | 4 | 19.78 | 1.82 | 304.1 | 8.57, 7.92, 7.37, 4.03, 1.82, -1.71, -3.05, -2.26 |
 
-Trim spans are 38.0 to 43.1% down and 40.1 to 44.4% up. On these schematic runs the rule takes the code nearest 20 ns at every corner, so it changes no choice there. Over the 20 mismatch samples at tt (`signoff sim signoff/obelune.toml trim --corner tt -j 2 --schematic`, at c11a30f, before the x loop's sense resistors changed, which moved the trim figures above by 0.02 at most) every sample chooses code 3, with a peaking time of 20.55 to 21.04 ns, a full scale of 354.7 to 368.3 mV and a tail of -2.67 to -1.35%.
+Trim spans are 38.0 to 43.1% down and 40.1 to 44.4% up. On these schematic runs the rule takes the code nearest 20 ns at every corner, so it changes no choice there. Over the 20 mismatch samples at tt (`signoff sim signoff/obelune.toml trim --corner tt -j 2 --schematic`, at a75bc2c) every sample chooses code 3, with a peaking time of 20.55 to 21.04 ns, a full scale of 354.7 to 368.3 mV and a tail of -2.66 to -1.34%.
 
 ## Open points
 
 The full scale after trim spans 304 to 437 mV over the corners and ff_hot_low, near both limits of 300 and 450 mV (trim bench, schematic). The degeneration resistance gives ±10%, and the rest comes from 2/gm of the weak-inversion pairs, which grows at ss_cold where the lines carry about 60% of their current.
 
-The tail at 100 ns is within 3% at every chosen code, and the trim search now weighs it. The tail at tt is -2.09%, and -2.67% at the worst of 20 mismatch samples, which no row holds.
+The tail at 100 ns is within 3% at every chosen code, and the trim search now weighs it. The tail at tt is -2.09%, and -2.66% at the worst of 20 mismatch samples, which no row holds.
 
 Every figure above is from the schematic, the mirror included, because obl_mirror changed and its drawn layout no longer matches. The extracted front end adds capacitance at `drain` and lengthens the peaking time by about 0.3 ns.
 
