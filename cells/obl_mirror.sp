@@ -90,7 +90,7 @@ xccp vdd pcf cap_cmim w=40u l=40u  $ 2.4 pf, filters the diode's noise near 700 
 
 * cascode bias
 * vcn sits one diode vgs plus 10 ua in 12 kohm above vss, and vcs 10 ua in
-* 18 kohm above vcn. The bias current rises with temperature and the low
+* 14.4 kohm above vcn. The bias current rises with temperature and the low
 * resistor corner as the devices' vdsat does, so the drops follow it.
 xvcnp vcs pbf vdd vdd sg13_lv_pmos w=4u l=1u  $ 10 ua by the bias convention
 xrvcs vcs vcn vss rppd w=0.5u l=27u b=0  $ 14.4 kohm, 0.14 v more for the cancellation sinks, whose density is the line's
