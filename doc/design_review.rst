@@ -335,3 +335,116 @@ done:
      - Power and area grow.
      - minor
      - ``power`` row. About 8000 um^2 of cap_cmim more.
+
+Review of the drawn channel
+---------------------------
+
+The signed-off channel was reviewed with its front end drawn and extracted: the netlists and
+waveforms, the drawn blocks and their extraction with wire resistance, the model with its records,
+supply ramps with mismatch, and cases that the project's benches did not hold. The fixes below were
+taken into the cells, the layout and the benches. Figures are in the order tt, ss_cold, ss_hot,
+ff_cold, ss_hot_bcs unless stated, and each names its run and view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - With wire resistance extracted the largest Zin was 25.1 / 32.6 / 38.2 / 16.9 Ohm, because the
+       mirror's vdd came in on one thin trunk and its degeneration resistors hung on a 0.3 um
+       Metal1 bar fed from one end.
+     - serious
+     - Supply straps on top metal over the mirror's arrays, fed along their length, metal-3 plates
+       and straps in obl_rcg and obl_regamp, pins beside the arrays and via arrays on every current
+       path (``doc/notes/layout.md``).
+     - ``make zin-rc`` (``benches/blocks/frontend_rc.toml``) and the noise bench of
+       ``benches/blocks/obelune_rc.toml`` at ss_hot, recorded in ``doc/notes/layout.md``. The
+       sign-off keeps capacitance-only extraction.
+   * - E2
+     - High currents passed single via cuts and thin stubs, and the mirror's 1.1 mA of vss one via1
+       and one via2.
+     - serious
+     - Every path sized from the kit's DC current-density limits at ff, 85 C and 1.32 V.
+     - The current table of ``doc/notes/layout.md``, with each path's current, width and cuts against
+       its limit.
+   * - E3
+     - obl_mirror broke Ant.b on Metal5, TopMetal1 and TopMetal2 at xvcnp's gate, whose 4 um^2 was
+       the only gate under xcfp's plate on pbf.
+     - moderate
+     - A 10u/2u PMOS capacitor (xcpbf) puts 20 um^2 more gate on pbf. Swapping the plates would not
+       do, because the top plate is as large. An antenna diode passed the deck but stopped Magic's
+       resistance extraction.
+     - ``make antenna`` (``layout/antenna.py``) in ``make test``, one block at a time, failing on a
+       violation or an unread report; pending row ``antenna`` (the sign-off runs no antenna rules).
+   * - E4
+     - About 95 pF of cap_cmim per channel. The 8 pF sink-gate filter and the 3.9 pF compensation
+       capacitor were grounded cmim on nodes that stay above threshold.
+     - moderate
+     - Both are NMOS capacitors, and the new capacitors of the supply fix are MOS capacitors too.
+       obl_rcg shrank from 11047 to 7588 um^2. The supply fix added 190 pF of MOS capacitance to
+       obl_regamp.
+     - ``benches/blocks/dev_moscap.sp`` (``.ac`` at each node's bias at the five corners, within 7.1%
+       of the value needed, least overdrive 182 mV); the areas in the datasheet.
+   * - E5
+     - A 10 mV, 10 ns supply step moved the output by -25.7 mV at tt, the size of a 0.27 pC event,
+       through the regulation amplifier's load, whose source was on vdd while its gate followed
+       ``in``.
+     - serious
+     - The load sits on its own source node, held by a 150 pF MOS capacitor and fed from vdd by a
+       current source whose gate a 40 pF PMOS capacitor holds on vdd. ``in`` moves 0.33 to 0.75 mV
+       for the step instead of 2.7 mV (schematic).
+     - ``supply`` bench and the ``supply_step`` row at every corner (at most 3 mV). The row still
+       misses at ss_hot and ss_hot_bcs: the mirror, shaper and buffer leave about 4 mV on their own
+       (``doc/notes/frontend.md``), and the row stands in ``signoff/pending``.
+   * - E6
+     - The headroom bench missed devices below Vdsat: the cancellation cascode on xn (25 mV below at
+       ss_hot_bcs, 54 mV at ff, 85 C, 1.08 V) and gm_f's pair.
+     - moderate
+     - The x cascode is 0.5 um long with 14.4 kOhm above vcn, the PMOS loads and the CMFB diode run
+       at twice the width, x rests above vcm, the pairs are narrower.
+     - ``idle_headroom``, ``idle_headroom_hot`` and ``idle_headroom_hot_high`` over 56 devices (the
+       cascodes, every pair, the CMFB halves and the slow pairs).
+   * - E7
+     - Linearity passed on its seven charges only: 1.15 to 1.28% of 300 mV on a fine grid (model).
+     - serious
+     - gm_f at 50 uA tails and gm_q at 70 uA tails with more degeneration. On 18 charges the
+       transistors gave 1.29% at ss_cold before and 0.92% after (schematic).
+     - ``linearity`` and ``linearity_hot`` on 18 charges from 0.05 to 4 pC.
+   * - E8
+     - At tt, 85 C and 1.08 V the trim chose code 2 over code 3 by 0.02 ns, and code 2's tail was
+       +5.1%.
+     - serious
+     - The trim search scores each code by the larger of its peaking-time error over 2 ns and its
+       tail over 3%, and takes the lowest score.
+     - ``pulse_tail_hot`` (tt) and ``pulse_tail_hot_fast`` (ff_cold) at 85 C and 1.08 V; the trim
+       bench prints the tail of every code.
+   * - E9
+     - A sensor with a shorter recovery time gives +37% of output and a -15% undershoot.
+     - serious
+     - Later work: a zero trim of its own, with sensors at both ends of a stated range.
+     - None yet.
+   * - E10
+     - Model fits ending on a bound or with large residuals passed: gm_q's limit at its 5 V bound at
+       ss_hot, the knee scale on its largest candidate.
+     - moderate
+     - A fit whose parameter ends on a bound fails, and so does a residual over the limit the bench
+       states. The units are swept to +-0.8 V and fitted to +-0.7 V, past their bend, and the knee
+       scale is searched with non-negative terms.
+     - pytest cases in ``tests/test_model_fit.py``; the model bench at every corner
+       (``doc/notes/model.md``, section "Fit checks").
+   * - E11
+     - The records named no revision, and the model records gave another command than the one run.
+     - minor
+     - The Makefile passes the exact command and the revision to each record generator, which
+       refuses to write without them.
+     - pytest cases of both generators; the records when regenerated.
+   * - E12
+     - ``make event`` and ``make test`` did not install the Python packages or the klayout module.
+     - minor
+     - ``make setup``, a prerequisite of both, installs them; ``.ci/run`` installs only make.
+     - ``.ci/run`` calls ``make test`` after no other install step.
