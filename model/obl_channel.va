@@ -51,10 +51,13 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
     // and the pole of gm_q
     parameter real gf = 210e-6 from (0:inf);
     parameter real vf = 1 from (0:inf);
+    parameter real ef = 0;
     parameter real g2 = 130e-6 from (0:inf);
     parameter real v2 = 1 from (0:inf);
+    parameter real e2 = 0;
     parameter real gq = 90e-6 from (0:inf);
     parameter real vq = 1 from (0:inf);
+    parameter real eq = 0;
     parameter real tq = 1e-9 from [0:inf);
 
     // conductance of each node, g0 + a exp(v/vk) + b exp(-v/vk), rising as
@@ -95,13 +98,13 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
 
     real ipin, imean, w0, qi, gain, bit0, bit1, bit2, c1n, c2n, imir, vx, vy, vod, inx, iny;
 
-    // current of a transconductor, flat near zero and bending near vl
+    // current of a transconductor, expanding by e v^2 and bending near vl
     analog function real limited;
-        input v, g, vl;
-        real v, g, vl, u;
+        input v, g, vl, e;
+        real v, g, vl, e, u;
         begin
             u = (v / vl) * (v / vl);
-            limited = g * v * pow(1 + u * u, -0.25);
+            limited = g * v * (1 + e * v * v) * pow(1 + u * u, -0.25);
         end
     endfunction
 
@@ -134,8 +137,8 @@ module obl_channel(in, outp, outn, trim0, trim1, trim2, vdd, vss);
         vy = V(y);
         inx = gx0 * vx + gxa * vkx * (limexp(vx / vkx) - 1) - gxb * vkx * (limexp(-vx / vkx) - 1);
         iny = gy0 * vy + gya * vky * (limexp(vy / vky) - 1) - gyb * vky * (limexp(-vy / vky) - 1);
-        I(x) <+ (inx - ax * imir * vx) / 2 + limited(vy, gf, vf) + cf * ddt(vy) - kx * imir - ix0;
-        I(y) <+ (iny - ay * imir * vy) / 2 + limited(V(yq), gq, vq) - limited(vx, g2, v2) - c2x * ddt(vx) - ky * imir - iy0;
+        I(x) <+ (inx - ax * imir * vx) / 2 + limited(vy, gf, vf, ef) + cf * ddt(vy) - kx * imir - ix0;
+        I(y) <+ (iny - ay * imir * vy) / 2 + limited(V(yq), gq, vq, eq) - limited(vx, g2, v2, e2) - c2x * ddt(vx) - ky * imir - iy0;
 
         // trimmed capacitors, x's behind their switches
         V(x, xc) <+ 2 * r1c * I(x, xc);

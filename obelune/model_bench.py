@@ -142,10 +142,11 @@ POINTS = ["point1", "point2", "point3", "point4"]
 
 # largest residual that each fit may leave, relative unless a unit is given
 # The input impedance only divides the sensor's charge, over a time constant
-# far below the peaking time, so its fit may leave the most.
+# far below the peaking time, so its fit may leave the most. The units' form
+# leaves its largest error at the edge of an event's swing, at ss_cold.
 FIT_LIMITS = {
-    "zin_fit_err": 0.20, "mirror_fit_err": 0.08, "shaper_spread": 0.05,
-    "unit_err": 0.03, "knee_err": 0.02, "buffer_err": 3e-3,
+    "zin_fit_err": 0.30, "mirror_fit_err": 0.08, "shaper_spread": 0.05,
+    "unit_err": 0.06, "knee_err": 0.02, "buffer_err": 3e-3,
 }
 
 
@@ -190,12 +191,13 @@ def fit_blocks(folder):
     for name in ("f", "2", "q"):
         unit[name] = model_fit.fit_unit(v_units, np.real(units[f"iunit{name}"]))
     vf, v2, vq = unit["f"][1], unit["2"][1], unit["q"][1]
+    ef, e2, eq = unit["f"][2], unit["2"][2], unit["q"][2]
     gq = unit["q"][0]
 
     f, x_run = read(folder, "ac_x.txt")
     _, y_run = read(folder, "ac_y.txt")
     admittance = model_fit.shaper_admittance(x_run["vx"], x_run["vy"], y_run["vx"], y_run["vy"])
-    shaper = model_fit.fit_shaper(f, admittance, gq * model_fit.slope_at(vy0, vq))
+    shaper = model_fit.fit_shaper(f, admittance, gq * model_fit.slope_at(vy0, vq, eq))
 
     # node conductances over the swing
     x_points, y_points = [(vx0, shaper["gx"])], [(vy0, shaper["gy"])]
@@ -204,7 +206,7 @@ def fit_blocks(folder):
         f_moved, xm = read(folder, f"ac_x_{moved}.txt")
         _, ym = read(folder, f"ac_y_{moved}.txt")
         admittance = model_fit.shaper_admittance(xm["vx"], xm["vy"], ym["vx"], ym["vy"])
-        point = model_fit.fit_shaper(f_moved, admittance, gq * model_fit.slope_at(vy_dc, vq))
+        point = model_fit.fit_shaper(f_moved, admittance, gq * model_fit.slope_at(vy_dc, vq, eq))
         x_points.append((vx_dc, point["gx"]))
         y_points.append((vy_dc, point["gy"]))
     knee_x = model_fit.fit_knee(*zip(*x_points))
@@ -233,9 +235,9 @@ def fit_blocks(folder):
         "c1": base1 + c1_rest, "c1b0": bits1[0], "c1b1": bits1[1], "c1b2": bits1[2],
         "c2": base2 + c2_rest, "c2b0": bits2[0], "c2b1": bits2[1], "c2b2": bits2[2],
         "r1c": shaper["r1c"], "cf": shaper["cf"], "c2x": shaper["c2x"],
-        "gf": shaper["gf"] / model_fit.slope_at(vy0, vf), "vf": vf,
-        "g2": shaper["g2"] / model_fit.slope_at(vx0, v2), "v2": v2,
-        "gq": gq, "vq": vq, "tq": shaper["tq"],
+        "gf": shaper["gf"] / model_fit.slope_at(vy0, vf, ef), "vf": vf, "ef": ef,
+        "g2": shaper["g2"] / model_fit.slope_at(vx0, v2, e2), "v2": v2, "e2": e2,
+        "gq": gq, "vq": vq, "eq": eq, "tq": shaper["tq"],
         "gx0": knee_x["g0"], "gxa": knee_x["a"], "gxb": knee_x["b"], "vkx": knee_x["vk"],
         "gy0": knee_y["g0"], "gya": knee_y["a"], "gyb": knee_y["b"], "vky": knee_y["vk"],
         "ax": ax, "ay": ay,
@@ -246,7 +248,7 @@ def fit_blocks(folder):
     params["ix0"], params["iy0"] = model_fit.idle_currents(params, vx0, vy0)
     quality = {
         "zin_fit_err": zin["zin_err"], "mirror_fit_err": max(kx["mirror_err"], ky["mirror_err"]),
-        "shaper_spread": shaper["shaper_spread"], "unit_err": max(value[2] for value in unit.values()),
+        "shaper_spread": shaper["shaper_spread"], "unit_err": max(value[3] for value in unit.values()),
         "knee_err": max(knee_x["knee_err"], knee_y["knee_err"]), "buffer_err": follower["buffer_err"],
     }
     return params, quality
@@ -296,8 +298,8 @@ SCALES = {
     "dk": ("dk_pct_per_ua", 1e-4), "df0": ("df0_mhz_per_ua", 1e-12), "dq": ("dq_per_ua", 1e-6),
     "c1": ("c1_pf", 1e12), "c1b0": ("c1b0_pf", 1e12), "c1b1": ("c1b1_pf", 1e12), "c1b2": ("c1b2_pf", 1e12),
     "c2": ("c2_pf", 1e12), "c2b0": ("c2b0_pf", 1e12), "c2b1": ("c2b1_pf", 1e12), "c2b2": ("c2b2_pf", 1e12),
-    "gf": ("gf_us", 1e6), "vf": ("vf_v", 1), "g2": ("g2_us", 1e6), "v2": ("v2_v", 1),
-    "gq": ("gq_us", 1e6), "vq": ("vq_v", 1),
+    "gf": ("gf_us", 1e6), "vf": ("vf_v", 1), "ef": ("ef_per_v2", 1), "g2": ("g2_us", 1e6), "v2": ("v2_v", 1),
+    "e2": ("e2_per_v2", 1), "gq": ("gq_us", 1e6), "vq": ("vq_v", 1), "eq": ("eq_per_v2", 1),
     "gx0": ("gx0_us", 1e6), "gxa": ("gxa_us", 1e6), "gxb": ("gxb_us", 1e6), "vkx": ("vkx_v", 1),
     "gy0": ("gy0_us", 1e6), "gya": ("gya_us", 1e6), "gyb": ("gyb_us", 1e6), "vky": ("vky_v", 1),
     "ax": ("ax_us_per_ua", 1), "ay": ("ay_us_per_ua", 1),

@@ -197,46 +197,60 @@ def fit_shaper(f, y, gq, band=(1e6, 30e6)):
     return fit
 
 
-def limit(v, g, vlim):
-    """Per-node current of a transconductor, g v (1 + (v/vlim)^4)^(-1/4).
+def limit(v, g, vlim, e=0.0):
+    """Per-node current of a transconductor, g v (1 + e v^2) (1 + (v/vlim)^4)^(-1/4).
 
-    Flat near zero and bending sharply near vlim, as a degenerated pair does.
+    Expanding by e v^2 where the pair's devices gain gm with the signal, and
+    bending sharply near vlim, as a degenerated pair does.
     """
     v = np.asarray(v)
-    return g * v * (1 + (v / vlim) ** 4) ** -0.25
+    return g * v * (1 + e * v ** 2) * (1 + (v / vlim) ** 4) ** -0.25
 
 
-def slope_at(v0, vlim):
+def slope_at(v0, vlim, e=0.0):
     """Incremental conductance of limit() at v0, relative to g."""
-    return (1 + (v0 / vlim) ** 4) ** -1.25
+    w = (v0 / vlim) ** 4
+    return (1 + e * v0 ** 2) * (1 + w) ** -1.25 + 2 * e * v0 ** 2 * (1 + w) ** -0.25
 
 
-def fit_unit(v, i, span=0.7, bounds=(0.15, 5.0)):
-    """G and vlim of one transconductor, i = limit(v, G, vlim), over |v| < span.
+UNIT_SWING = 0.5
+
+
+def fit_unit(v, i, span=1.2, bounds=(0.15, 5.0), swing=UNIT_SWING, weight=0.2):
+    """G, vlim and e of one transconductor, i = limit(v, G, vlim, e), over |v| <= span.
 
     The span reaches past the bend at every corner, so that vlim is fixed by
-    the points and does not run to its bound where a unit is nearly linear
-    over the swing of an event.
+    the points. Points beyond an event's swing weigh less, so that the fit
+    follows the pair where the channel uses it. The residual is the largest
+    error within the swing, relative to the largest current there.
     """
     v, i = np.asarray(v), np.asarray(i)
     _finite(v, i)
     keep = np.abs(v) <= span
-    if np.count_nonzero(keep) < 5:
+    if np.count_nonzero(keep) < 5 or np.count_nonzero(np.abs(v) <= swing) < 5:
         raise FitError("too few points for a transconductor")
+    if min(-np.min(v), np.max(v)) < 0.99 * span:
+        raise FitError(f"the transconductor sweep stops short of +-{span:g} V")
     v, i = v[keep], i[keep]
     slope = np.polyfit(v[np.abs(v) < 0.1], i[np.abs(v) < 0.1], 1)[0]
     if not slope > 0:
         raise FitError(f"transconductor slope {slope:g} is not positive")
+    weights = np.where(np.abs(v) <= swing, 1.0, weight)
+    scale = np.max(np.abs(i))
 
     def residual(p):
-        return (limit(v, p[0] * 1e-6, np.exp(p[1])) - i) / np.max(np.abs(i))
+        return weights * (limit(v, p[0] * 1e-6, np.exp(p[1]), p[2]) - i) / scale
 
     low, high = np.log(bounds[0]), np.log(bounds[1])
-    result = optimize.least_squares(residual, [slope * 1e6, np.log(1.0)], bounds=([0, low], [np.inf, high]))
+    limits = ([0, low, -2.0], [np.inf, high, 10.0])
+    result = optimize.least_squares(residual, [slope * 1e6, np.log(1.0), 0.0], bounds=limits)
     if not result.success:
         raise FitError(f"transconductor fit: {result.message}")
-    on_bound(result.x, ([0, low], [np.inf, high]), ["G", "vlim"], "transconductor fit")
-    return result.x[0] * 1e-6, float(np.exp(result.x[1])), float(np.max(np.abs(residual(result.x))))
+    on_bound(result.x, limits, ["G", "vlim", "e"], "transconductor fit")
+    g, vlim, e = result.x[0] * 1e-6, float(np.exp(result.x[1])), float(result.x[2])
+    inside = np.abs(v) <= swing
+    error = float(np.max(np.abs(limit(v[inside], g, vlim, e) - i[inside])) / np.max(np.abs(i[inside])))
+    return g, vlim, e, error
 
 
 def knee(v, g0, a, b, vk):
@@ -289,11 +303,11 @@ def fit_knee(v, g, scales=(0.02, 30.0)):
 
 def idle_currents(p, vx0, vy0):
     """Static currents ix0, iy0 that place the model's idle point at vx0, vy0."""
-    ix0 = knee_current(vx0, p["gx0"], p["gxa"], p["gxb"], p["vkx"]) / 2 + limit(vy0, p["gf"], p["vf"])
+    ix0 = knee_current(vx0, p["gx0"], p["gxa"], p["gxb"], p["vkx"]) / 2 + limit(vy0, p["gf"], p["vf"], p["ef"])
     iy0 = (
         knee_current(vy0, p["gy0"], p["gya"], p["gyb"], p["vky"]) / 2
-        + limit(vy0, p["gq"], p["vq"])
-        - limit(vx0, p["g2"], p["v2"])
+        + limit(vy0, p["gq"], p["vq"], p["eq"])
+        - limit(vx0, p["g2"], p["v2"], p["e2"])
     )
     return float(ix0), float(iy0)
 

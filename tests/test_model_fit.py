@@ -52,17 +52,30 @@ def test_shaper_fit_recovers_the_admittance_matrix():
 
 
 def test_transconductor_limit_is_recovered():
-    v = np.linspace(-0.5, 0.5, 41)
-    fit = model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 0.6))
-    assert fit[0] == pytest.approx(75e-6, rel=1e-5)
-    assert fit[1] == pytest.approx(0.6, rel=1e-4)
+    v = np.linspace(-1.2, 1.2, 97)
+    g, vlim, e, error = model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 0.6))
+    assert g == pytest.approx(75e-6, rel=1e-5)
+    assert vlim == pytest.approx(0.6, rel=1e-4)
+    assert abs(e) < 1e-4
+    assert error < 1e-6
+
+
+def test_transconductor_expansion_is_recovered():
+    v = np.linspace(-1.2, 1.2, 97)
+    g, vlim, e, error = model_fit.fit_unit(v, model_fit.limit(v, 65e-6, 0.9, 0.3))
+    assert g == pytest.approx(65e-6, rel=1e-4)
+    assert vlim == pytest.approx(0.9, rel=1e-3)
+    assert e == pytest.approx(0.3, rel=1e-3)
+    assert error < 1e-6
 
 
 def test_limit_is_flat_near_zero_and_its_slope_is_consistent():
     assert model_fit.slope_at(0.0, 0.5) == 1.0
-    v0, step = 0.3, 1e-6
-    numeric = (model_fit.limit(v0 + step, 1.0, 0.5) - model_fit.limit(v0 - step, 1.0, 0.5)) / (2 * step)
-    assert numeric == pytest.approx(model_fit.slope_at(v0, 0.5), rel=1e-6)
+    assert model_fit.slope_at(0.0, 0.5, 0.4) == 1.0
+    step = 1e-6
+    for v0, e in ((0.3, 0.0), (0.3, 0.4), (-0.45, -0.2)):
+        numeric = (model_fit.limit(v0 + step, 1.0, 0.5, e) - model_fit.limit(v0 - step, 1.0, 0.5, e)) / (2 * step)
+        assert numeric == pytest.approx(model_fit.slope_at(v0, 0.5, e), rel=1e-6)
 
 
 def test_knee_fit_and_its_current():
@@ -100,16 +113,18 @@ def test_knee_fit_fails_on_either_end_of_its_scales():
 
 
 def test_transconductor_fit_fails_when_its_limit_ends_on_a_bound():
-    v = np.linspace(-0.5, 0.5, 41)
-    # a unit that expands a little has no limit inside the span
-    expanding = 65e-6 * v * (1 + 0.02 * v ** 2)
+    v = np.linspace(-1.2, 1.2, 97)
+    # a unit that stays linear over the whole sweep has no limit inside it
     with pytest.raises(model_fit.FitError, match="vlim"):
-        model_fit.fit_unit(v, expanding)
+        model_fit.fit_unit(v, 65e-6 * v)
     # a limit below the lower bound
     with pytest.raises(model_fit.FitError, match="vlim"):
         model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 0.05))
-    G, vlim, _ = model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 2.0))
+    _, vlim, _, _ = model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 2.0))
     assert vlim == pytest.approx(2.0, rel=1e-3)
+    # a sweep that stops inside the swing
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_unit(v[40:57], model_fit.limit(v[40:57], 75e-6, 0.6))
 
 
 def test_shaper_fit_fails_when_a_parameter_ends_on_a_bound():
@@ -147,13 +162,14 @@ def test_fit_residuals_are_held_to_the_bench_limits():
 
 def test_idle_currents_balance_the_static_equations():
     p = {"gx0": 60e-6, "gxa": 1e-7, "gxb": 0.0, "vkx": 0.1, "gy0": 50e-6, "gya": 0.0, "gyb": 2e-7,
-         "vky": 0.08, "gf": 210e-6, "vf": 0.8, "gq": 75e-6, "vq": 0.9, "g2": 130e-6, "v2": 0.6}
+         "vky": 0.08, "gf": 210e-6, "vf": 0.8, "ef": 0.1, "gq": 75e-6, "vq": 0.9, "eq": 0.2, "g2": 130e-6,
+         "v2": 0.6, "e2": -0.1}
     vx0, vy0 = 0.03, -0.17
     ix0, iy0 = model_fit.idle_currents(p, vx0, vy0)
-    assert ix0 == pytest.approx(30e-6 * vx0 + model_fit.limit(vy0, 210e-6, 0.8) + 0.5e-7 * 0.1 * (np.exp(0.3) - 1), rel=1e-9)
-    x_residual = model_fit.knee_current(vx0, 60e-6, 1e-7, 0.0, 0.1) / 2 + model_fit.limit(vy0, 210e-6, 0.8) - ix0
-    y_residual = (model_fit.knee_current(vy0, 50e-6, 0.0, 2e-7, 0.08) / 2 + model_fit.limit(vy0, 75e-6, 0.9)
-                  - model_fit.limit(vx0, 130e-6, 0.6) - iy0)
+    assert ix0 == pytest.approx(30e-6 * vx0 + model_fit.limit(vy0, 210e-6, 0.8, 0.1) + 0.5e-7 * 0.1 * (np.exp(0.3) - 1), rel=1e-9)
+    x_residual = model_fit.knee_current(vx0, 60e-6, 1e-7, 0.0, 0.1) / 2 + model_fit.limit(vy0, 210e-6, 0.8, 0.1) - ix0
+    y_residual = (model_fit.knee_current(vy0, 50e-6, 0.0, 2e-7, 0.08) / 2 + model_fit.limit(vy0, 75e-6, 0.9, 0.2)
+                  - model_fit.limit(vx0, 130e-6, 0.6, -0.1) - iy0)
     assert abs(x_residual) < 1e-15
     assert abs(y_residual) < 1e-15
 

@@ -297,7 +297,7 @@ alter ixtest dc = 0
 alter iytest dc = 0
 
 * static curves of the transconductors and the buffer
-dc vsweep -0.8 0.8 0.025
+dc vsweep -1.2 1.2 0.025
 let vod = v(coutp) - v(coutn)
 let voc = (v(coutp) + v(coutn)) / 2
 wrdata dc_buffer.txt vod voc
