@@ -86,14 +86,14 @@ The architecture gives up headroom at 1.2 V. The input stage stacks two NMOS gat
 
 ## Set-up and use
 
-The project needs ngspice, OpenVAF, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, a Python with the `klayout` module for the layout script (`$PYTHON_EXE`, or `pip install klayout`), and the machine's sign-off command `signoff` (read `signoff help`). `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+The project needs ngspice, OpenVAF, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip (`make setup` installs numpy, scipy, pytest, matplotlib and, where needed, the `klayout` module), and the machine's sign-off command `signoff` (read `signoff help`). `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up and the work:
 
     make event    # one full-scale SiPM event through the channel at the typical corner, with its figures
-    make test     # pytest of the measurements, the layout, then signoff run on every configuration in signoff/
+    make test     # pytest of the measurements, the layout and its antenna rules, then signoff run on every configuration in signoff/
 
-`make sim BENCH=zin CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges that the locked corners leave out. `make layout` draws the front end into `build/gds/`, and `make model` compiles the channel's Verilog-A model into `build/model/`. `make records` writes the records that are too long for the sign-off (linearity, error against rate and the trim table from the model at every corner, and the noise spectrum and equivalent noise charge from the transistors) into `doc/records/`. The datasheet is `doc/datasheet.md`. `.ci/run` installs the Python packages, the `klayout` module where the machine's Python lacks it, and runs `make test`.
+`make sim BENCH=zin CORNER=ss_cold` runs one bench at one corner, and `make crossings` runs the shortest benches at the crossings of the specification's ranges that the locked corners leave out. `make layout` draws the front end into `build/gds/`, and `make model` compiles the channel's Verilog-A model into `build/model/`. `make records` writes the records that are too long for the sign-off (linearity, error against rate and the trim table from the model at every corner, and the noise spectrum and equivalent noise charge from the transistors) into `doc/records/`. The datasheet is `doc/datasheet.md`. Both commands first run `make setup`, which installs numpy, scipy, pytest and matplotlib with pip, and the `klayout` module where neither `$PYTHON_EXE` nor `python3` has it. `.ci/run` installs only make where it is missing, and runs `make test`.
 
 ## Layout of the repository
 
