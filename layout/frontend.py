@@ -254,84 +254,134 @@ def rcg():
     b.write()
 
 
+def capacitor_rows(b, kind, x, y, rows, w, l, ng, pitch, tap, gate_x):
+    """Rows of one MOS capacitor, each over its own tap strip, with the channel strips tied down to
+    the strip and the gate bar doubled on metal 2 out to x = gate_x. Returns the gate bars' heights."""
+    bars = []
+    for index in range(rows):
+        row_y = y + index * pitch
+        cap = b.mos(kind, x, row_y, w, l, ng)
+        b.tap(tap[0], row_y - 1.2, tap[1], row_y - 0.6, kind == "pmos")
+        for strip in cap.strips:
+            b.box(METAL[1], strip - 0.08, row_y - 0.7, strip + 0.08, row_y)
+        bar = cap.gate()
+        b.vias_along(cap.gates[0] + 1.0, cap.gates[-1] + l - 1.0, bar, 1, 2, 5.0)
+        b.hwire(2, cap.gates[0], gate_x + 0.2, bar)
+        bars.append(bar)
+    return bars
+
+
 def regamp():
     b = Block("obl_regamp")
-    width, height = 195.0, 80.0
+    width, height = 212.0, 176.0
     b.ring(0, 0, width, height)
-    trunk_out, trunk_in, trunk_pgate = 39.5, 41.3, 43.1
+    trunk_pb, trunk_vs = 132.5, 135.0
+    trunk_out, trunk_in, trunk_pgate = 172.0, 174.0, 176.0
 
-    # input device
-    amp = b.mos("nmos", 4, 4, 162, 0.5, 12)
-    yv = amp.strap(amp.sources(), 0.6, x1=0.3, rows=2, width=0.81)
-    yd = amp.strap(amp.drains(), 7, x2=trunk_out, rows=2, width=0.81)
+    # source capacitor xcvs, ten rows of 12 fingers on vss taps joined to the ring
+    pitch = 12.8
+    bars = capacitor_rows(b, "nmos", 4, 4, 10, 120, 10, 12, pitch, (0.6, 130.5), trunk_vs)
+    for bar in bars:
+        b.via(trunk_vs, bar, 2, 4, rows=2)
+
+    # compensation capacitor xcc beside it, on the tap of the seventh row
+    cc = b.mos("nmos", 140, 4 + 6 * pitch, 32, 10, 4)
+    b.tap(131.3, cc.y - 1.2, cc.right + 0.3, cc.y - 0.6, False)
+    b.box(METAL[1], 130.0, cc.y - 1.2, 131.8, cc.y - 0.6)
+    for strip in cc.strips:
+        b.box(METAL[1], strip - 0.08, cc.y - 0.7, strip + 0.08, cc.y)
+    ycc = cc.gate()
+
+    # input device, its source bar on the tap of the eighth row
+    amp = b.mos("nmos", 140, 4 + 7 * pitch - 1.5, 162, 0.5, 12)
+    yv = amp.strap(amp.sources(), 0.6, x1=128.5, rows=2, width=0.81)
+    yd = amp.strap(amp.drains(), 7, x2=trunk_out + 0.2, rows=2, width=0.81)
     b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
     yamp = amp.gate(x2=amp.right + 1.4)
     b.link(amp.right + 0.8, yamp, trunk_in, low=1, cols=3, rows=2)
 
-    # amplifier's return on a metal-3 strap over its source bar, pin at its left end
-    b.box(METAL[3], 0.1, yv - 0.5, amp.right, yv + 0.5)
+    # amplifier's return on a metal-3 strap over its source bar, tied to the ring through the row tap
+    b.box(METAL[3], 128.5, yv - 0.5, amp.right, yv + 0.5)
     b.vias_along(amp.strips[0], amp.strips[-1], yv, 2, 3, 1.0, rows=2)
-    b.via(0.3, yv, 1, 3, rows=2)
-    b.label("vss", 3, 1.0, yv)
+    b.via(129.6, yv, 1, 3, cols=2)
+    b.label("vss", 3, 129.0, yv)
 
-    # load, two rows of 22 fingers in a well tied around
-    b.box(NWELL, 1.5, 20, 37.5, 38)
-    b.ring(2, 20.5, 37, 37.5, well=True)
-    sources = []
-    for y in (22.5, 30):
-        load = b.mos("pmos", 4, y, 88, 1, 22)
-        ys = load.strap(load.sources(), 1, x1=2.3, rows=2, width=0.81)
-        b.via(2.3, ys, 1, 2)
-        yd = load.strap(load.drains(), 3, x2=trunk_out, rows=2, width=0.81)
-        b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
-        yg = load.gate(x2=load.right + 1.4)
-        b.link(load.right + 0.8, yg, trunk_pgate, low=1, cols=3, rows=2)
-        b.vias_along(load.strips[0], load.strips[-1], ys, 2, 3, 1.0, rows=2)
-        sources.append(ys)
+    # load in a well of its own on vs
+    b.box(NWELL, 137.5, 110, 170, 128)
+    b.ring(138, 110.5, 169.5, 127.5, well=True)
+    load = b.mos("pmos", 140, 113, 396, 0.35, 33)
+    ys = load.strap(load.sources(), 1, x1=trunk_vs - 0.4, rows=2, width=0.81)
+    b.via(138.3, ys, 1, 2)
+    b.via(trunk_vs, ys, 2, 4, cols=2, rows=2)
+    yl = load.strap(load.drains(), 3, x2=trunk_out + 0.2, rows=2, width=0.81)
+    b.via(trunk_out, yl, 2, 3, cols=2, rows=2)
+    yg = load.gate(x2=load.right + 1.4)
+    b.link(load.right + 0.8, yg, trunk_pgate, low=1, cols=3, rows=2)
 
-    # supply plate over both source bars, pin at its left end
-    b.box(METAL[3], 2.3, sources[0] - 0.5, load.right, sources[1] + 0.5)
-    b.label("vdd", 3, 3.0, (sources[0] + sources[1]) / 2)
+    # vdd well: current source xtop and the pb_amp capacitor xcpb
+    b.box(NWELL, 1.5, 131.5, width - 1.5, 174.1)
+    b.ring(2, 132, width - 2, 173.6, well=True)
+    bars_pb = capacitor_rows(b, "pmos", 4, 135.5, 3, 120, 10, 12, pitch, (2.6, 130.5), trunk_pb)
+    for bar in bars_pb:
+        b.via(trunk_pb, bar, 2, 3)
+    # xtop in two halves of 22 fingers with well ties beside and between them, so that
+    # no part of its 36 um fingers is more than 20 um from a tie
+    top = b.mos("pmos", 140, 135.5, 792, 1, 22)
+    other = b.mos("pmos", 172.6, 135.5, 792, 1, 22)
+    ytv = top.strap(top.sources() + other.sources(), 1, x2=width - 2.1, rows=2, width=0.81)
+    for tie in (138.8, 171.3):
+        b.tap(tie, 133.2, tie + 0.6, top.top, True)
+        b.via(tie + 0.3, ytv, 1, 2, rows=2)
+    b.via(width - 2.3, ytv, 1, 2, rows=2)
+    ytd = top.strap(top.drains() + other.drains(), 3, x1=trunk_vs - 0.4, rows=2, width=0.81)
+    b.via(trunk_vs, ytd, 2, 4, cols=2, rows=2)
+    ytg = top.gate(x1=trunk_pb - 0.5, x2=other.gates[0] + 1.0)
+    other.gate()
+    b.via(trunk_pb + 0.2, ytg, 1, 2, cols=2)
+    b.box(METAL[2], trunk_pb - 0.3, bars_pb[-1] - 0.2, trunk_pb + 0.8, ytg + 0.2)
 
-    # bias resistor, four 49 um segments in series from pb_amp to pgate
-    segments = [b.rppd(45 + 2 * i, 6, 49) for i in range(4)]
-    for (low, high), (next_low, next_high), top in zip(segments, segments[1:], (True, False, True)):
-        a, c = (high, next_high) if top else (low, next_low)
+    # supply plate over the current source's source bar, pin at its right end
+    b.box(METAL[3], top.strips[0] - 0.2, ytv - 0.5, width - 2.0, ytv + 0.5)
+    b.vias_along(top.strips[0], other.strips[-1], ytv, 2, 3, 1.0, rows=2)
+    b.label("vdd", 3, width - 3.0, ytv)
+
+    # bias resistors, five 49 um segments each: in, pgate at the middle join, nb_amp
+    segments = [b.rppd(184 + 2 * i, 76, 49) for i in range(10)]
+    for index, (one, other) in enumerate(zip(segments, segments[1:])):
+        a, c = (one[1], other[1]) if index % 2 == 0 else (one[0], other[0])
         b.hwire(1, a.x - 0.2, c.x + 0.2, a.y, 0.3)
-    b.label("pb_amp", 1, segments[0][0].x, segments[0][0].y)
-    b.link(segments[3][0].x, segments[3][0].y, trunk_pgate, low=1)
+    b.link(segments[0][0].x, segments[0][0].y, trunk_in, low=1)
+    middle = (segments[4][1].x + segments[5][1].x) / 2
+    b.via(middle, segments[4][1].y, 1, 2)
+    b.hwire(2, trunk_pgate - 0.2, middle + 0.2, segments[4][1].y)
+    end = segments[9][0]
+    b.via(end.x, end.y, 1, 2)
+    b.hwire(2, end.x - 0.2, end.x + 4.0, end.y)
+    b.label("nb_amp", 2, end.x + 3.0, end.y)
 
-    # compensation resistor
-    zero = b.rppd(54, 20, 5.43, w=1)
-    b.link(zero[0].x, zero[0].y, trunk_out, low=1)
+    # compensation resistor from out to the capacitor's gate
+    zero = b.rppd(178.75, 93, 8, w=1)
+    b.link(zero[1].x, zero[1].y, trunk_out, low=1)
+    b.via(zero[0].x, zero[0].y, 1, 2)
+    b.via(zero[0].x, ycc, 1, 2)
+    b.vwire(2, zero[0].x, ycc, zero[0].y)
 
-    # coupling capacitor, top plate on in, bottom plate on pgate
-    b.cmim(60, 5, 67)
-    bottom = b.mim_bottom(60, 5, 67, 10, 2, cols=3, rows=2)
-    b.link(bottom.x, bottom.y, trunk_pgate, rows=2)
-    top = b.mim_top(60, 5, 67, 60, 2, left=True, cols=4, rows=3)
-    b.link(top.x, top.y, trunk_in, rows=2)
-
-    # compensation capacitor, top plate on comp, bottom plate to the ring
-    b.cmim(136, 5, 51)
-    top = b.mim_top(136, 5, 51, 30, 2, left=True)
-    b.hwire(2, zero[1].x - 0.2, top.x, top.y)
-    b.via(zero[1].x, zero[1].y, 1, 3)
-    b.via(zero[1].x, top.y, 2, 3)
-    b.vwire(3, zero[1].x, zero[1].y, top.y)
-    bottom = b.mim_bottom(136, 5, 51, 10, 1, left=False)
-    b.hwire(1, bottom.x - 0.2, width - 0.3, bottom.y)
+    # coupling capacitor, top plate on in, bottom plate on pgate, leads out to the right
+    b.cmim(138, 4, 67)
+    plate = b.mim_top(138, 4, 67, 40, 2, cols=4, rows=3)
+    b.link(plate.x, plate.y, trunk_in, rows=2)
+    plate = b.mim_bottom(138, 4, 67, 20, 2, left=False, cols=3, rows=2)
+    b.link(plate.x, plate.y, trunk_pgate, rows=2)
 
     # trunks
-    b.vwire(3, trunk_out, 4 + 7 - 0.5, 33 + 0.5, 1.0)
-    b.vwire(3, trunk_in, yamp - 0.5, 65.5, 1.2)
-    b.vwire(3, trunk_pgate, segments[3][0].y - 0.3, 35.2, 0.81)
-    b.label("out", 3, trunk_out, 20)
+    b.vwire(4, trunk_vs, bars[0] - 0.5, ytd + 0.6, 2.0)
+    b.vwire(3, trunk_pb, bars_pb[0] - 0.3, bars_pb[-1] + 0.3, 0.6)
+    b.vwire(3, trunk_out, yd - 0.5, yl + 0.5, 1.0)
+    b.vwire(3, trunk_in, 44 - 0.6, yamp + 0.6, 1.2)
+    b.vwire(3, trunk_pgate, 24 - 0.5, yg + 0.5, 0.81)
+    b.label("out", 3, trunk_out, (yd + yl) / 2)
     b.label("in", 3, trunk_in, yamp)
-
-    # nb_amp reaches no device of this block
-    b.hwire(3, 6, 9, 2)
-    b.label("nb_amp", 3, 7.5, 2)
+    b.label("pb_amp", 3, trunk_pb, (bars_pb[0] + bars_pb[1]) / 2)
     b.write()
 
 
