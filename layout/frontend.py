@@ -327,22 +327,22 @@ def regamp():
     # xtop in two halves of 22 fingers with well ties beside and between them, so that
     # no part of its 36 um fingers is more than 20 um from a tie
     top = b.mos("pmos", 140, 135.5, 792, 1, 22)
-    other = b.mos("pmos", 172.6, 135.5, 792, 1, 22)
-    ytv = top.strap(top.sources() + other.sources(), 1, x2=width - 2.1, rows=2, width=0.81)
+    half = b.mos("pmos", 172.6, 135.5, 792, 1, 22)
+    ytv = top.strap(top.sources() + half.sources(), 1, x2=width - 2.1, rows=2, width=0.81)
     for tie in (138.8, 171.3):
         b.tap(tie, 133.2, tie + 0.6, top.top, True)
         b.via(tie + 0.3, ytv, 1, 2, rows=2)
     b.via(width - 2.3, ytv, 1, 2, rows=2)
-    ytd = top.strap(top.drains() + other.drains(), 3, x1=trunk_vs - 0.4, rows=2, width=0.81)
+    ytd = top.strap(top.drains() + half.drains(), 3, x1=trunk_vs - 0.4, rows=2, width=0.81)
     b.via(trunk_vs, ytd, 2, 4, cols=2, rows=2)
-    ytg = top.gate(x1=trunk_pb - 0.5, x2=other.gates[0] + 1.0)
-    other.gate()
+    ytg = top.gate(x1=trunk_pb - 0.5, x2=half.gates[0] + 1.0)
+    half.gate()
     b.via(trunk_pb + 0.2, ytg, 1, 2, cols=2)
     b.box(METAL[2], trunk_pb - 0.3, bars_pb[-1] - 0.2, trunk_pb + 0.8, ytg + 0.2)
 
     # supply plate over the current source's source bar, pin at its right end
     b.box(METAL[3], top.strips[0] - 0.2, ytv - 0.5, width - 2.0, ytv + 0.5)
-    b.vias_along(top.strips[0], other.strips[-1], ytv, 2, 3, 1.0, rows=2)
+    b.vias_along(top.strips[0], half.strips[-1], ytv, 2, 3, 1.0, rows=2)
     b.label("vdd", 3, width - 3.0, ytv)
 
     # bias resistors, five 49 um segments each: in, pgate at the middle join, nb_amp
@@ -368,17 +368,17 @@ def regamp():
 
     # coupling capacitor, top plate on in, bottom plate on pgate, leads out to the right
     b.cmim(138, 4, 67)
-    plate = b.mim_top(138, 4, 67, 40, 2, cols=4, rows=3)
-    b.link(plate.x, plate.y, trunk_in, rows=2)
-    plate = b.mim_bottom(138, 4, 67, 20, 2, left=False, cols=3, rows=2)
-    b.link(plate.x, plate.y, trunk_pgate, rows=2)
+    upper = b.mim_top(138, 4, 67, 40, 2, cols=4, rows=3)
+    b.link(upper.x, upper.y, trunk_in, rows=2)
+    lower = b.mim_bottom(138, 4, 67, 20, 2, left=False, cols=3, rows=2)
+    b.link(lower.x, lower.y, trunk_pgate, rows=2)
 
     # trunks
     b.vwire(4, trunk_vs, bars[0] - 0.5, ytd + 0.6, 2.0)
     b.vwire(3, trunk_pb, bars_pb[0] - 0.3, bars_pb[-1] + 0.3, 0.6)
     b.vwire(3, trunk_out, yd - 0.5, yl + 0.5, 1.0)
-    b.vwire(3, trunk_in, 44 - 0.6, yamp + 0.6, 1.2)
-    b.vwire(3, trunk_pgate, 24 - 0.5, yg + 0.5, 0.81)
+    b.vwire(3, trunk_in, upper.y - 0.6, yamp + 0.6, 1.2)
+    b.vwire(3, trunk_pgate, lower.y - 0.5, yg + 0.5, 0.81)
     b.label("out", 3, trunk_out, (yd + yl) / 2)
     b.label("in", 3, trunk_in, yamp)
     b.label("pb_amp", 3, trunk_pb, (bars_pb[0] + bars_pb[1]) / 2)
