@@ -340,8 +340,8 @@ def regamp():
     b.via(trunk_pb + 0.2, ytg, 1, 2, cols=2)
     b.box(METAL[2], trunk_pb - 0.3, bars_pb[-1] - 0.2, trunk_pb + 0.8, ytg + 0.2)
 
-    # supply plate over the current source's source bar, pin at its right end
-    b.box(METAL[3], top.strips[0] - 0.2, ytv - 0.5, width - 2.0, ytv + 0.5)
+    # supply plate over the current source, wider than it is long, pin at its right end
+    b.box(METAL[3], top.strips[0] - 0.2, ytv - 0.5, width - 2.0, ytv + 20.0)
     b.vias_along(top.strips[0], half.strips[-1], ytv, 2, 3, 1.0, rows=2)
     b.label("vdd", 3, width - 3.0, ytv)
 
