@@ -2,7 +2,7 @@
 
 The three blocks of the front end are drawn by `layout/frontend.py` with klayout.db and the kit's device PCells (nmos, pmos, rppd, cmim). `make layout` writes `build/gds/obl_rcg.gds`, `build/gds/obl_regamp.gds` and `build/gds/obl_mirror.gds`, each with the block as its top cell, and `make layout-png` draws the pictures below from them. The script needs the `klayout` Python module, `PDK_ROOT` and `KLAYOUT_PATH` pointing at the kit's KLayout folder, which the Makefile sets. The PCells are placed one at a time from a single process.
 
-Every block has a substrate ring (p+ tap, on vss) at its edge. PMOS devices sit in an n-well with its own n+ tap ring on vdd, and every row of transistors in the mirror outside the unit array has a tap strip of its own under it. Device terminals are joined by metal-2 bars across the fingers, and nets between rows run on metal-3 lines. Capacitor plates are brought out beside each cmim and taken down to metal 2 or metal 4. Resistors are straight rppd bars, and the long ones are split into equal segments in series. Every port is labelled on metal in the top cell with the schematic's name.
+Every block has a substrate ring (p+ tap, on vss) at its edge. PMOS devices sit in an n-well with its own n+ tap ring on vdd (on `vs` for the load of obl_regamp), and every row of transistors in the mirror outside the unit array has a tap strip of its own under it. Device terminals are joined by metal-2 bars across the fingers, and nets between rows run on metal-3 lines. Capacitor plates are brought out beside each cmim and taken down to metal 2 or metal 4. Resistors are straight rppd bars, and the long ones are split into equal segments in series. Every port is labelled on metal in the top cell with the schematic's name.
 
 The supply and every branch current reach their devices on wide metal with arrays of cuts. The supply pins sit on straps beside the arrays they feed: metal 3 over the source bars in obl_rcg and obl_regamp, and top metal 1 over the unit array and over the fold and sink rows in obl_mirror, with a stack of vias down to every resistor head and every few microns of each tap strip. Each path is sized from the kit's DC current-density limits at the largest current the corners give, which is at the fast process, 85 C and 1.32 V (see Supply and current paths below).
 
@@ -16,7 +16,11 @@ The common-gate device xcg (26 fingers of 10u/0.25u) sits above the input sink x
 
 ![obl_regamp](../img/layout_obl_regamp.png)
 
-The drawing follows the schematic before the supply-rejection change of the input stage, in which the load xload has its sources on vdd (see Open items). The input device xamp (12 fingers of 13.5u/0.5u) is placed at the lower left, with the load above it as two rows of 22 fingers of 4u/1u in one well. The amplifier's sources return on a metal-3 strap with the vss pin at its left end, and a metal-3 plate over the load's source bars carries vdd from its pin beside the well. `out` runs on a 1 um metal-3 trunk, `in` on a 1.2 um trunk whose pin sits at the amplifier's gate, and the load's gate `pgate` on a 0.8 um trunk. The 100 kOhm resistor xrb is drawn as four 49 um segments, next to the compensation resistor xrz. The coupling capacitor xcac (6.7 pF) and the compensation capacitor xcc (3.9 pF) are placed side by side on the right. `nb_amp` reaches no device in the schematic, so its label sits on an isolated metal-3 stub.
+The source capacitor xcvs (150 pF) fills the left of the block as ten rows of 12 fingers of 10u/10u. Each row sits over its own p+ tap strip, which abuts the ring, and its channel strips are tied down to that strip on metal 1. Every gate bar is doubled by a metal-2 bar with a cut every 5 um, and the bars end on a 2 um metal-4 trunk of `vs` at the right of the array. The n-well across the top holds the pb_amp capacitor xcpb (40 pF) as three rows of the same fingers over n+ tap strips, and the current source xtop as two halves of 22 fingers of 36u/1u. A well tie runs beside and between the halves, since the 36 um fingers would otherwise leave their middle more than 20 um from a tie (LU.a). The gate bars of xcpb end on a metal-3 trunk of pb_amp with its pin, and xtop's gate bar is led out to the same trunk.
+
+The load xload (33 fingers of 12u/0.35u) sits below the current source in a well of its own, tied to its source bar on `vs`, and the input device xamp (12 fingers of 13.5u/0.5u) sits below the load. `vs` runs from xtop's drain bar down the metal-4 trunk to the load's source bar. `out`, `in` and pgate run on metal-3 trunks of 1.0, 1.2 and 0.81 um to the right of the devices, with the pins of `out` and `in` on them. The amplifier's source bar lies on the tap strip of the eighth xcvs row, with a metal-3 strap over it and the vss pin at its left end. vdd reaches xtop's source bar on a metal-3 plate over the current source, 20.5 um tall and 70 um long, with its pin at the right edge of the well.
+
+The compensation capacitor xcc (4 fingers of 8u/10u) sits beside the array on a tap strip joined to that of the seventh xcvs row, and the compensation resistor xrz (8 um by 1 um) joins its gate bar to the `out` trunk. The bias resistors xrb1 and xrb2 are ten 49 um segments at the right, five from `in` to the middle join on pgate and five from there to nb_amp, whose pin is on a metal-2 stub at the last segment. The coupling capacitor xcac (6.7 pF) fills the lower right, with both plates led out to its right side and back under it on metal 2 to the `in` and pgate trunks.
 
 ## obl_mirror
 
@@ -54,7 +58,7 @@ Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of s
 
 ## Supply and current paths
 
-Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 3ec64b1, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 724 uA through xamp and its load, 2117 uA from the mirror's vdd and 1796 uA into its vss. Widths and cut counts are those that the script draws.
+Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 3ec64b1, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 2117 uA from the mirror's vdd and 1796 uA into its vss. The obl_regamp rows come from the same command at revision d422839, on the schematic with the load on `vs`, which gives 725 uA through xtop, xload and xamp (and 358 uA through xcg, 2105 uA from the mirror's vdd and 1786 uA into its vss). Widths and cut counts are those that the script draws.
 
 | block | net | segment | layer | current (uA) | width (um) | limit (mA) | cuts | current a cut (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -64,13 +68,16 @@ Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signo
 | obl_rcg | in | common-gate source bar | metal 2 | 361 | 0.81 | 1.62 | 28 via 1, 34 via 2 | 13, 11 |
 | obl_rcg | in | plate to the pin | metal 3 | 361 | 7.6 | 15 | | |
 | obl_rcg | drain | common-gate drain bar to the pin | metal 2 | 361 | 0.81 | 1.62 | 26 via 1 | 14 |
-| obl_regamp | vss | amplifier source bar | metal 2 | 724 | 0.81 | 1.62 | 14 via 1, 22 via 2 | 52, 33 |
-| obl_regamp | vss | strap to the pin | metal 3 | 724 | 1.00 | 2.00 | | |
-| obl_regamp | out | amplifier drain bar | metal 2 | 724 | 0.81 | 1.62 | 12 via 1, 4 via 2 | 60, 181 |
-| obl_regamp | out | trunk | metal 3 | 724 | 1.00 | 2.00 | | |
-| obl_regamp | out | load drain bar, each row | metal 2 | 362 | 0.81 | 1.62 | 22 via 1, 4 via 2 | 16, 91 |
-| obl_regamp | vdd | load source bar, each row | metal 2 | 362 | 0.81 | 1.62 | 24 via 1, 62 via 2 | 15, 6 |
-| obl_regamp | vdd | plate to the pin | metal 3 | 724 | 8.5 | 17 | | |
+| obl_regamp | vss | amplifier source bar | metal 2 | 725 | 0.81 | 1.62 | 14 via 1, 22 via 2 | 52, 33 |
+| obl_regamp | vss | strap to the pin | metal 3 | 725 | 1.00 | 2.00 | | |
+| obl_regamp | out | amplifier drain bar | metal 2 | 725 | 0.81 | 1.62 | 12 via 1, 4 via 2 | 60, 181 |
+| obl_regamp | out | trunk | metal 3 | 725 | 1.00 | 2.00 | | |
+| obl_regamp | out | load drain bar | metal 2 | 725 | 0.81 | 1.62 | 34 via 1, 4 via 2 | 21, 181 |
+| obl_regamp | vs | load source bar | metal 2 | 725 | 0.81 | 1.62 | 34 via 1, 4 via 2, 4 via 3 | 21, 181, 181 |
+| obl_regamp | vs | trunk from the current source to the load | metal 4 | 725 | 2.0 | 4.0 | | |
+| obl_regamp | vs | current source drain bar | metal 2 | 725 | 0.81 | 1.62 | 44 via 1, 4 via 2, 4 via 3 | 16, 181, 181 |
+| obl_regamp | vdd | current source source bar | metal 2 | 725 | 0.81 | 1.62 | 48 via 1, 126 via 2 | 15, 6 |
+| obl_regamp | vdd | plate over the current source to the pin | metal 3 | 725 | 20.5 | 41 | | |
 | obl_mirror | vdd | straps, 2.7 and 7.5 um, joined by 4.5 and 6 um columns | top metal 1 | 2117 | 2.7 | 40 | | |
 | obl_mirror | vdd | each degeneration resistor's head | via stack | 95 | | | 8 on via 1 to 4, 2 top via 1 | 12, 48 |
 | obl_mirror | vdd | each unit's source, from its resistor | metal 2 | 95 | 0.81 | 1.62 | 2 via 1 at each end | 48 |
@@ -86,29 +93,32 @@ Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signo
 | obl_mirror | xn, cxn, yn, cyn | cancellation sink and cascode bars | metal 2 | 242 to 268 | 0.40 | 0.80 | 2 via 2 | 134 |
 | obl_mirror | xp, yp | cancellation source bars | metal 2 | 239, 256 | 0.40 | 0.80 | 1 via 2 | 256 |
 
-A tap strip carries only the current of the devices between two stacks, at most about 70 uA on the fold's. The cancellation sources' bars reach their metal-3 lines with one cut each, at 64% of its limit, since their row keeps its bars 0.8 um apart. The `in` plate and the vss strap of obl_rcg reach their pins at the left edge. The level of the input stage joins the pins of obl_rcg and obl_regamp, so the wire between them is the level's to draw.
+A tap strip carries only the current of the devices between two stacks, at most about 70 uA on the fold's. The MOS capacitors xcvs, xcpb and xcc carry no DC current, so they appear in no row of the table. The cancellation sources' bars reach their metal-3 lines with one cut each, at 64% of its limit, since their row keeps its bars 0.8 um apart. The `in` plate and the vss strap of obl_rcg reach their pins at the left edge. The level of the input stage joins the pins of obl_rcg and obl_regamp, so the wire between them is the level's to draw.
 
 ## Results
 
-From `signoff run signoff/frontend.toml` on the extracted layout, with capacitance-only parasitics, at revision 26e62c1. Device counts are those that LVS compares after merging parallel devices and series resistors.
+From `signoff run signoff/frontend.toml` on the extracted layout, with capacitance-only parasitics, at revision 666d443 (SIGNOFF PASS). Device counts are those that LVS compares after merging parallel devices and series resistors.
 
 | block | size (um) | area (um²) | devices | DRC | LVS | wiring capacitance (fF) |
 |---|---|---|---|---|---|---|
 | obl_rcg | 118 x 64 | 7588 | 4 | clean | match | 178 |
-| obl_regamp | 195 x 80 | 15655 | 6 | clean | match | 213 |
+| obl_regamp | 212 x 176 | 37390 | 10 | clean | match | 2616 |
 | obl_mirror | 200 x 158 | 31568 | 71 | clean | match | 1209 |
+
+Most of the wiring capacitance of obl_regamp lies between the gate straps of the MOS capacitors and their channels' nets (1528 fF from `vs` to vss over xcvs and 664 fF from pb_amp to vdd over xcpb and xtop), where it adds to those capacitors. The signal nets carry 49 fF (`in`), 54 fF (`out`), 95 fF (pgate) and 43 fF (comp) in all. The block is 2.4 times its drawing with the load's source on vdd (195 x 80 um), since the 150 pF and 40 pF MOS capacitors take 15600 um² of gate between them.
 
 The row frontend_input_impedance is measured by the frontend_zin bench (`benches/frontend_zin.sp`). The bench holds obl_bias from the schematic, the stage level with the extracted obl_rcg and obl_regamp, the extracted obl_mirror with `sense` joined to `drain`, and the schematic biquad and buffer with their 2 pF loads, driven by the SiPM with all pixels unfired. It prints a failing figure when `in`, the supply current, the common-gate current or the amplifier current is out of range. The stage level still adds its estimated wire loads between the two leaves (100 fF on `in`, 40 fF on `gate`).
 
 | largest \|Zin\|, 1 kHz to 30 MHz (Ohm) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| extracted layout, capacitance only (signoff run of 26e62c1, frontend_zin) | 18.81 | 25.70 | 29.16 | 12.38 |
+| extracted layout, capacitance only (signoff run of 666d443, frontend_zin) | 18.85 | 24.91 | 27.30 | 13.87 |
+| extracted layout with the load's source on vdd, capacitance only (signoff run of 26e62c1, frontend_zin) | 18.81 | 25.70 | 29.16 | 12.38 |
 | extracted layout of the first drawing, capacitance only (signoff run of 854d752, frontend_zin) | 18.75 | 25.63 | 29.08 | 12.33 |
 | limit | 30 | 30 | 30 | 30 |
 
-The common-gate device's Vds at ss_hot is 393 mV in the same run.
+The common-gate device's Vds at ss_hot is 393 mV in the run of 666d443, as in that of 26e62c1.
 
-The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must.
+The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must (run of 666d443).
 
 ### Wire resistance
 
@@ -116,25 +126,26 @@ The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must.
 
 | largest \|Zin\|, 1 kHz to 30 MHz (Ohm), extracted "rc" | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
-| frontend_zin, `make zin-rc` at 26e62c1 | 18.75 | 25.40 | 28.92 | 12.44 | 22.83 |
+| frontend_zin, the run of `make zin-rc` with `-j 1` at 666d443 | 19.20 | 25.29 | 27.85 | 14.09 | 23.73 |
+| frontend_zin, load's source on vdd (`make zin-rc` at 26e62c1) | 18.75 | 25.40 | 28.92 | 12.44 | 22.83 |
 | frontend_zin, first drawing (ss_hot alone at 7f578f2) | | | 38.15 | | |
 | limit | 30 | 30 | 30 | 30 | 30 |
 
-With wire resistance the common-gate device keeps 391 mV of Vds at ss_hot (313 mV with the first drawing), against 393 mV with capacitance only, and the figures are within 0.3 Ohm of the capacitance-only run.
+At 666d443 the common-gate device keeps 392 mV of Vds at ss_hot with wire resistance (391 mV at 26e62c1, 313 mV with the first drawing), against 393 mV with capacitance only, and the figures are within 0.6 Ohm of the capacitance-only run of the same revision. At ss_hot_bcs it keeps 337 mV.
 
-The sign-off copy with wire resistance gives the same input impedance from its zin bench (`signoff sim benches/blocks/obelune_rc.toml zin --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs -j 1 --samples 0` at 26e62c1: 18.75, 25.40, 28.92, 12.44 and 22.83 Ohm). Its noise bench at ss_hot (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`, 26e62c1) gives 17.50 pA/rtHz at 10 MHz with 100 pF, against 17.25 with capacitance only (`signoff sim signoff/obelune.toml noise --corner ss_hot --samples 0`, same revision) and the specification's 20. In both the input sink's share is about 7.1 to 7.3 pA/rtHz, where it was 6.4 with the 8 pF cmim filter capacitor (17.15 in all, extracted "rc", 2de8e64).
+The sign-off copy with wire resistance gave the same input impedance from its zin bench as frontend_zin with the load's source on vdd (`signoff sim benches/blocks/obelune_rc.toml zin --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs -j 1 --samples 0` at 26e62c1: 18.75, 25.40, 28.92, 12.44 and 22.83 Ohm). Its noise bench at ss_hot (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`) gives 18.07 pA/rtHz at 10 MHz with 100 pF at 666d443, against 17.79 with capacitance only (`signoff sim signoff/obelune.toml noise --corner ss_hot --samples 0`, same revision) and the specification's 20. The schematic of the same cells gives 17.8 (Input stage, section Supply rejection, Attempts), so the drawing adds nothing at capacitance only. The amplifier's share is 11.2 pA/rtHz with wire resistance and 10.8 with capacitance only, and the input sink's 7.3 and 7.1. No single wire is among the three largest contributors, which are shaper devices of about 1.9 pA/rtHz each. With the load's source on vdd (26e62c1) the two runs gave 17.50 and 17.25, with the sink's share about 7.1 to 7.3 pA/rtHz, where it was 6.4 with the 8 pF cmim filter capacitor (17.15 in all, extracted "rc", 2de8e64).
 
 Magic's resistance extraction splits each net into pieces named NET__*, so the noise post takes every piece of `gate` as the common-gate device's gate. With the supply straps in place but the signal paths not yet widened (revision 3ec64b1, same command) the input noise was 17.7 pA/rtHz, and the noise bench's worst wires were the amplifier's `in` trunk and the top-plate via of xcac (30 and 47 Ohm, 3.3 and 1.6 pA/rtHz at 10 MHz), wires on vss and nbf in obl_rcg (1.7 and 1.8 pA/rtHz), where the sink filter's capacitor returned to vss through the 0.6 um ring and reached the sink's gate over an 80 um metal-2 line, and the via stack of xcac's bottom plate on `pgate` (1.5 pA/rtHz). Together the wires made 5.3 pA/rtHz of the 17.7 in quadrature. The trunks were widened, the plate leads given via arrays and the filter capacitor's terminals led out beside the sink's gate and the vss strap, which gave 17.1 pA/rtHz (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`, revision 2de8e64, before the filter capacitor became a MOS capacitor).
 
 ### Antenna rules
 
-`make antenna` runs the kit's KLayout antenna deck (`run_drc.py --antenna_only --mp=1`) on each drawn block, one at a time, with its run folders under `build/antenna/`, and fails on any violation, on a missing or unreadable report and on a deck that stops. At 26e62c1 all three blocks are clean (`make antenna`). With the first drawing obl_mirror failed Ant.b on metal 5, top metal 1 and top metal 2 at the gate of xvcnp, and the same script reports those three rules on it.
+`make antenna` runs the kit's KLayout antenna deck (`run_drc.py --antenna_only --mp=1`) on each drawn block, one at a time, with its run folders under `build/antenna/`, and fails on any violation, on a missing or unreadable report and on a deck that stops. At 666d443 all three blocks are clean (`make antenna`), obl_regamp with xcac's plates on `in` (81 um² of gate on xamp) and pgate (139 um² on xload), and the long gate straps of xcvs and xcpb on gates of 12000 and 3600 um². With the first drawing obl_mirror failed Ant.b on metal 5, top metal 1 and top metal 2 at the gate of xvcnp, and the same script reports those three rules on it.
 
 Not run on the extracted layout: mismatch and density rules, and the obl_bias, shaper and buffer blocks, which every bench of `signoff/obelune.toml` simulates from their schematics. Those benches simulate obl_rcg, obl_regamp and obl_mirror from their extracted layouts.
 
 ## Open items
 
-The frontend branch has a new obl_regamp (a vdd current source with a 40 pF MOS capacitor on pb_amp, the load on a source held by a 150 pF MOS capacitor, a split bias resistor and a MOS compensation capacitor) and a changed obl_bias. obl_regamp is still drawn and simulated here as before that change.
+The level of the input stage still adds its estimated wire loads between obl_rcg and obl_regamp (100 fF on `in`, 40 fF on `gate`), since the wire between the two blocks is the level's to draw.
 
 ## Failures met
 
@@ -151,3 +162,7 @@ The frontend branch has a new obl_regamp (a vdd current source with a 40 pF MOS 
 | TM1 slit rule on the mirror's vdd plate | one top-metal-1 plate 36 um tall over the well | two straps joined at both ends |
 | metal-2 notches on the wide bars | two-row via pads 0.81 um tall on 0.80 um bars | bars 0.81 um wide |
 | top-metal-1 notch at xcac's top-plate lead | a via array whose pad was taller than the 2 um lead | the lead is as tall as the pad |
+| obl_regamp's vss strap open from the substrate in LVS (an untied substrate net with the bodies of xamp, xcc and xcvs) | xamp was placed 1.2 um above the height at which its source bar lies on the tap strip of an xcvs row, so the tie via missed the strip | xamp placed so that its source bar lies on the eighth row's tap strip |
+| Cnt.b and CntB at the ends of the capacitor rows' tap strips | strips that overlapped the ring or each other got contact grids of their own too close to the ring's | each strip abuts the ring's inner edge, and the strip of xcc is joined to its neighbour on metal 1 across a 0.8 um gap that keeps their pSD apart (pSD.b) |
+| LU.a in xtop | one device of 44 fingers of 36 um left its middle more than 20 um from an n+ tie | two halves of 22 fingers with a well tie beside and between them |
+| V2.b at the pgate and pb_amp trunks | two links reached a trunk at nearly one height, each with its own via 2 | one via, with the second link joined to the first on metal 2 |
