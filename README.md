@@ -18,55 +18,57 @@ The supply runs from 1.08 to 1.32 V and the temperature from -20 to 85 C. Every 
 | pin | direction | description |
 |---|---|---|
 | in | input | SiPM anode, current into the pin, held near 0.31 V (310 mV at tt, zin bench) |
-| outp, outn | output | differential pulse from an idle level near -150 mV, 362 mV above it at 4 pC (tt, code 3, event bench), load 2 pF each |
+| outp, outn | output | differential pulse from an idle level near -150 mV, 359 mV above it at 4 pC (tt, code 3, event bench), load 2 pF each |
 | trim0, trim1, trim2 | input | peaking-time code, 1.2 V CMOS levels, code 3 untrimmed |
 | vdd, vss | supply | 1.08 V to 1.32 V, ground |
 
-The outputs idle at a negative differential voltage, outp - outn within -200 mV ± 120 mV over corners and mismatch (-122 to -194 mV at the corners), because the shaper's y pair rests at a set offset so that the unipolar pulse swings through both halves of each transconductor's range. A full-scale 4 pC event rises from that baseline, so thresholds and converter ranges must be set from the baseline and not from zero. The baseline's value at each corner is printed by the event bench as `baseline_mv`.
+The outputs idle at a negative differential voltage, outp - outn within -200 mV ± 120 mV over corners and mismatch (-121 to -189 mV at the corners), because the shaper's y pair rests at a set offset so that the unipolar pulse swings through both halves of each transconductor's range. A full-scale 4 pC event rises from that baseline, so thresholds and converter ranges must be set from the baseline and not from zero. The baseline's value at each corner is printed by the event bench as `baseline_mv`.
 
 ## Results
 
-Figures from one `signoff run signoff/obelune.toml` (the run of `make test` in `.ci/run` on a clean clone of 0c5a47a; the transistor rows gave the same figures as the earlier runs of e8bb7e4 and 854d752, whose cells are the same). obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the sign-off's own table labels such mixed runs "schematic". Corner ss_hot_bcs (ss, 1.08 V, 85 C, passives bcs) is the project's own. ff_hot_low is ff_cold at 85 C and 1.08 V. The model row compares the Verilog-A model, fitted at each corner from block runs, with the transistors.
+Figures from one `signoff run signoff/obelune.toml`, the run of `make test` in `.ci/run` on a clean clone of 6317925. obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts (capacitance only), and every other block from its schematic; the sign-off's own table labels such mixed runs "schematic". Corner ss_hot_bcs (ss, 1.08 V, 85 C, passives bcs) is the project's own. ff_hot_low is ff_cold at 85 C and 1.08 V, and ff_hot_high the same at 1.32 V. The model row compares the Verilog-A model, fitted at each corner from block runs, with the transistors.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|---|
-| input impedance, largest to 30 MHz (Ohm) | at most 30 | 18.8 | 25.6 | 29.1 | 12.3 | 22.6 |
-| input noise at 10 MHz, 100 pF (pA/rtHz) | at most 20 (stretch 12) | | | 16.9 | | |
-| peaking time after trim (ns), chosen code | 18 to 22 | 20.8 (3) | 21.3 (2) | 21.3 (2) | 19.2 (4) | 20.0 (4) |
-| trim span down, code 0 (%) | at least 35 | 40.2 | 37.3 | 39.1 | 41.0 | 36.2 |
-| trim span up, code 7 (%) | at least 35 | 43.7 | 43.3 | 40.0 | 45.0 | 41.9 |
-| linearity, 0.25 to 4 pC, chosen code (% of 300 mV) | at most 1 | | 0.94 | | | |
-| full-scale output for linearity (mV) | at least 300 | | 441 | | | |
-| regulation loop phase margin, SiPM source (deg) | at least 55 | 64.1 | 66.3 | 69.6 | 60.1 | 72.4 |
-| common-mode loops' phase margin, worst (deg) | at least 55 | 64.4 | 67.0 | 69.7 | 59.2 | 68.0 |
-| power (mW) | at most 4 | 3.60 | | | | |
+| input impedance, largest to 30 MHz (Ohm) | at most 30 | 18.9 | 24.9 | 27.3 | 13.9 | 23.2 |
+| input noise at 10 MHz, 100 pF (pA/rtHz) | at most 20 (stretch 12) | | | 18.1 | | |
+| peaking time after trim (ns), chosen code | 18 to 22 | 21.2 (3) | 21.5 (2) | 21.6 (2) | 19.7 (4) | 20.5 (4) |
+| trim span down, code 0 (%) | at least 35 | 41.2 | 39.2 | 40.2 | 42.1 | 37.6 |
+| trim span up, code 7 (%) | at least 35 | 43.0 | 43.3 | 39.8 | 44.2 | 41.6 |
+| linearity, 18 charges from 0.05 to 4 pC, chosen code (% of 300 mV) | at most 1 | | 0.90 | | | |
+| full-scale output for linearity (mV) | at least 300 | | 433 | | | |
+| regulation loop phase margin, SiPM source (deg) | at least 55 | 64.3 | 66.4 | 68.6 | 61.9 | 71.3 |
+| common-mode loops' phase margin, worst (deg) | at least 55 | 61.7 | 62.7 | 65.6 | 58.2 | 63.0 |
+| power (mW) | at most 4 | 3.69 | | | | |
 | bias start-up, current ratio | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| peak input current, 4 pC (uA) | at most 150 | 92.6 | 88.9 | 89.5 | 94.6 | 90.2 |
-| full-scale output, 4 pC, code 3 (mV) | 300 to 450 | 362 | 409 | 369 | 342 | 324 |
-| full-scale output, 20 mismatch samples at tt, code 3 (mV) | 300 to 450 | 356 to 371 | | | | |
-| full-scale output at the chosen code (mV) | 300 to 450 | 361 | 440 | 393 | 334 | 316 |
-| full-scale output at the chosen code, ff_hot_low (mV) | 300 to 450 | | | | 301.4 | |
-| linearity at ff_hot_low (% of 300 mV) | at most 1 | | | | 0.21 | |
-| output 100 ns after the event, chosen code (% of peak) | -3 to 3 | -2.0 | -1.4 | 0.8 | 0.8 | 1.0 |
-| settled idle output, outp - outn (mV) | -320 to -80 | -144 | -140 | -173 | -122 | -194 |
-| settled idle output, 20 mismatch samples at tt (mV) | -320 to -80 | -164 to -130 | | | | |
-| settled idle output, sigma of 20 samples at tt (mV) | at most 40 | 10.3 | | | | |
-| peaking time after trim, 20 mismatch samples at tt (ns) | 18 to 22 | 20.6 to 21.2 | | | | |
-| common-mode loops' DC gain, least (ratio) | at least 10 | 54 | 66 | 38 | 68 | 28 |
-| common-mode error of x and y, largest (mV) | at most 60 | 28 | 16 | 32 | 26 | 33 |
-| common-mode error, 20 mismatch samples at tt (mV) | at most 60 | 24 to 32 | | | | |
-| mirror input loop phase margin (deg) | at least 55 | 60.3 | 60.8 | 64.0 | 58.4 | 60.3 |
-| least idle Vds above Vdsat, shaper, buffer, mirror (mV) | at least 20 | 48.8 | 21.0 | 37.8 | 58.3 | 24.2 |
-| least idle Vds above Vdsat at ff, 85 C, 1.08 V and 1.32 V (mV) | at least 20 | | | | 34.5, 47.6 | |
-| input sink above its Vdsat (mV) | at least 15 | 125 | 212 | 102 | 134 | 101 |
-| input sink above its Vdsat at ff, 85 C, 1.08 V and 1.32 V (mV) | at least 15 | | | | 20.8, 25.3 | |
-| output with a spiking sensor over the stated one | 0.95 to 1.15 | 1.05 | 1.08 | 1.04 | 1.07 | 1.08 |
-| model against transistors, peak of a 4 pC event, worst of three codes (%) | at most 3 | 1.45 | 2.04 | 2.08 | 1.05 | 0.37 |
-| least step of the model's peaking time from code to code (% of code 3) | at least 3 | 7.1 | 6.4 | 6.3 | 7.6 | 5.6 |
+| peak input current, 4 pC (uA) | at most 150 | 92.8 | 89.5 | 90.5 | 93.9 | 90.6 |
+| full-scale output, 4 pC, code 3 (mV) | 300 to 450 | 359 | 405 | 367 | 341 | 322 |
+| full-scale output, 20 mismatch samples at tt, code 3 (mV) | 300 to 450 | 353 to 369 | | | | |
+| full-scale output at the chosen code (mV) | 300 to 450 | 358 | 433 | 389 | 333 | 314 |
+| full-scale output at the chosen code, ff_hot_low (mV) | 300 to 450 | | | | 301.5 | |
+| linearity at ff_hot_low (% of 300 mV) | at most 1 | | | | 0.15 | |
+| output 100 ns after the event, chosen code (% of peak) | -3 to 3 | -2.3 | -1.8 | 0.6 | 0.5 | 0.6 |
+| the same at 85 C and 1.08 V, tt and ff_cold (% of peak) | -3 to 3 | -0.9 | | | 1.7 | |
+| settled idle output, outp - outn (mV) | -320 to -80 | -142 | -140 | -170 | -121 | -189 |
+| settled idle output, 20 mismatch samples at tt (mV) | -320 to -80 | -161 to -127 | | | | |
+| settled idle output, sigma of 20 samples at tt (mV) | at most 40 | 8.1 | | | | |
+| peaking time after trim, 20 mismatch samples at tt (ns) | 18 to 22 | 21.0 to 21.6 | | | | |
+| common-mode loops' DC gain, least (ratio) | at least 10 | 52 | 61 | 37 | 64 | 32 |
+| common-mode error of x and y, largest (mV) | at most 60 | 22 | 27 | 24 | 18 | 26 |
+| common-mode error, 20 mismatch samples at tt (mV) | at most 60 | 17 to 27 | | | | |
+| mirror input loop phase margin (deg) | at least 55 | 61.1 | 61.6 | 64.8 | 59.2 | 61.5 |
+| least idle Vds above Vdsat, 56 devices of the shaper, CMFB, buffer and mirror (mV) | at least 20 | 49.6 | 21.6 | 35.4 | 59.0 | 22.6 |
+| the same at ff_hot_low and ff_hot_high (mV) | at least 20 | | | | 27.8, 24.0 | |
+| input sink above its Vdsat (mV) | at least 15 | 125 | 210 | 102 | 134 | 100 |
+| the same at ff_hot_low and ff_hot_high (mV) | at least 15 | | | | 21.0, 26.0 | |
+| output with a spiking sensor over the stated one | 0.95 to 1.15 | 1.04 | 1.07 | 1.03 | 1.06 | 1.06 |
+| output excursion for a 10 mV, 10 ns supply step (mV) | at most 3 | 2.65 | 2.85 | 3.18 | 2.29 | 3.47 |
+| model against transistors, peak of a 4 pC event, worst of three codes (%) | at most 3 | 1.32 | 1.89 | 1.54 | 0.98 | 0.33 |
+| least step of the model's peaking time from code to code (% of code 3) | at least 3 | 7.2 | 7.0 | 6.7 | 7.5 | 6.1 |
 
-The drawn front end alone (`signoff run signoff/frontend.toml` of 26e62c1, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.8, 25.7, 29.2 and 12.4 Ohm at tt, ss_cold, ss_hot and ff_cold against 30. `make antenna` runs the kit's antenna rules on the three drawn blocks, and `make zin-rc` the same row with wire resistance extracted, which the sign-off leaves out (figures in the layout note).
+The drawn front end alone (`signoff run signoff/frontend.toml` in the same `.ci/run`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.9, 24.9, 27.3 and 13.9 Ohm at tt, ss_cold, ss_hot and ff_cold against 30. `make antenna` finds no violation of the kit's antenna rules on the three drawn blocks. With wire resistance extracted (`make zin-rc`, outside the sign-off) the largest Zin is 19.2, 25.3, 27.9, 14.1 and 23.7 Ohm at the five corners, and the noise at ss_hot is 18.1 pA/rtHz (figures and runs in `doc/notes/layout.md`).
 
-Every row of the specification and of the project is met. The stretch noise row (16.9 against 12 pA/rtHz) gates nothing. The closest margins are the input impedance at ss_hot (29.1 Ohm against 30), the full scale at the chosen code at ff, 85 C and 1.08 V (301.4 mV against 300), the least idle Vds at ss_cold (21.0 mV against 20) and the linearity at ss_cold (0.94% against 1%).
+Every row of the specification is met. The project's supply-step row misses at ss_hot (3.18 mV) and ss_hot_bcs (3.47 mV) against 3 mV and stands in `signoff/pending` with its attempts. The stretch noise row (18.1 against 12 pA/rtHz) gates nothing. The closest margins are the full scale at the chosen code at ff, 85 C and 1.08 V (301.5 mV against 300), the least idle Vds at ss_cold (21.6 mV against 20) and the linearity at ss_cold (0.90% against 1%).
 
 At the chosen code the idle output is the baseline that a threshold must be set from. It is printed by the event bench as `baseline_mv`, at code 3. At ss_hot the largest noise contributions at 10 MHz are listed by the noise bench (`noise_*_pa`).
 

@@ -62,7 +62,7 @@ The corners are those of the sign-off. tt, ss_cold, ss_hot and ff_cold are the s
 | ff_cold | ff | 1.32 | -20 | bcs |
 | ss_hot_bcs | ss | 1.08 | 85 | bcs |
 
-The figures in this section come from the sign-off run of e8bb7e4 (`.ci/run` on a clean clone), unless the row says otherwise. In that run obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts with capacitance only, and obl_bias, the shaper and the buffer from their schematics with estimated wire loads. This view is written "extracted front end" below. The sign-off's table labels such runs "schematic". The bench column names the testbench whose run folder gives the figure. Limits without parentheses are the specification's rows, and limits in parentheses are rows that the project added. Figures at code 3 are untrimmed, and "chosen code" is the code that the trim search picks at that corner.
+The figures of every sign-off row in the run of 6317925 (`.ci/run` on a clean clone, extracted front end) are in the README's results table, and the supply rejection and area below come from that run too. The detailed tables that follow were not regenerated since the supply-rejecting amplifier, the front end's redraw and the shaper's re-bias. They come from the sign-off run of e8bb7e4 (`.ci/run` on a clean clone), unless the row says otherwise, and describe that earlier design. In that run obl_rcg, obl_regamp and obl_mirror are simulated from their extracted layouts with capacitance only, and obl_bias, the shaper and the buffer from their schematics with estimated wire loads. This view is written "extracted front end" below. The sign-off's table labels such runs "schematic". The bench column names the testbench whose run folder gives the figure. Limits without parentheses are the specification's rows, and limits in parentheses are rows that the project added. Figures at code 3 are untrimmed, and "chosen code" is the code that the trim search picks at that corner.
 
 ### Input
 
@@ -154,6 +154,30 @@ The figure is from `.noise` at code 3 with the extracted front end. Referred to 
 | output within 2 mV of idle and below 1 mV/us, after the start of a 1 us supply ramp (us) | event | | | 7.75 | 7.50 | 8.05 | 7.05 | 6.95 |
 
 The power row is set at tt only. At ff, 85 C the channel draws 4159 uA at 1.08 V and 4743 uA at 1.32 V (headroom bench), which is 4.49 and 6.26 mW. The start-up bench runs obl_bias alone from its schematic. The settling time is read from the event bench's waveform with the criterion in the row. The supply powers are the operating-point current times the corner's supply.
+
+### Supply rejection
+
+A 10 mV step with a 10 ns edge on the supply, once the channel has settled, moves the output by the amounts below, and `in` by far less than the 2.7 mV of the earlier amplifier (`supply` bench, sign-off run of 6317925, extracted front end, code 3, steps of both signs, the larger excursion). The equivalent charge divides the excursion by the gain of a 0.5 pC event in the same run.
+
+| parameter | bench | limit | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|---|---|
+| output excursion (mV) | supply | (at most 3) | 2.65 | 2.85 | 3.18 | 2.29 | 3.47 |
+
+The row misses at ss_hot and ss_hot_bcs. With the input stage and the bias on a supply of their own, the mirror, shaper and buffer alone leave about 4 mV at ss_hot (schematic, `doc/notes/frontend.md`).
+
+### Area
+
+The drawn blocks' areas are the sign-off's figures (`signoff run signoff/frontend.toml`, `CELL.area_um2`, extracted layout of 6317925). The rest of the channel is not drawn, and its area is estimated from its cap_cmim, 49.6 pF in the two trim banks, 9.8 pF in the two common-mode feedback amplifiers and 8 pF in the bias, at 1.5 fF/um^2 and with 30% more for devices and wiring.
+
+| block | size (um) | area (um^2) | source |
+|---|---|---|---|
+| obl_rcg | 118 x 64 | 7588 | drawn |
+| obl_regamp | 212 x 176 | 37390 | drawn |
+| obl_mirror | 200 x 158 | 31568 | drawn |
+| obl_bias, shaper and buffer | | about 58000 | estimate |
+| whole channel | | about 135000 (0.135 mm^2) | estimate |
+
+A 64-channel chip needs about 8.6 mm^2 for the channels alone. The supply-rejecting amplifier holds 190 pF of MOS capacitance (150 pF on its load's source and 40 pF on its current source's gate), which took obl_regamp from 15655 to 37390 um^2. The input sink's gate filter and the compensation capacitor are MOS capacitors too, which took obl_rcg from 11047 to 7588 um^2.
 
 ### Headroom
 
@@ -449,13 +473,15 @@ The noise at 10 MHz with 100 pF is 16.9 pA/rtHz at ss_hot. It meets the 20 pA/rt
 
 The following was not run, or was run only in part.
 
+- The detailed characteristics, trim tables, curves and records were not regenerated after the supply-rejecting amplifier, the front end's redraw and the shaper's re-bias. They describe the design of e8bb7e4 and 0c5a47a. The sign-off rows of the present design are in the README's results table.
+- The model and noise records (`make records`) were not rerun, so their first lines still name no revision.
+
 - Layout exists only for obl_rcg, obl_regamp and obl_mirror. obl_bias, the shaper and the buffer are simulated from their schematics with estimated wire loads.
-- Extraction gives capacitance only, without wire resistance. Antenna and density rules were not checked.
+- The sign-off extracts capacitance only. Wire resistance was checked once, outside the sign-off, with `make zin-rc` and the noise bench of `benches/blocks/obelune_rc.toml` (figures in `doc/notes/layout.md`). The kit's antenna rules run in `make test` (`make antenna`). Density rules were not checked.
 - Mismatch was run only at tt, with 20 fixed-seed samples, on the event, trim and stability benches. The input impedance, noise, headroom, linearity and spiking-sensor figures have no mismatch samples, and the range of the common-mode loops' slow path over mismatch was not read.
 - Noise comes only from `.noise`, at ss_hot and code 3, on the nominal netlist. Devices are silent in transient, so no transient figure includes noise, and the noise that the common-mode path gets through mismatch was not run. ngspice has no periodic noise analysis, which the channel does not need since it has no clocked circuit.
 - No common-mode current step was applied to the shaper's node pairs.
 - No power-up was run with the slow path's integrating node `cs` forced to a rail. Operating points started from `cs` near either rail reached the same point (schematic, at ss_cold and ff_cold, design review section "Review of the common-mode loop change", finding M4).
-- No supply rejection figure exists, and the specification has no row for it.
 - The whole channel was powered up with a 1 us ramp only. The 1 ms ramp was run on obl_bias alone.
 - The input impedance was measured up to 30 MHz only, and the zin bench keeps no curve. The model bench fits it from 1 to 100 MHz (r0, r1, l1 in the model section) and keeps no curve either.
 - The trim code was not changed while the channel runs. The trim bench starts each code from an operating point.
