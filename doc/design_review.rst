@@ -432,10 +432,10 @@ ff_cold, ss_hot_bcs unless stated, and each names its run and view.
      - Model fits ending on a bound or with large residuals passed: gm_q's limit at its 5 V bound at
        ss_hot, the knee scale on its largest candidate.
      - moderate
-     - A fit whose parameter ends on a bound fails, and so does a residual over the limit the bench
-       states. The units are swept to +-0.8 V and fitted to +-0.7 V, past their bend, and the knee
+     - A fit whose parameter ends on a bound, or a residual over the limit the bench states, is
+       counted in ``fit_faults``, which the row ``model_fit`` holds at zero. The units are swept to +-0.8 V and fitted to +-0.7 V, past their bend, and the knee
        scale is searched with non-negative terms.
-     - pytest cases in ``tests/test_model_fit.py``; the model bench at every corner
+     - ``model_fit`` at every corner; pytest cases in ``tests/test_model_fit.py``
        (``doc/notes/model.md``, section "Fit checks").
    * - E11
      - The records named no revision, and the model records gave another command than the one run.

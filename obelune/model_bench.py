@@ -151,19 +151,19 @@ FIT_LIMITS = {
 
 
 def check_quality(quality, limits=FIT_LIMITS):
-    """BenchError when a fit's residual exceeds its limit, or a residual is missing."""
+    """The residuals over their limits, as messages; BenchError when a residual is missing."""
     over = []
     for name, bound in limits.items():
         if name not in quality or not np.isfinite(quality[name]):
             raise BenchError(f"no residual for {name}")
         if quality[name] > bound:
             over.append(f"{name} {quality[name]:.4g} over {bound:g}")
-    if over:
-        raise BenchError("fit residuals over their limits: " + ", ".join(over))
+    return over
 
 
 def fit_blocks(folder):
-    """Model parameters from the block runs in folder, at FIT_CODE."""
+    """Model parameters, fit residuals and fits that ended on a bound, from the block runs in folder."""
+    problems = []
     log = (folder / "run.log").read_text()
     op = op_values(log)
     bias_ok, = need(op, "bias_ok")
@@ -189,7 +189,7 @@ def fit_blocks(folder):
     v_units, units = read(folder, "dc_units.txt")
     unit = {}
     for name in ("f", "2", "q"):
-        unit[name] = model_fit.fit_unit(v_units, np.real(units[f"iunit{name}"]))
+        unit[name] = model_fit.fit_unit(v_units, np.real(units[f"iunit{name}"]), problems=problems)
     vf, v2, vq = unit["f"][1], unit["2"][1], unit["q"][1]
     ef, e2, eq = unit["f"][2], unit["2"][2], unit["q"][2]
     gq = unit["q"][0]
@@ -197,7 +197,7 @@ def fit_blocks(folder):
     f, x_run = read(folder, "ac_x.txt")
     _, y_run = read(folder, "ac_y.txt")
     admittance = model_fit.shaper_admittance(x_run["vx"], x_run["vy"], y_run["vx"], y_run["vy"])
-    shaper = model_fit.fit_shaper(f, admittance, gq * model_fit.slope_at(vy0, vq, eq))
+    shaper = model_fit.fit_shaper(f, admittance, gq * model_fit.slope_at(vy0, vq, eq), problems=problems)
 
     # node conductances over the swing
     x_points, y_points = [(vx0, shaper["gx"])], [(vy0, shaper["gy"])]
@@ -206,11 +206,11 @@ def fit_blocks(folder):
         f_moved, xm = read(folder, f"ac_x_{moved}.txt")
         _, ym = read(folder, f"ac_y_{moved}.txt")
         admittance = model_fit.shaper_admittance(xm["vx"], xm["vy"], ym["vx"], ym["vy"])
-        point = model_fit.fit_shaper(f_moved, admittance, gq * model_fit.slope_at(vy_dc, vq, eq))
+        point = model_fit.fit_shaper(f_moved, admittance, gq * model_fit.slope_at(vy_dc, vq, eq), problems=problems)
         x_points.append((vx_dc, point["gx"]))
         y_points.append((vy_dc, point["gy"]))
-    knee_x = model_fit.fit_knee(*zip(*x_points))
-    knee_y = model_fit.fit_knee(*zip(*y_points))
+    knee_x = model_fit.fit_knee(*zip(*x_points), problems=problems)
+    knee_y = model_fit.fit_knee(*zip(*y_points), problems=problems)
 
     # mirror copies' conductance against their current
     gmx_idle, gmx_event, gmy_idle, gmy_event = need(op, "gmx_0", "gmx_60u", "gmy_0", "gmy_60u")
@@ -251,7 +251,7 @@ def fit_blocks(folder):
         "shaper_spread": shaper["shaper_spread"], "unit_err": max(value[3] for value in unit.values()),
         "knee_err": max(knee_x["knee_err"], knee_y["knee_err"]), "buffer_err": follower["buffer_err"],
     }
-    return params, quality
+    return params, quality, problems
 
 
 def output_resistance(f, x_run, a1, band=(5e6, 50e6)):
@@ -335,10 +335,15 @@ def main():
         work = Path(env["SIGNOFF_DIR"])
         blocks = work / "blocks"
         run(blocks, "blocks.sp", transistor_setup(env, FIT_CODE))
-        params, quality = fit_blocks(blocks)
-        check_quality(quality)
+        params, quality, problems = fit_blocks(blocks)
+        # A fit on a bound or over its limit is counted and printed, and its
+        # row fails, while the bench still gives every other figure.
+        problems += check_quality(quality)
+        for problem in problems:
+            print(f"model bench: {problem}", file=sys.stderr)
         (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
         figures = printed(params, quality)
+        figures["fit_faults"] = len(problems)
 
         model_runs, model_seconds, code = model_trim(env, work, params)
         tp = {index: model_runs[index]["tp_ns"] for index in range(8)}

@@ -28,8 +28,11 @@ def _finite(*arrays):
             raise FitError("non-finite value in the data")
 
 
-def on_bound(x, bounds, names, what, rel=1e-4):
+def on_bound(x, bounds, names, what, rel=1e-4, problems=None):
     """FitError when a bounded fit ends with a parameter on its bound.
+
+    With a problems list, the finding is added to it instead, so that a bench
+    can print its figures and count the fits that failed.
 
     Between two finite bounds, on a bound means within rel of their span;
     against a lone bound, within rel of the bound's or the value's size.
@@ -45,7 +48,10 @@ def on_bound(x, bounds, names, what, rel=1e-4):
                 if np.isfinite(bound) and abs(value - bound) <= rel * max(abs(bound), abs(value)):
                     stuck.append(name)
     if stuck:
-        raise FitError(f"{what} ends on a bound: {', '.join(stuck)}")
+        message = f"{what} ends on a bound: {', '.join(stuck)}"
+        if problems is None:
+            raise FitError(message)
+        problems.append(message)
 
 
 def zin_model(f, r0, r1, l1):
@@ -134,7 +140,7 @@ def bank(f, c, r):
     return s * c / (1 + s * r * c)
 
 
-def fit_shaper(f, y, gq, band=(1e6, 30e6)):
+def fit_shaper(f, y, gq, band=(1e6, 30e6), problems=None):
     """Shaper parameters from its admittance matrix over the band.
 
     M11 = gx/2 + Y(C1, r1)/2, with Y a capacitor behind its switches'
@@ -158,7 +164,7 @@ def fit_shaper(f, y, gq, band=(1e6, 30e6)):
         result = optimize.least_squares(residual, guess, bounds=bounds)
         if not result.success:
             raise FitError(f"shaper fit: {result.message}")
-        on_bound(result.x, bounds, names, "shaper fit")
+        on_bound(result.x, bounds, names, "shaper fit", problems=problems)
         return result.x, float(np.max(np.abs(residual(result.x))))
 
     m11 = y[:, 0, 0]
@@ -216,7 +222,7 @@ def slope_at(v0, vlim, e=0.0):
 UNIT_SWING = 0.5
 
 
-def fit_unit(v, i, span=1.2, bounds=(0.15, 5.0), swing=UNIT_SWING, weight=0.2):
+def fit_unit(v, i, span=1.2, bounds=(0.15, 5.0), swing=UNIT_SWING, weight=0.2, problems=None):
     """G, vlim and e of one transconductor, i = limit(v, G, vlim, e), over |v| <= span.
 
     The span reaches past the bend at every corner, so that vlim is fixed by
@@ -246,7 +252,7 @@ def fit_unit(v, i, span=1.2, bounds=(0.15, 5.0), swing=UNIT_SWING, weight=0.2):
     result = optimize.least_squares(residual, [slope * 1e6, np.log(1.0), 0.0], bounds=limits)
     if not result.success:
         raise FitError(f"transconductor fit: {result.message}")
-    on_bound(result.x, limits, ["G", "vlim", "e"], "transconductor fit")
+    on_bound(result.x, limits, ["G", "vlim", "e"], "transconductor fit", problems=problems)
     g, vlim, e = result.x[0] * 1e-6, float(np.exp(result.x[1])), float(result.x[2])
     inside = np.abs(v) <= swing
     error = float(np.max(np.abs(limit(v[inside], g, vlim, e) - i[inside])) / np.max(np.abs(i[inside])))
@@ -273,7 +279,7 @@ def _knee_coefficients(v, g, vk):
     return coefficients, float(np.max(np.abs(basis @ coefficients - g)))
 
 
-def fit_knee(v, g, scales=(0.02, 30.0)):
+def fit_knee(v, g, scales=(0.02, 30.0), problems=None):
     """g0, a, b and vk of knee() from conductances g at voltages v.
 
     g0, a and b are held non-negative, as the conductances of the devices they
@@ -295,7 +301,7 @@ def fit_knee(v, g, scales=(0.02, 30.0)):
         bounds=(grid[max(start - 1, 0)], grid[min(start + 1, len(grid) - 1)]), method="bounded",
         options={"xatol": 1e-5},
     )
-    on_bound([result.x], ([low], [high]), ["vk"], "node conductance fit", rel=1e-3)
+    on_bound([result.x], ([low], [high]), ["vk"], "node conductance fit", rel=1e-3, problems=problems)
     vk = float(np.exp(result.x))
     (g0, a, b), error = _knee_coefficients(v, g, vk)
     return {"g0": g0, "a": a, "b": b, "vk": vk, "knee_err": error / float(np.mean(np.abs(g)))}

@@ -233,7 +233,10 @@ def records(env, work, corner):
     """Every record at one corner; returns (pieces by name, figures)."""
     blocks = work / "blocks"
     model_bench.run(blocks, "blocks.sp", model_bench.transistor_setup(env, model_bench.FIT_CODE))
-    params, _ = model_bench.fit_blocks(blocks)
+    params, quality, problems = model_bench.fit_blocks(blocks)
+    problems += model_bench.check_quality(quality)
+    if problems:
+        raise model_bench.BenchError("; ".join(problems))
     (work / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # trim table

@@ -143,21 +143,32 @@ def test_shaper_fit_fails_when_a_parameter_ends_on_a_bound():
 
 def test_fit_residuals_are_held_to_the_bench_limits():
     good = {name: bound / 2 for name, bound in model_bench.FIT_LIMITS.items()}
-    model_bench.check_quality(good)
+    assert model_bench.check_quality(good) == []
     for name in ("zin_fit_err", "mirror_fit_err", "knee_err"):
         over = dict(good, **{name: model_bench.FIT_LIMITS[name] * 2})
-        with pytest.raises(model_bench.BenchError, match=name):
-            model_bench.check_quality(over)
-    # two residuals over, named in either order
-    both = dict(good, zin_fit_err=0.5, unit_err=0.5)
-    with pytest.raises(model_bench.BenchError, match="zin_fit_err .* unit_err"):
-        model_bench.check_quality(both)
+        found = model_bench.check_quality(over)
+        assert len(found) == 1 and found[0].startswith(name)
+    # two residuals over, in the order of the limits whichever is larger
+    for first, second in ((0.5, 0.9), (0.9, 0.5)):
+        found = model_bench.check_quality(dict(good, zin_fit_err=first, unit_err=second))
+        assert [item.split()[0] for item in found] == ["zin_fit_err", "unit_err"]
     missing = dict(good)
     del missing["shaper_spread"]
     with pytest.raises(model_bench.BenchError, match="shaper_spread"):
         model_bench.check_quality(missing)
     with pytest.raises(model_bench.BenchError, match="buffer_err"):
         model_bench.check_quality(dict(good, buffer_err=float("nan")))
+
+
+def test_a_fit_on_a_bound_is_listed_when_a_list_is_given():
+    v = np.linspace(-1.2, 1.2, 97)
+    problems = []
+    g, vlim, e, _ = model_fit.fit_unit(v, 65e-6 * v, problems=problems)
+    assert len(problems) == 1 and "vlim" in problems[0]
+    assert g == pytest.approx(65e-6, rel=1e-2)
+    problems = []
+    model_fit.fit_unit(v, model_fit.limit(v, 75e-6, 0.6), problems=problems)
+    assert problems == []
 
 
 def test_idle_currents_balance_the_static_equations():

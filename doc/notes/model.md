@@ -43,7 +43,7 @@ The bench then runs the model at all eight codes, picks the code whose peaking t
 
 ## Fit checks
 
-A fit whose parameter ends on one of its bounds fails the bench, and so does a fit whose largest residual exceeds the limit that the bench states (`FIT_LIMITS` in `obelune/model_bench.py`). The limits are 30% for the input impedance, 8% for the mirror, 5% for the shaper's admittance, 6% for the transconductor units within an event's swing, 2% for the node conductances and 3 mV (1% of the 300 mV full scale) for the buffer. The input impedance may leave the most because it only divides the sensor's charge over a time constant far below the peaking time. With the supply-rejecting amplifier its r0 + (r1 parallel l1) form leaves 13 to 24%, most at ff_cold near 66 MHz. The units' form leaves its largest error, 5.4%, at the edge of the swing at ss_cold.
+A fit whose parameter ends on one of its bounds, or whose largest residual exceeds the limit that the bench states (`FIT_LIMITS` in `obelune/model_bench.py`), is counted in the bench's figure `fit_faults` and named in its log, and the project row `model_fit` fails on any count above zero. The bench still prints its other figures, so that a planted fault that spoils a fit is also seen in the rows it aims at. The limits are 30% for the input impedance, 8% for the mirror, 5% for the shaper's admittance, 6% for the transconductor units within an event's swing, 2% for the node conductances and 3 mV (1% of the 300 mV full scale) for the buffer. The input impedance may leave the most because it only divides the sensor's charge over a time constant far below the peaking time. With the supply-rejecting amplifier its r0 + (r1 parallel l1) form leaves 13 to 24%, most at ff_cold near 66 MHz. The units' form leaves its largest error, 5.4%, at the edge of the swing at ss_cold.
 
 The transconductor units were swept to +-0.5 V and fitted to +-0.45 V before. At ss_hot gm_q was linear within 0.6% over that span, and at ss_hot_bcs gm_f and gm_q were too, so their limits ran to the 5 V bound. With the more degenerated gm_f and gm_q of the linearity fix, gm_q expands by 3 to 13% up to 0.8 V before it bends, which the limit alone cannot follow at any span. The unit's current is now G v (1 + e v^2) (1 + (v/vl)^4)^(-1/4), fitted over +-1.2 V, past the bend at every corner, with the points beyond an event's swing of +-0.5 V weighted by 0.2. Its residual is read within the swing. The buffer's points beyond +-0.5 V, where the followers clip, are left out of its fit. The knee scale was the best of seven candidates from 0.04 to 0.3 V and ended on 0.3 V at tt. It is now searched from 0.02 to 30 V with g0, a and b held non-negative. Where a node's conductance is close to a line over the points, the search ends where g0 reaches zero.
 
