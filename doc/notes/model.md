@@ -93,6 +93,14 @@ Each attempt was run at all five corners with `signoff sim` of a scratch copy of
 
 A first form of attempt 5 multiplied ddt() by a function of the state. OpenVAF turned it into an implicit equation, and ngspice stopped with a time step too small at 2.6 ps. The mirror's equations now keep each ddt() alone and scale the rest.
 
+The fit checks met three failures of their own:
+
+| failure | cause | fix |
+|---|---|---|
+| the knee scale ran to the end of any range it was given | over the points of a full-scale swing the node conductances are nearly flat or straight, so a larger scale always fitted a little better | g0, a and b held non-negative, so that the search stops where g0 reaches zero |
+| gm_q's limit ran to its bound at every span once the shaper's pairs were more degenerated | the unit expands by 3 to 13% before it bends, which the limit alone cannot follow | the expansion term e v^2, and a sweep to +-1.2 V weighted to the event's swing |
+| the planted trim fault was no longer caught (sign-off run of 6317925) | with the fault, the shaper fit's tq ended on its bound, the bench stopped, and trim_monotonic gave no value instead of a failing one | the bench counts such fits in `fit_faults` for the row `model_fit` and prints its other figures; with the fault trim_monotonic is 0% at tt and ss_hot_bcs and model_fit counts 4 and 1 fits (scratch copy, `signoff sim ... model`, schematic) |
+
 ## Limits of the model
 
 - It is fitted at code 3, and the other codes differ only in the bit weights of the trim cell.
