@@ -12,8 +12,8 @@ import antenna  # noqa: E402
 
 def report_with(items):
     """The clean case with items of (rule, multiplicity) added."""
-    clean = (CASES / "antenna_clean.lyrdb").read_text()
-    one = (CASES / "antenna_one.lyrdb").read_text()
+    clean = (CASES / "antenna_clean.xml").read_text()
+    one = (CASES / "antenna_one.xml").read_text()
     template = one[one.index("  <item>"):one.index(" </items>")]
     body = "".join(template.replace("Ant.b_Metal5", rule).replace("<multiplicity>1<", f"<multiplicity>{count}<")
                    for rule, count in items)
@@ -34,11 +34,11 @@ def fake_deck(tmp_path, report, status):
 
 
 def test_clean_report_has_no_violation():
-    assert antenna.violations(CASES / "antenna_clean.lyrdb", "obl_mirror") == {}
+    assert antenna.violations(CASES / "antenna_clean.xml", "obl_mirror") == {}
 
 
 def test_one_violation_is_counted():
-    assert antenna.violations(CASES / "antenna_one.lyrdb", "obl_mirror") == {"Ant.b_Metal5": 1}
+    assert antenna.violations(CASES / "antenna_one.xml", "obl_mirror") == {"Ant.b_Metal5": 1}
 
 
 @pytest.mark.parametrize("items", [[("Ant.b_Metal5", 1), ("Ant.b_TopMetal1", 3)],
@@ -57,17 +57,17 @@ def test_repeated_rule_adds_up(tmp_path):
 
 def test_garbled_report_fails():
     with pytest.raises(antenna.ReportError):
-        antenna.violations(CASES / "antenna_garbled.lyrdb")
+        antenna.violations(CASES / "antenna_garbled.xml")
 
 
 def test_missing_report_fails():
     with pytest.raises(antenna.ReportError):
-        antenna.violations(CASES / "antenna_missing.lyrdb")
+        antenna.violations(CASES / "antenna_missing.xml")
 
 
 def test_report_of_another_cell_fails():
     with pytest.raises(antenna.ReportError):
-        antenna.violations(CASES / "antenna_clean.lyrdb", "obl_rcg")
+        antenna.violations(CASES / "antenna_clean.xml", "obl_rcg")
 
 
 def test_unread_count_fails(tmp_path):
@@ -92,12 +92,12 @@ def gds(tmp_path):
 
 
 def test_check_passes_a_clean_run(tmp_path, gds):
-    deck = fake_deck(tmp_path, CASES / "antenna_clean.lyrdb", 0)
+    deck = fake_deck(tmp_path, CASES / "antenna_clean.xml", 0)
     assert antenna.check("obl_mirror", gds, str(tmp_path / "run"), deck) == []
 
 
 def test_check_fails_on_a_violation(tmp_path, gds):
-    deck = fake_deck(tmp_path, CASES / "antenna_one.lyrdb", 1)
+    deck = fake_deck(tmp_path, CASES / "antenna_one.xml", 1)
     assert antenna.check("obl_mirror", gds, str(tmp_path / "run"), deck) == ["Ant.b_Metal5: 1"]
 
 
@@ -107,17 +107,17 @@ def test_check_fails_on_a_crash_without_report(tmp_path, gds):
 
 
 def test_check_fails_on_a_crash_after_a_clean_report(tmp_path, gds):
-    deck = fake_deck(tmp_path, CASES / "antenna_clean.lyrdb", 2)
+    deck = fake_deck(tmp_path, CASES / "antenna_clean.xml", 2)
     assert len(antenna.check("obl_mirror", gds, str(tmp_path / "run"), deck)) == 1
 
 
 def test_check_fails_on_a_garbled_report(tmp_path, gds):
-    deck = fake_deck(tmp_path, CASES / "antenna_garbled.lyrdb", 0)
+    deck = fake_deck(tmp_path, CASES / "antenna_garbled.xml", 0)
     assert len(antenna.check("obl_mirror", gds, str(tmp_path / "run"), deck)) == 1
 
 
 def test_check_fails_without_layout(tmp_path):
-    deck = fake_deck(tmp_path, CASES / "antenna_clean.lyrdb", 0)
+    deck = fake_deck(tmp_path, CASES / "antenna_clean.xml", 0)
     assert len(antenna.check("obl_mirror", str(tmp_path / "none.gds"), str(tmp_path / "run"), deck)) == 1
 
 
@@ -125,7 +125,7 @@ def test_main_fails_when_one_cell_fails(tmp_path, capsys):
     (tmp_path / "gds").mkdir()
     for cell in ("obl_mirror", "obl_rcg"):
         (tmp_path / "gds" / f"{cell}.gds").write_bytes(b"\0")
-    deck = fake_deck(tmp_path, CASES / "antenna_clean.lyrdb", 0)
+    deck = fake_deck(tmp_path, CASES / "antenna_clean.xml", 0)
     argv = ["obl_mirror", "obl_rcg", "--gds", str(tmp_path / "gds"), "--out", str(tmp_path / "out"), "--deck", deck]
     assert antenna.main(argv) == 1
     assert "antenna obl_mirror: clean" in capsys.readouterr().out
