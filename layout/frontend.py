@@ -105,7 +105,7 @@ class Block:
     def mim_top(self, x, y, side, at, down_to, left=False, cols=1, rows=1):
         """Top plate led out to one side at height at and down to metal down_to. Returns the via's place."""
         sign, edge = (-1, x) if left else (1, x + side)
-        # the lead is as tall as the top via's pad, to leave no notch beside the plate
+        # the stub is as tall as the top via's pad, to leave no notch beside the plate
         half = max(1.0, ((rows + 1) // 2 - 1) * 0.42 + 0.9)
         reach = max(3.6, 2.7 + ((cols + 1) // 2 - 1) * 0.42 + 0.9)
         self.box(METAL[6], edge - sign, y + at - half, edge + sign * reach, y + at + half)

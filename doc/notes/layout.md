@@ -161,7 +161,7 @@ The level of the input stage still adds its estimated wire loads between obl_rcg
 | Magic's resistance extraction of obl_mirror stopped with a segmentation fault | a dantenna diode on pbf, first tried as the antenna fix | the gate area of xcpbf in its place |
 | TM1 slit rule on the mirror's vdd plate | one top-metal-1 plate 36 um tall over the well | two straps joined at both ends |
 | metal-2 notches on the wide bars | two-row via pads 0.81 um tall on 0.80 um bars | bars 0.81 um wide |
-| top-metal-1 notch at xcac's top-plate lead | a via array whose pad was taller than the 2 um lead | the lead is as tall as the pad |
+| top-metal-1 notch at xcac's top-plate stub | a via array whose pad was taller than the 2 um stub | the stub is as tall as the pad |
 | obl_regamp's vss strap open from the substrate in LVS (an untied substrate net with the bodies of xamp, xcc and xcvs) | xamp was placed 1.2 um above the height at which its source bar lies on the tap strip of an xcvs row, so the tie via missed the strip | xamp placed so that its source bar lies on the eighth row's tap strip |
 | Cnt.b and CntB at the ends of the capacitor rows' tap strips | strips that overlapped the ring or each other got contact grids of their own too close to the ring's | each strip abuts the ring's inner edge, and the strip of xcc is joined to its neighbour on metal 1 across a 0.8 um gap that keeps their pSD apart (pSD.b) |
 | LU.a in xtop | one device of 44 fingers of 36 um left its middle more than 20 um from an n+ tie | two halves of 22 fingers with a well tie beside and between them |
