@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= event
 CORNER ?= tt
 
-.PHONY: all setup event sim block test unit signoff crossings plots clean layout layout-png antenna zin-rc model records records-model flow flow-png
+.PHONY: all setup event sim block test unit signoff crossings plots clean layout layout-png antenna latchup zin-rc model records records-model flow flow-png
 
 all: test
 
@@ -18,6 +18,7 @@ LAYOUT_PYTHON = $(shell if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c "import kl
 setup:
 	$(PIP) $(PACKAGES)
 	$(LAYOUT_PYTHON) -c "import klayout.db" >/dev/null 2>&1 || $(PIP) klayout
+	$(PYTHON) -c "import klayout.db" >/dev/null 2>&1 || $(PIP) klayout
 
 # main job: one full-scale event through the channel at the typical corner
 event: setup layout
@@ -39,7 +40,7 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-test: setup unit layout antenna model signoff
+test: setup unit layout antenna latchup model signoff
 
 # shortest benches at the crossings of the specification's ranges, outside ci
 CROSSINGS := ss_cold_bcs ff_cold_wcs ff_hot_wcs ff_hot_low ss_cold_high
@@ -111,6 +112,10 @@ flow-png: flow
 # the kit's antenna rules on each drawn block, one block at a time on one thread
 antenna: layout
 	$(PYTHON) layout/antenna.py
+
+# every part of N+ active in the substrate within 20 um of a substrate tie (LU.b)
+latchup: layout
+	$(LAYOUT_PYTHON) layout/latchup.py
 
 # input impedance of the drawn front end with wire resistance, outside ci
 ZIN_RC_CORNERS := tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs

@@ -217,6 +217,9 @@ def rcg():
     ycd = cg.strap(cg.drains(), 9, x2=43, rows=2, width=0.81)
     ycg = cg.gate()
     ysg = sink.gate(x2=48.6)
+    # substrate tie above the common gate, out of the left ring, so that no part of its
+    # N+ active lies more than 20 um from a tie (LU.b); the ring lies 20.7 um from its top right corner
+    b.tap(0.6, cg.top + 1.5, cg.right + 0.3, cg.top + 2.1, False)
 
     # input plate over both bars, pin at its left end
     b.box(METAL[3], 1.5, ysi - 0.35, sink.right, yci + 0.4)
@@ -298,6 +301,11 @@ def regamp():
     yd = amp.strap(amp.drains(), 7, x2=trunk_out + 0.2, rows=2, width=0.81)
     b.via(trunk_out, yd, 2, 3, cols=2, rows=2)
     yamp = amp.gate(x2=amp.right + 1.4)
+    # substrate tie under it, its source strips dropped onto the tie, so that no part of its
+    # 13.5 um fingers lies more than 20 um from a tie (LU.b); the nearest other ties lie 20.2 to 22.7 um from its top
+    b.tap(amp.x - 0.3, amp.y - 1.2, amp.right + 0.3, amp.y - 0.6, False)
+    for strip in amp.sources():
+        b.box(METAL[1], strip - 0.08, amp.y - 0.7, strip + 0.08, amp.y)
     b.link(amp.right + 0.8, yamp, trunk_in, low=1, cols=3, rows=2)
 
     # amplifier's return on a metal-3 strap over its source bar, tied to the ring through the row tap

@@ -2,7 +2,7 @@
 
 The three blocks of the front end are drawn by `layout/frontend.py` with klayout.db and the kit's device PCells (nmos, pmos, rppd, cmim). `make layout` writes `build/gds/obl_rcg.gds`, `build/gds/obl_regamp.gds` and `build/gds/obl_mirror.gds`, each with the block as its top cell, and `make layout-png` draws the pictures below from them. The script needs the `klayout` Python module, `PDK_ROOT` and `KLAYOUT_PATH` pointing at the kit's KLayout folder, which the Makefile sets. The PCells are placed one at a time from a single process.
 
-Every block has a substrate ring (p+ tap, on vss) at its edge. PMOS devices sit in an n-well with its own n+ tap ring on vdd (on `vs` for the load of obl_regamp), and every row of transistors in the mirror outside the unit array has a tap strip of its own under it. Device terminals are joined by metal-2 bars across the fingers, and nets between rows run on metal-3 lines. Capacitor plates are brought out beside each cmim and taken down to metal 2 or metal 4. Resistors are straight rppd bars, and the long ones are split into equal segments in series. Every port is labelled on metal in the top cell with the schematic's name.
+Every block has a substrate ring (p+ tap, on vss) at its edge, and a p+ tap strip lies within 20 um of every part of N+ active outside the wells (LU.b), which `make latchup` (`layout/latchup.py`) checks on each block, since the kit's KLayout deck passes an N+ shape whole when any part of it is near a tie. PMOS devices sit in an n-well with its own n+ tap ring on vdd (on `vs` for the load of obl_regamp), and every row of transistors in the mirror outside the unit array has a tap strip of its own under it. Device terminals are joined by metal-2 bars across the fingers, and nets between rows run on metal-3 lines. Capacitor plates are brought out beside each cmim and taken down to metal 2 or metal 4. Resistors are straight rppd bars, and the long ones are split into equal segments in series. Every port is labelled on metal in the top cell with the schematic's name.
 
 The supply and every branch current reach their devices on wide metal with arrays of cuts. The supply pins sit on straps beside the arrays they feed: metal 3 over the source bars in obl_rcg and obl_regamp, and top metal 1 over the unit array and over the fold and sink rows in obl_mirror, with a stack of vias down to every resistor head and every few microns of each tap strip. Each path is sized from the kit's DC current-density limits at the largest current the corners give, which is at the fast process, 85 C and 1.32 V (see Supply and current paths below).
 
@@ -10,7 +10,7 @@ The supply and every branch current reach their devices on wide metal with array
 
 ![obl_rcg](../img/layout_obl_rcg.png)
 
-The common-gate device xcg (26 fingers of 10u/0.25u) sits above the input sink xsink (25 fingers of 2u/1u) at the lower left. `in` is a metal-3 plate over the sink's drain bar and the common-gate device's source bar, joined to both along their length, with its pin at the left end. The sink's sources return on a metal-3 strap under the plate, where the vss pin is. The gate filter xrf is drawn as two 48 um rppd segments beside the devices, and the 8 pF filter capacitor xcf is an nmos of six 12u/10u fingers to their right, its gate joined to the sink's gate at the lower resistor head and its channel strapped to the vss strap.
+The common-gate device xcg (26 fingers of 10u/0.25u) sits above the input sink xsink (25 fingers of 2u/1u) at the lower left. `in` is a metal-3 plate over the sink's drain bar and the common-gate device's source bar, joined to both along their length, with its pin at the left end. The sink's sources return on a metal-3 strap under the plate, where the vss pin is. A p+ tap strip runs from the left ring along the top of the common-gate device, just above its gate bar, since the ring lies 20.7 um from the device's top right corner. The gate filter xrf is drawn as two 48 um rppd segments beside the devices, and the 8 pF filter capacitor xcf is an nmos of six 12u/10u fingers to their right, its gate joined to the sink's gate at the lower resistor head and its channel strapped to the vss strap.
 
 ## obl_regamp
 
@@ -18,7 +18,7 @@ The common-gate device xcg (26 fingers of 10u/0.25u) sits above the input sink x
 
 The source capacitor xcvs (150 pF) fills the left of the block as ten rows of 12 fingers of 10u/10u. Each row sits over its own p+ tap strip, which abuts the ring, and its channel strips are tied down to that strip on metal 1. Every gate bar is doubled by a metal-2 bar with a cut every 5 um, and the bars end on a 2 um metal-4 trunk of `vs` at the right of the array. The n-well across the top holds the pb_amp capacitor xcpb (40 pF) as three rows of the same fingers over n+ tap strips, and the current source xtop as two halves of 22 fingers of 36u/1u. A well tie runs beside and between the halves, since the 36 um fingers would otherwise leave their middle more than 20 um from a tie (LU.a). The gate bars of xcpb end on a metal-3 trunk of pb_amp with its pin, and xtop's gate bar is led out to the same trunk.
 
-The load xload (33 fingers of 12u/0.35u) sits below the current source in a well of its own, tied to its source bar on `vs`, and the input device xamp (12 fingers of 13.5u/0.5u) sits below the load. `vs` runs from xtop's drain bar down the metal-4 trunk to the load's source bar. `out`, `in` and pgate run on metal-3 trunks of 1.0, 1.2 and 0.81 um to the right of the devices, with the pins of `out` and `in` on them. The amplifier's source bar lies on the tap strip of the eighth xcvs row, with a metal-3 strap over it and the vss pin at its left end. vdd reaches xtop's source bar on a metal-3 plate over the current source, 20.5 um tall and 70 um long, with its pin at the right edge of the well.
+The load xload (33 fingers of 12u/0.35u) sits below the current source in a well of its own, tied to its source bar on `vs`, and the input device xamp (12 fingers of 13.5u/0.5u) sits below the load. `vs` runs from xtop's drain bar down the metal-4 trunk to the load's source bar. `out`, `in` and pgate run on metal-3 trunks of 1.0, 1.2 and 0.81 um to the right of the devices, with the pins of `out` and `in` on them. The amplifier's source bar lies on the tap strip of the eighth xcvs row, with a metal-3 strap over it and the vss pin at its left end. A p+ tap strip of its own runs under xamp, with the source strips tied down to it on metal 1, since the nearest other ties lie more than 20 um from the top of its 13.5 um fingers. vdd reaches xtop's source bar on a metal-3 plate over the current source, 20.5 um tall and 70 um long, with its pin at the right edge of the well.
 
 The compensation capacitor xcc (4 fingers of 8u/10u) sits beside the array on a tap strip joined to that of the seventh xcvs row, and the compensation resistor xrz (8 um by 1 um) joins its gate bar to the `out` trunk. The bias resistors xrb1 and xrb2 are ten 49 um segments at the right, five from `in` to the middle join on pgate and five from there to nb_amp, whose pin is on a metal-2 stub at the last segment. The coupling capacitor xcac (6.7 pF) fills the lower right, with both plates led out to its right side and back under it on metal 2 to the `in` and pgate trunks.
 
@@ -166,5 +166,6 @@ The level of the input stage still adds its estimated wire loads between obl_rcg
 | top-metal-1 notch at xcac's top-plate stub | a via array whose pad was taller than the 2 um stub | the stub is as tall as the pad |
 | obl_regamp's vss strap open from the substrate in LVS (an untied substrate net with the bodies of xamp, xcc and xcvs) | xamp was placed 1.2 um above the height at which its source bar lies on the tap strip of an xcvs row, so the tie via missed the strip | xamp placed so that its source bar lies on the eighth row's tap strip |
 | Cnt.b and CntB at the ends of the capacitor rows' tap strips | strips that overlapped the ring or each other got contact grids of their own too close to the ring's | each strip abuts the ring's inner edge, and the strip of xcc is joined to its neighbour on metal 1 across a 0.8 um gap that keeps their pSD apart (pSD.b) |
+| LU.b in xcg of obl_rcg and xamp of obl_regamp (each part of N+ active within 20 um of a p+ tie), not shown by the sign-off's deck | the top right corner of xcg lay 20.7 um from the ring, and the top of xamp 20.2 to 22.7 um from the ring and the capacitor rows' strips; the kit's deck passes a shape that any grown tie touches | a tap strip above xcg from the ring and one under xamp on its source strips, and `make latchup` measuring every part |
 | LU.a in xtop | one device of 44 fingers of 36 um left its middle more than 20 um from an n+ tie | two halves of 22 fingers with a well tie beside and between them |
 | V2.b at the pgate and pb_amp trunks | two links reached a trunk at nearly one height, each with its own via 2 | one via, with the second link joined to the first on metal 2 |
