@@ -98,12 +98,12 @@ A tap strip carries only the current of the devices between two stacks, at most 
 
 ## Results
 
-From `signoff run signoff/frontend.toml` on the extracted layout, with capacitance-only parasitics, at revision 666d443 (SIGNOFF PASS). The obl_mirror row, with the timing copy, is from `signoff run signoff/frontend.toml --only drc,lvs` and `--only pex` at revision 74d6a60. Device counts are those that LVS compares after merging parallel devices and series resistors.
+From `signoff run signoff/frontend.toml` on the extracted layout, with capacitance-only parasitics, at revision 8c25a4d (SIGNOFF PASS; the tie strips of LU.b added 0.39 fF on `gate` in obl_rcg and 0.40 fF in obl_regamp, mostly on `in` and comp, against the run of 666d443). Device counts are those that LVS compares after merging parallel devices and series resistors. `make latchup` at the same revision finds every part of N+ active within 20 um of a substrate tie in all three blocks.
 
 | block | size (um) | area (um²) | devices | DRC | LVS | wiring capacitance (fF) |
 |---|---|---|---|---|---|---|
 | obl_rcg | 118 x 64 | 7588 | 4 | clean | match | 178 |
-| obl_regamp | 212 x 176 | 37390 | 10 | clean | match | 2616 |
+| obl_regamp | 212 x 176 | 37390 | 10 | clean | match | 2617 |
 | obl_mirror | 200 x 158 | 31568 | 73 | clean | match | 1236 |
 
 Most of the wiring capacitance of obl_regamp lies between the gate straps of the MOS capacitors and their channels' nets (1528 fF from `vs` to vss over xcvs and 664 fF from pb_amp to vdd over xcpb and xtop), where it adds to those capacitors. The signal nets carry 49 fF (`in`), 54 fF (`out`), 95 fF (pgate) and 43 fF (comp) in all. The block is 2.4 times its drawing with the load's source on vdd (195 x 80 um), since the 150 pF and 40 pF MOS capacitors take 15600 um² of gate between them.
@@ -112,6 +112,7 @@ The row frontend_input_impedance is measured by the frontend_zin bench (`benches
 
 | largest \|Zin\|, 1 kHz to 30 MHz (Ohm) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
+| extracted layout with the substrate ties of LU.b, capacitance only (signoff run of 8c25a4d, frontend_zin) | 19.05 | 25.24 | 27.75 | 13.94 |
 | extracted layout with the timing copy and its stand-in load on `t`, capacitance only (`signoff sim signoff/frontend.toml frontend_zin --corner tt,ss_cold,ss_hot,ff_cold -j 1 --samples 0` at 6f913d4) | 19.04 | 25.24 | 27.75 | 13.94 |
 | extracted layout, capacitance only (signoff run of 666d443, frontend_zin) | 18.85 | 24.91 | 27.30 | 13.87 |
 | extracted layout with the load's source on vdd, capacitance only (signoff run of 26e62c1, frontend_zin) | 18.81 | 25.70 | 29.16 | 12.38 |
