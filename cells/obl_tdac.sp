@@ -3,6 +3,7 @@
 * replica of vt's idle level
 xrep vrs pb_t vdd vdd sg13_lv_pmos w=16u l=4.4u ng=4  $ about the line unit's current at sixteen times its area, matched to obl_tfront's replica
 xrepsw vy tenb vrs vdd sg13_lv_pmos w=2u l=0.13u  $ enable, drain side so its resistance does not move the current
+xrepoff vrs tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ sinks xrep's current while off, so xrep stays in saturation and its gate charge on pb_t does not change at ten's rise
 * The units take their current at vy, above the cascode, so their vds stays
 * near 0.5 v at every code and vth may fall close to vss.
 xcasc vth vss vy vy sg13_lv_pmos w=8u l=0.5u ng=2  $ cascode, gate on vss, own well for a low vsg
@@ -23,6 +24,7 @@ xinvn tenb ten vss vss sg13_lv_nmos w=0.5u l=0.13u  $ inverter
 xref refs pb_t vdd vdd sg13_lv_pmos w=4u l=14.4u  $ eight units' current, about 0.9 ua at tt for a step near 0.27 pixel
 xrefsw nref tenb refs vdd sg13_lv_pmos w=1u l=0.13u  $ enable
 xrefoff nref tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ holds the units off with ten low
+xrefdump refs tenb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ sinks xref's current while off, for the same reason as xrepoff
 xrefd nref nref rs vss sg13_lv_nmos w=8u l=10u ng=8  $ eight units in one diode
 xrefdsw rs vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=8  $ always on, matches the units' switches
 
