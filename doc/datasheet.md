@@ -584,7 +584,7 @@ The testbenches set the cathode Vbd + Vov above the settled input voltage. The i
 
 The output swings between -387 and +37 mV while the bias lines and the common-mode loops settle, and comes within 2 mV of its idle value 7.0 to 8.1 us after the start of a 1 us supply ramp. Events and baseline readings must wait until then. The event bench fires its first event at 15 us.
 
-`ten` is low after the logic's reset. Set it no earlier than 10 us after the supply ramp, once vt's baseline has settled: with `ten` high through the ramp, vt and vth rise together and `hit` toggles as they cross. Raising `ten` moves vt's baseline by up to 1.6 pixels for about 8 us (timing bench, tt, schematic), because the threshold DAC and the discriminator then load the bias line of obl_tfront, so hits should be counted only about 10 us after `ten` rises. The event bench raises `ten` 10.5 us after the end of a 1 us ramp (`doc/notes/timing.md`, section "Power-up").
+`ten` is low after the logic's reset. Set it no earlier than 10 us after the supply ramp, once vt's baseline has settled: with `ten` high through the ramp, vt and vth rise together and `hit` toggles as they cross. Raising `ten` moves vt's baseline by +0.4 and then -0.6 pixel, still -0.3 pixel 3.4 us later (event deck of the sign-off run at tt, front end extracted, timing blocks schematic with obl_tdac of cbbb8b8), because the discriminator's tails then draw on the bias line of obl_tfront, so hits should be counted only about 10 us after `ten` rises. `hit` carries a 0.3 ns pulse at `ten`'s edge; clear the count after raising `ten`. The event bench raises `ten` 10.5 us after the end of a 1 us ramp (`doc/notes/timing.md`, section "Power-up").
 
 ## What the architecture gives up at 1.2 V
 

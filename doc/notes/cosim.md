@@ -69,7 +69,7 @@ At a18432a, which buffers `sdo` into the deck and turns the branch on at code 63
 
 - At a18432a the transient stops at ff_cold during the 0.25 pC event with steps of at most 10 ns; 995d8b9 ran through there.
 
-- When ten rises, the channel's `hit` fires: at tt vth overshoots to 253 mV, above vt (235 mV), and `hit` is high from 1.62 to 2.37 us, with a short pulse at 1.53 us; at ss_cold it is high from 1.65 to 2.35 us. vt then rises by up to 14 mV (1.6 pixels) at tt and settles over about 6 us, so the threshold in pixels is higher for that time. A frame that sets ten and cen together counts these hits, so the count must be cleared by a latch once the branch has settled. The datasheet must give that settling time.
+- When ten rises, vt moves by under a pixel and settles over some microseconds, and `hit` can carry a short pulse at ten's edge (enable_hits 1 at ff_cold, 0 at the other corners, with obl_tdac of cbbb8b8; below). A frame that sets ten and cen together may count it, so the count must be cleared by a latch once the branch has settled; the datasheet's section "Power-up" gives the settling.
 - Held low from time zero, rst_n gives Icarus no falling edge, so the toggle flop on `hit`, which has no other clock, stays unknown, and the count then grows on every clock (909 after 9 us). The bench asserts the reset with an edge at 22.5 ns; the logic's own benches do not cover a reset held from time zero.
 - The clock, the reset and the serial pins do not pass through bridges (section "Bridges").
 
@@ -102,6 +102,19 @@ The plateau of single pixels ends between 0.78 and 1.05 pixels, close to the sin
 
 ## Pacers and the stop at tt
 
-With the frame's first rise of `sclk` moved to 40 ns after `sle`'s fall, as the gated serial synchronisers of obl_ctrl require, and 2 ns pacers over each event (150 to 200 breakpoints from 10 ns before it), `signoff sim signoff/obelune.toml cosim --corner tt,ff_cold -j 2 --samples 0` ran ff_cold through (count 6 of 6, read-back, reset and pin errors 0, 393 CPU s on a machine loaded with other runs) and stopped tt with "Timestep too small" at 1.64 us, where `hit` rises as `ten` turns on at code 63. The rows count_errors and readback_errors stand in `signoff/pending` with the attempts above. A pacer over the first microseconds after `ten` rises, or raising `ten` at the code with the event bench's 5 ns step, are left to try.
+With the frame's first rise of `sclk` moved to 40 ns after `sle`'s fall, as the gated serial synchronisers of obl_ctrl require, and 2 ns pacers over each event (150 to 200 breakpoints from 10 ns before it), `signoff sim signoff/obelune.toml cosim --corner tt,ff_cold -j 2 --samples 0` ran ff_cold through (count 6 of 6, read-back, reset and pin errors 0, 393 CPU s on a machine loaded with other runs) and stopped tt with "Timestep too small" at 1.64 us, where `hit` rises as `ten` turns on at code 63. That stop came from the slow fall of `hit` after vth's overshoot at ten's rise, which obl_tdac of cbbb8b8 removes (the table at the end of this note).
 
 In the sign-off run of a6abc52 (`.ci/run` on a clean clone) the deck counted 6 of 6 events with no read-back error at ss_cold, ss_hot, ff_cold and ss_hot_bcs, and stopped at tt at 1.64 us as above. The pacers cost the budget: the deck took 391 to 591 CPU seconds a corner there, against the plan's 180, on a machine also running other sign-off runs. A pacer that covers only the first nanoseconds of each hit edge, or fewer events, would bring it back; neither was run.
+
+With obl_tdac of cbbb8b8, whose replica and reference no longer pull pb_t down when `ten` rises, vth no longer overshoots above vt at ten's rise and the slow fall of `hit` that stopped tt is gone. `signoff sim signoff/obelune.toml cosim --corner tt --samples 0` and `--corner ss_cold,ss_hot,ff_cold,ss_hot_bcs --samples 0 -j 4`, front end extracted, other blocks schematic, ran every corner through:
+
+| figure | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
+|---|---|---|---|---|---|
+| threshold code | 6 | 8 | 6 | 5 | 4 |
+| count, events | 6, 6 | 6, 6 | 6, 6 | 6, 6 | 6, 6 |
+| count_errors, readback_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| reset_errors, pin_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| enable_hits | 0 | 0 | 0 | 1 | 0 |
+| cpu_s | 298.1 | 305.9 | 319.4 | 305.8 | 303.2 |
+
+The CPU times were taken with eight runs at once on the machine's eight cores; they stay above the plan's 180 s a corner, for the pacers above.

@@ -18,7 +18,7 @@ The baseline loop compares the load and the replica three quarters up with a PMO
 
 obl_tdac makes `vth` from the same replica, xrep on pb_t into four quarters of the same resistor, and lowers it with a binary DAC of NMOS units (1u/10u). The replica's current passes a PMOS cascode xcasc, gate on vss, whose source vy sits near 0.5 V; the units sink their current at vy, so their Vds stays near 0.5 V at every code while `vth` may fall close to vss. obl_tfront's replica passes an equal cascode xrepc, so both replicas see the same Vsd. The units share the gate of a local diode of four units (xrefd), and each bit's units are switched at their sources by their own thr pin, through switches of 0.5 um a unit, which the diode matches with an always-on switch.
 
-The pixel at `t` is the sensor's, an absolute current, and vt's load and the DAC's load are the same resistor, so the step in pixels is the unit's current over the pixel's. The units take their current from pb_t through xref (4u/14.4u) into a diode of eight units (xrefd), so the step follows the constant-gm line: 0.27 pixel at tt and 0.18 at ss_cold, where the line runs about 35% low. A reference of its own, built from base-emitter voltages of npn13G2 over rppd, held the step within 0.2 to 0.3 pixel at every corner in dc but failed in the channel's transients, and was taken out (section "Reference of the DAC on the channel"). `ten` low opens the replica's and the reference's switches, holds the units' diode low, and `vth` falls to vss. `vth` has 2 pF, which filters the replica and holds the comparator's kickback.
+The pixel at `t` is the sensor's, an absolute current, and vt's load and the DAC's load are the same resistor, so the step in pixels is the unit's current over the pixel's. The units take their current from pb_t through xref (4u/14.4u) into a diode of eight units (xrefd), so the step follows the constant-gm line: 0.27 pixel at tt and 0.18 at ss_cold, where the line runs about 35% low. A reference of its own, built from base-emitter voltages of npn13G2 over rppd, held the step within 0.2 to 0.3 pixel at every corner in dc but failed in the channel's transients, and was taken out (section "Reference of the DAC on the channel"). `ten` low opens the replica's and the reference's switches, holds the units' diode low, and `vth` falls to vss. While `ten` is low, two NMOS switches (xrepoff, xrefdump) sink the replica's and the reference's currents, so xrep and xref stay in saturation in both states and their gate charge on pb_t does not change when `ten` rises. `vth` has 2 pF, which filters the replica and holds the comparator's kickback.
 
 | port | direction | description |
 |---|---|---|
@@ -257,6 +257,7 @@ Schematic, tfront_event at the five corners; each remedy on the cells of 1117dfa
 | obl_tdac at 11.9 uA at tt | reference at 1.4 uA | reference's resistors 20% larger, step centred at 0.25 pixel |
 | floor up to +0.66 pixel over 20 samples | the loop's offset, 1.8 mV sigma, from the pair's quarter copies of 18 um2 | diodes and copies of 3u/24u, 1.05 mV sigma |
 | no start with a start-up on qb or qc, or a runaway to 10 uA | the start-up let go at 0.4 V, where a state of a few nA holds, or held the copies on into a latched state | a trickle of pb_t into the collector (obl_tdac) and a small sink on nbt into the diode (the tail cell, not kept) |
+| raising `ten` pulled pb_t down by 16 to 19 mV, so vth overshot to 260 mV above vt, `hit` fired and fell back about 0.9 us later as the two crossed slowly; that crossing stopped the event bench in mismatch sample 12 at tt (12.39 us, step too small) | with `ten` low, xrep's and xref's drains floated to vdd and their channels were in triode; in saturation after the rise their gates hold a third less charge, which pb_t's 5 pF took up | xrepoff and xrefdump sink the two currents while `ten` is low, about 2.4 uA at tt |
 | the channel's timing bench at tt stopped at 4.9 us, step too small in obl_tdac's xq1 | the HBT's self-heating node took a NaN in the operating point's gmin stepping, and the reference had not started: qb at 0.2 mV and qc charging on the trickle alone, 0.08 V at 5 us | `selft=0` on the HBTs, negligible heating at 0.25 uA, and a start-up on qb |
 
 ## Reference of the DAC on the channel
@@ -290,4 +291,4 @@ At ss_hot the walk is 4.86 ns and the jitter 42.6 ps, at ss_hot_bcs 3.83 ns and 
 
 With `ten` high from the start of the supply ramp, vt and vth rise together, and `hit` switched each time they crossed (at 0.52, 2.61, 3.39 and 4.38 us in mismatch sample 9 of the event bench at tt). The simulator stopped with "Timestep too small" at those edges: at 3.34 us with a 50 ns step, at 4.38 us with 20 ns, and in sample 11 at 4.87 us even with 5 ns (`signoff run signoff/obelune.toml --only spec` on a clean clone of 6cbe069, which left the event bench's mismatch rows without a value). `ten` is low after the configuration logic's reset, so the event bench now holds it low through the ramp and raises it 11.5 us after the ramp starts. The timing, supply, kickback and power benches, which ran through at every corner, keep it high through the ramp, the harder case for their idle windows; with `ten` low through the ramp the timing bench's settling figure took in the step that `ten` then makes (below). Samples 9 and 11 then ran through (same decks run by ngspice with `ten` at 11 us), with the event figures of sample 9 unchanged to 0.01 mV. The dac bench starts from its operating point instead, since it needs no power-up.
 
-Raising `ten` moves vt's baseline, because obl_tdac and obl_disc then draw from the `pb_t` line that also biases obl_tfront. At tt vt dips by 10 mV (1.2 pixels) 0.2 us after `ten` rises, overshoots by 14 mV (1.6 pixels) at 2 us and is within 0.1 pixel about 8 us later, which the loop's time constant sets (timing bench at tt with `ten` at 11 us). With `ten` raised at 11 us the timing bench's idle window started 4 us after it and still saw no hit at tt and ss_cold, because vt then lies above its final level, away from the threshold. A channel should therefore count hits only about 10 us after `ten` rises. A line of its own for obl_tfront would remove the step; it was not tried.
+Raising `ten` still moves vt's baseline a little, because obl_disc's tails, whose sources the supply switch lifts from vss, then form their channels and lift pb_t, the line that also biases obl_tfront. At tt pb_t rises by 5 mV, vt by 3.4 mV (0.4 pixel) 0.26 us after `ten` rises, then falls to 4.8 mV (0.6 pixel) under its level at 2 us and is still 2.8 mV under it 3.4 us after the rise, as the loop's time constant sets; vth rises from vss to its level without overshoot and `hit` shows only a 0.3 ns pulse at `ten`'s edge (event deck of the sign-off run at tt, front end extracted, timing blocks schematic, run by ngspice with obl_tdac of cbbb8b8, `ten` at 11.5 us, run to 14.9 us). A channel should therefore count hits only about 10 us after `ten` rises. obl_tdac's replica and reference no longer move pb_t (failures table above); a line of its own for obl_tfront would also remove the disc's share, and was not tried.
