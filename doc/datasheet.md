@@ -305,11 +305,11 @@ The loop holds vt's mean at its reference, so the baseline rises by the mean sig
 | parameter | bench | tt |
 |---|---|---|
 | channel, ten high (mW), at most 3.85 | power | 3.841 |
-| channel, ten low (mW) | power | 3.796 |
+| channel, ten low (mW) | power | 3.810 |
 | configuration logic at idle, 100 MHz (mW) | flow | 0.061 |
 | channel and logic, ten high (mW), at most 4 | | 3.902 |
 
-The channel's figures are from the spec run above (3.841 and 3.797 mW). The logic's figure is the flow's, below.
+The channel's figures are from the sign-off run of `.ci/run` on a clean clone of 804cb33 (3.841 and 3.810 mW, schematic timing blocks, front end extracted). With `ten` low the threshold DAC's replica and reference keep drawing their current, about 11 uA, into vss, so that raising `ten` leaves the bias line pb_t undisturbed (Power-up). The logic's figure is the flow's, below.
 
 ## Configuration logic
 

@@ -257,7 +257,7 @@ Schematic, tfront_event at the five corners; each remedy on the cells of 1117dfa
 | obl_tdac at 11.9 uA at tt | reference at 1.4 uA | reference's resistors 20% larger, step centred at 0.25 pixel |
 | floor up to +0.66 pixel over 20 samples | the loop's offset, 1.8 mV sigma, from the pair's quarter copies of 18 um2 | diodes and copies of 3u/24u, 1.05 mV sigma |
 | no start with a start-up on qb or qc, or a runaway to 10 uA | the start-up let go at 0.4 V, where a state of a few nA holds, or held the copies on into a latched state | a trickle of pb_t into the collector (obl_tdac) and a small sink on nbt into the diode (the tail cell, not kept) |
-| raising `ten` pulled pb_t down by 16 to 19 mV, so vth overshot to 260 mV above vt, `hit` fired and fell back about 0.9 us later as the two crossed slowly; that crossing stopped the event bench in mismatch sample 12 at tt (12.39 us, step too small) | with `ten` low, xrep's and xref's drains floated to vdd and their channels were in triode; in saturation after the rise their gates hold a third less charge, which pb_t's 5 pF took up | xrepoff and xrefdump sink the two currents while `ten` is low, about 2.4 uA at tt |
+| raising `ten` pulled pb_t down by 16 to 19 mV, so vth overshot to 260 mV above vt, `hit` fired and fell back about 0.9 us later as the two crossed slowly; that crossing stopped the event bench in mismatch sample 12 at tt (12.39 us, step too small) | with `ten` low, xrep's and xref's drains floated to vdd and their channels were in triode; in saturation after the rise their gates hold a third less charge, which pb_t's 5 pF took up | xrepoff and xrefdump sink the two currents while `ten` is low, which costs about 11 uA then: the channel with `ten` low draws 3.810 mW at tt against 3.797 mW before (power bench, `.ci/run` on a clean clone of 804cb33 and of 6cbe069) |
 | the channel's timing bench at tt stopped at 4.9 us, step too small in obl_tdac's xq1 | the HBT's self-heating node took a NaN in the operating point's gmin stepping, and the reference had not started: qb at 0.2 mV and qc charging on the trickle alone, 0.08 V at 5 us | `selft=0` on the HBTs, negligible heating at 0.25 uA, and a start-up on qb |
 
 ## Reference of the DAC on the channel
