@@ -96,7 +96,7 @@ The walk, the 4 pC jitter, the baseline's settling at ss_cold and the DAC's step
 
 The configuration logic obl_ctrl (`rtl/obl_ctrl.sv`) passes its self-checking testbench and reset test in Icarus (`logic` bench: 0 failures, 0 unknown outputs, 1346 checks a run), and the kit's stock OpenROAD flow closes it at 100 MHz with 0.299 ns of slack at the slow corner and 0.099 ns at the fast one (hold), no routing violation, 310 cells and 6330 um2, and 0.061 mW at idle against 0.1 mW (`flow` bench, both at 594d8c1). With it the channel draws 3.90 mW at tt.
 
-The drawn front end alone (`signoff run signoff/frontend.toml` in the same `.ci/run`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.9, 24.9, 27.3 and 13.9 Ohm at tt, ss_cold, ss_hot and ff_cold against 30. `make antenna` finds no violation of the kit's antenna rules on the three drawn blocks, and `make latchup` no part of N+ active more than 20 um from a substrate tie (LU.b). With wire resistance extracted (`make zin-rc`, outside the sign-off) the largest Zin is 19.2, 25.3, 27.9, 14.1 and 23.7 Ohm at the five corners, and the noise at ss_hot is 18.1 pA/rtHz (figures and runs in `doc/notes/layout.md`).
+The drawn front end alone (`signoff run signoff/frontend.toml` in the same `.ci/run`, kind analog) passes DRC, LVS and its row, the largest input impedance of the extracted stage and mirror to 30 MHz: 18.9, 24.9, 27.3 and 13.9 Ohm at tt, ss_cold, ss_hot and ff_cold against 30. `make antenna` finds no violation of the kit's antenna rules on the three drawn blocks, and `make latchup` no part of N+ active more than 20 um from a substrate tie (LU.b). With wire resistance extracted (`make zin-rc`, outside the sign-off) the largest Zin is 19.5, 25.8, 28.4, 14.3 and 24.2 Ohm at the five corners (at a317e78), and the noise at ss_hot is 18.4 pA/rtHz against 20 (figures and runs in `doc/notes/layout.md`).
 
 Every row of the specification is met in the sign-off run of 6317925 named above. The project's supply-step row misses at ss_hot (3.18 mV) and ss_hot_bcs (3.47 mV) against 3 mV and stands in `signoff/pending` with its attempts. The stretch noise row (18.1 against 12 pA/rtHz) gates nothing. The closest margins are the full scale at the chosen code at ff, 85 C and 1.08 V (301.5 mV against 300), the least idle Vds at ss_cold (21.6 mV against 20) and the linearity at ss_cold (0.90% against 1%).
 

@@ -58,7 +58,7 @@ Each fold device (96u/1u and its 96u/0.5u cascode) is split into two halves of s
 
 ## Supply and current paths
 
-Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 3ec64b1, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 2117 uA from the mirror's vdd and 1796 uA into its vss. The obl_regamp rows come from the same command at revision d422839, on the schematic with the load on `vs`, which gives 725 uA through xtop, xload and xamp (and 358 uA through xcg, 2105 uA from the mirror's vdd and 1786 uA into its vss). With the timing copy and its stand-in load on `t` (same command at revision 6f913d4) the mirror draws 2197 uA from vdd and 1787 uA into vss, and 93 uA leaves through `t`. Widths and cut counts are those that the script draws.
+Branch currents at the fast process, 85 C and 1.32 V, from the schematic (`signoff sim benches/blocks/frontend_rc.toml frontend_currents --corner ff_cold --at temp=85 --at vdd=1.32 --schematic`, revision 3ec64b1, deck `benches/blocks/dev_frontend_currents.sp`), against the kit's limits from the technology LEF of its standard cells: 1 mA/um on metal 1, 2 mA/um on metal 2 to metal 5, 15 mA/um on top metal 1, 0.4 mA a cut on via 1 to via 4 and 1.4 mA a cut on top via 1. At that corner the front end draws 361 uA through xcg and xsink, 2117 uA from the mirror's vdd and 1796 uA into its vss. The obl_regamp rows come from the same command at revision d422839, on the schematic with the load on `vs`, which gives 725 uA through xtop, xload and xamp (and 358 uA through xcg, 2105 uA from the mirror's vdd and 1786 uA into its vss). With the timing copy and its stand-in load on `t` (same command at revision 6f913d4) the mirror draws 2197 uA from vdd and 1787 uA into vss, and 93 uA leaves through `t`. Widths and cut counts are those that the script draws. The substrate tie strips of LU.b above xcg and under xamp carry no branch current: the first joins only the ring, and the second only xamp's source strips, which reach vss through their own bar.
 
 | block | net | segment | layer | current (uA) | width (um) | limit (mA) | cuts | current a cut (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -129,14 +129,15 @@ The planted fault `mirror_drain_bars` fails lvs on obl_mirror, as it must (run o
 
 | largest \|Zin\|, 1 kHz to 30 MHz (Ohm), extracted "rc" | tt | ss_cold | ss_hot | ff_cold | ss_hot_bcs |
 |---|---|---|---|---|---|
+| frontend_zin, with the timing copy and the substrate ties of LU.b (`make zin-rc` at a317e78) | 19.51 | 25.76 | 28.44 | 14.26 | 24.23 |
 | frontend_zin, the run of `make zin-rc` with `-j 1` at 666d443 | 19.20 | 25.29 | 27.85 | 14.09 | 23.73 |
 | frontend_zin, load's source on vdd (`make zin-rc` at 26e62c1) | 18.75 | 25.40 | 28.92 | 12.44 | 22.83 |
 | frontend_zin, first drawing (ss_hot alone at 7f578f2) | | | 38.15 | | |
 | limit | 30 | 30 | 30 | 30 | 30 |
 
-At 666d443 the common-gate device keeps 392 mV of Vds at ss_hot with wire resistance (391 mV at 26e62c1, 313 mV with the first drawing), against 393 mV with capacitance only, and the figures are within 0.6 Ohm of the capacitance-only run of the same revision. At ss_hot_bcs it keeps 337 mV.
+At 666d443 the common-gate device keeps 392 mV of Vds at ss_hot with wire resistance (391 mV at 26e62c1, 313 mV with the first drawing), against 393 mV with capacitance only, and the figures are within 0.6 Ohm of the capacitance-only run of the same revision. At ss_hot_bcs it keeps 337 mV. At a317e78 it keeps 392 mV at ss_hot and 337 mV at ss_hot_bcs, and the figures lie within 0.7 Ohm of the capacitance-only run of 8c25a4d; against 666d443 they rose by 0.2 to 0.6 Ohm, as the capacitance-only figures did when the timing copy was drawn.
 
-The sign-off copy with wire resistance gave the same input impedance from its zin bench as frontend_zin with the load's source on vdd (`signoff sim benches/blocks/obelune_rc.toml zin --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs -j 1 --samples 0` at 26e62c1: 18.75, 25.40, 28.92, 12.44 and 22.83 Ohm). Its noise bench at ss_hot (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`) gives 18.07 pA/rtHz at 10 MHz with 100 pF at 666d443, against 17.79 with capacitance only (`signoff sim signoff/obelune.toml noise --corner ss_hot --samples 0`, same revision) and the specification's 20. The schematic of the same cells gives 17.8 (Input stage, section Supply rejection, Attempts), so the drawing adds nothing at capacitance only. The amplifier's share is 11.2 pA/rtHz with wire resistance and 10.8 with capacitance only, and the input sink's 7.3 and 7.1. No single wire is among the three largest contributors, which are shaper devices of about 1.9 pA/rtHz each. With the load's source on vdd (26e62c1) the two runs gave 17.50 and 17.25, with the sink's share about 7.1 to 7.3 pA/rtHz, where it was 6.4 with the 8 pF cmim filter capacitor (17.15 in all, extracted "rc", 2de8e64).
+The sign-off copy with wire resistance gave the same input impedance from its zin bench as frontend_zin with the load's source on vdd (`signoff sim benches/blocks/obelune_rc.toml zin --corner tt,ss_cold,ss_hot,ff_cold,ss_hot_bcs -j 1 --samples 0` at 26e62c1: 18.75, 25.40, 28.92, 12.44 and 22.83 Ohm). Its noise bench at ss_hot (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`) gives 18.39 pA/rtHz at 10 MHz with 100 pF at a317e78 (with the timing copy and the ties of LU.b) and 18.07 at 666d443, against 17.79 with capacitance only (`signoff sim signoff/obelune.toml noise --corner ss_hot --samples 0`, same revision) and the specification's 20. The schematic of the same cells gives 17.8 (Input stage, section Supply rejection, Attempts), so the drawing adds nothing at capacitance only. The amplifier's share is 11.2 pA/rtHz with wire resistance and 10.8 with capacitance only, and the input sink's 7.3 and 7.1. No single wire is among the three largest contributors, which are shaper devices of about 1.9 pA/rtHz each. With the load's source on vdd (26e62c1) the two runs gave 17.50 and 17.25, with the sink's share about 7.1 to 7.3 pA/rtHz, where it was 6.4 with the 8 pF cmim filter capacitor (17.15 in all, extracted "rc", 2de8e64).
 
 Magic's resistance extraction splits each net into pieces named NET__*, so the noise post takes every piece of `gate` as the common-gate device's gate. With the supply straps in place but the signal paths not yet widened (revision 3ec64b1, same command) the input noise was 17.7 pA/rtHz, and the noise bench's worst wires were the amplifier's `in` trunk and the top-plate via of xcac (30 and 47 Ohm, 3.3 and 1.6 pA/rtHz at 10 MHz), wires on vss and nbf in obl_rcg (1.7 and 1.8 pA/rtHz), where the sink filter's capacitor returned to vss through the 0.6 um ring and reached the sink's gate over an 80 um metal-2 line, and the via stack of xcac's bottom plate on `pgate` (1.5 pA/rtHz). Together the wires made 5.3 pA/rtHz of the 17.7 in quadrature. The trunks were widened, the plate leads given via arrays and the filter capacitor's terminals led out beside the sink's gate and the vss strap, which gave 17.1 pA/rtHz (`signoff sim benches/blocks/obelune_rc.toml noise --corner ss_hot --samples 0`, revision 2de8e64, before the filter capacitor became a MOS capacitor).
 
