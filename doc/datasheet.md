@@ -606,7 +606,7 @@ The following was not run, or was run only in part.
 - The model and noise records (`make records`) were not rerun, so their first lines still name no revision.
 
 - Layout exists only for obl_rcg, obl_regamp and obl_mirror. obl_bias, the shaper and the buffer are simulated from their schematics with estimated wire loads.
-- The sign-off extracts capacitance only. Wire resistance was checked once, outside the sign-off, with `make zin-rc` and the noise bench of `benches/blocks/obelune_rc.toml` (figures in `doc/notes/layout.md`). The kit's antenna rules run in `make test` (`make antenna`), and so does a check that every part of N+ active lies within 20 um of a substrate tie (`make latchup`, rule LU.b), which the sign-off's deck applies only shape by shape. Density rules were not checked.
+- The sign-off extracts capacitance only. Wire resistance is checked outside the sign-off, last at a317e78, with `make zin-rc` and the noise bench of `benches/blocks/obelune_rc.toml` (figures in `doc/notes/layout.md`). The kit's antenna rules run in `make test` (`make antenna`), and so does a check that every part of N+ active lies within 20 um of a substrate tie (`make latchup`, rule LU.b), which the sign-off's deck applies only shape by shape. Density rules were not checked.
 - Mismatch was run only at tt, with 20 fixed-seed samples, on the event, trim and stability benches. The input impedance, noise, headroom, linearity and spiking-sensor figures have no mismatch samples, and the range of the common-mode loops' slow path over mismatch was not read.
 - Noise comes only from `.noise`, at ss_hot and code 3, on the nominal netlist. Devices are silent in transient, so no transient figure includes noise, and the noise that the common-mode path gets through mismatch was not run. ngspice has no periodic noise analysis, which the channel does not need since it has no clocked circuit.
 - No common-mode current step was applied to the shaper's node pairs.
